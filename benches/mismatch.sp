@@ -1,0 +1,67 @@
+* Mismatch bench: CDS gain at gain 4 from two column levels, one sample a run
+.include $ROOT/spice/readout_channel.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param g4 = 1
+.param dcol = 0.05
+.param vreset = 1.0
+
+* Supplies and clamp reference
+vdd  VDD  0 {vdd}
+vddl VDDL 0 {vddl}
+vcl  vcl_src 0 1.8
+rcl  vcl_src VCLAMP 5
+
+* Column line: reset level, then the signal step at the transfer edge
+vcol col_src 0 pwl(0 {vreset} 3.0u {vreset} 3.02u {vreset-dcol})
+rcol col_src COL 10k
+ccol COL 0 2p
+
+* ADC loads
+chr HOLD_R 0 0.5p
+chs HOLD_S 0 0.5p
+
+* Sequence, cycle 0 at 0.1 us
+ven  en_s  0 pwl(0 0 0.1u 0 0.101u {vddl})
+vcla cl_s  0 pwl(0 {vddl} 2.1u {vddl} 2.101u 0)
+vshr shr_s 0 pwl(0 0 2.15u 0 2.151u {vddl} 2.95u {vddl} 2.951u 0)
+vshs shs_s 0 pwl(0 0 3.05u 0 3.051u {vddl} 5.0u {vddl} 5.001u 0)
+vg4  g4_s  0 {g4*vddl}
+ren  en_s  EN_L 1k
+rcla cl_s  CLAMP_L 1k
+rshr shr_s SHR_L 1k
+rshs shs_s SHS_L 1k
+rg4  g4_s  G4_L 1k
+rsel SEL_L 0 1k
+rrst RST_L 0 1k
+rtx  TX_L  0 1k
+
+xctl VDD 0 VDDL EN_L SEL_L RST_L TX_L CLAMP_L SHR_L SHS_L G4_L
++ EN ENB SEL SELB RST RSTB TX TXB CLAMP CLAMPB SHR SHRB SHS SHSB G4 G4B channel_controls
+xana VDD 0 VCLAMP COL HOLD_R HOLD_S VBN
++ EN ENB CLAMP CLAMPB SHR SHRB SHS SHSB G4 G4B channel_analog
+
+.control
+set num_threads=1
+save v(COL) v(HOLD_R) v(HOLD_S)
+
+* Gain 4, small and large step
+alterparam g4 = 1
+alterparam dcol = 0.05
+reset
+tran 2n 5.1u
+meas tran g4a_cr find v(COL) at=2.95u
+meas tran g4a_cs find v(COL) at=5.0u
+meas tran g4a_out find v(HOLD_R,HOLD_S) at=5.1u
+alterparam dcol = 0.25
+reset
+tran 2n 5.1u
+meas tran g4b_cr find v(COL) at=2.95u
+meas tran g4b_cs find v(COL) at=5.0u
+meas tran g4b_out find v(HOLD_R,HOLD_S) at=5.1u
+
+* Slope between the two levels
+let gain_g4 = (g4b_out - g4a_out) / ((g4b_cr - g4b_cs) - (g4a_cr - g4a_cs))
+print gain_g4
+.endc
+.end
