@@ -21,6 +21,10 @@ ccol COL 0 2p
 chr HOLD_R 0 0.5p
 chs HOLD_S 0 0.5p
 
+* Start the hold capacitors at the clamp level. With both switches open they
+* have no DC path, and the operating point would be singular.
+.ic v(HOLD_R)=1.8 v(HOLD_S)=1.8
+
 * Sequence, cycle 0 at 0.1 us
 ven  en_s  0 pwl(0 0 0.1u 0 0.101u {vddl})
 vcla cl_s  0 pwl(0 {vddl} 2.1u {vddl} 2.101u 0)
@@ -50,34 +54,54 @@ alterparam g4 = 1
 alterparam dcol = 0.05
 reset
 tran 2n 5.1u
-meas tran g4a_cr find v(COL) at=2.95u
-meas tran g4a_cs find v(COL) at=5.0u
-meas tran g4a_out find v(HOLD_R,HOLD_S) at=5.1u
+meas tran col_reset find v(COL) at=2.95u
+meas tran col_signal find v(COL) at=5.0u
+meas tran hold_r find v(HOLD_R) at=5.1u
+meas tran hold_s find v(HOLD_S) at=5.1u
+let swing_in = col_reset - col_signal
+let swing_out = hold_r - hold_s
+set g4a_in = $&swing_in
+set g4a_out = $&swing_out
 alterparam dcol = 0.25
 reset
 tran 2n 5.1u
-meas tran g4b_cr find v(COL) at=2.95u
-meas tran g4b_cs find v(COL) at=5.0u
-meas tran g4b_out find v(HOLD_R,HOLD_S) at=5.1u
+meas tran col_reset find v(COL) at=2.95u
+meas tran col_signal find v(COL) at=5.0u
+meas tran hold_r find v(HOLD_R) at=5.1u
+meas tran hold_s find v(HOLD_S) at=5.1u
+let swing_in = col_reset - col_signal
+let swing_out = hold_r - hold_s
+set g4b_in = $&swing_in
+set g4b_out = $&swing_out
 
 * Gain 1, small and large step
 alterparam g4 = 0
 alterparam dcol = 0.1
 reset
 tran 2n 5.1u
-meas tran g1a_cr find v(COL) at=2.95u
-meas tran g1a_cs find v(COL) at=5.0u
-meas tran g1a_out find v(HOLD_R,HOLD_S) at=5.1u
+meas tran col_reset find v(COL) at=2.95u
+meas tran col_signal find v(COL) at=5.0u
+meas tran hold_r find v(HOLD_R) at=5.1u
+meas tran hold_s find v(HOLD_S) at=5.1u
+let swing_in = col_reset - col_signal
+let swing_out = hold_r - hold_s
+set g1a_in = $&swing_in
+set g1a_out = $&swing_out
 alterparam dcol = 0.5
 reset
 tran 2n 5.1u
-meas tran g1b_cr find v(COL) at=2.95u
-meas tran g1b_cs find v(COL) at=5.0u
-meas tran g1b_out find v(HOLD_R,HOLD_S) at=5.1u
+meas tran col_reset find v(COL) at=2.95u
+meas tran col_signal find v(COL) at=5.0u
+meas tran hold_r find v(HOLD_R) at=5.1u
+meas tran hold_s find v(HOLD_S) at=5.1u
+let swing_in = col_reset - col_signal
+let swing_out = hold_r - hold_s
+set g1b_in = $&swing_in
+set g1b_out = $&swing_out
 
 * Slopes between the two levels
-let gain_g4 = (g4b_out - g4a_out) / ((g4b_cr - g4b_cs) - (g4a_cr - g4a_cs))
-let gain_g1 = (g1b_out - g1a_out) / ((g1b_cr - g1b_cs) - (g1a_cr - g1a_cs))
+let gain_g4 = ($g4b_out - $g4a_out) / ($g4b_in - $g4a_in)
+let gain_g1 = ($g1b_out - $g1a_out) / ($g1b_in - $g1a_in)
 let error_g4_pct = 100 * abs(gain_g4 / 4 - 1)
 let error_g1_pct = 100 * abs(gain_g1 - 1)
 print gain_g4

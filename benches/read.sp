@@ -27,6 +27,10 @@ iph  PHOTO 0 {iphoto}
 ccol COL 0 2p
 chr  HOLD_R 0 0.5p
 chs  HOLD_S 0 0.5p
+
+* Start the hold capacitors at the clamp level. With both switches open they
+* have no DC path, and the operating point would be singular.
+.ic v(HOLD_R)=1.8 v(HOLD_S)=1.8
 cval VALID 0 20f
 
 xdut VDD 0 VDDL CLK PD GAIN VCLAMP PHOTO COL HOLD_R HOLD_S VALID readout_channel

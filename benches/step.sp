@@ -20,6 +20,10 @@ ccol COL 0 2p
 chr HOLD_R 0 0.5p
 chs HOLD_S 0 0.5p
 
+* Start the hold capacitors at the clamp level. With both switches open they
+* have no DC path, and the operating point would be singular.
+.ic v(HOLD_R)=1.8 v(HOLD_S)=1.8
+
 * Awake at gain 4, clamp opened, SHS closed through the step
 ven  en_s  0 pwl(0 0 0.1u 0 0.101u {vddl})
 vcla cl_s  0 pwl(0 {vddl} 2.1u {vddl} 2.101u 0)

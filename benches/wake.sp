@@ -20,6 +20,10 @@ ccol COL 0 2p
 chr HOLD_R 0 0.5p
 chs HOLD_S 0 0.5p
 
+* Start the hold capacitors at the clamp level. With both switches open they
+* have no DC path, and the operating point would be singular.
+.ic v(HOLD_R)=1.8 v(HOLD_S)=1.8
+
 * Clamp opens at 0.5 us, SHS closed from 0.2 us, EN rises at 2.0 us
 vcla cl_s  0 pwl(0 {vddl} 0.5u {vddl} 0.501u 0)
 vshs shs_s 0 pwl(0 0 0.2u 0 0.201u {vddl})
