@@ -14,7 +14,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
 all: netlists sequencer
 
--include rtl/rtl.mk
+include rtl/rtl.mk
 
 # Leaf schematics to SPICE
 netlists: $(NETLISTS)

@@ -14,6 +14,10 @@ ccol COL 0 2p
 chr  HOLD_R 0 0.5p
 chs  HOLD_S 0 0.5p
 
+* Give nodes with no DC path (HOLD_R, INP) 1 Tohm to ground, so the
+* operating point exists. Its noise lies far below 1/T.
+.options rshunt=1e12
+
 * SHS state at gain 4: awake, row selected, clamp open, SHS closed.
 * RST stays high so that the floating diffusion has a defined operating
 * point. Its device then carries no current, and its noise lies far below

@@ -4,33 +4,33 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Photodiode model, full-scale light at tt
-.param cpd = 10f
-.param iphoto = 20p
+.param cpd = 20f
+.param iphoto = 0.5n
 
-* Supplies and clamp reference
-vdd  VDD  0 {vdd}
-vddl VDDL 0 {vddl}
-vcl  vcl_src 0 1.8
+* Supplies and clamp reference, ramped together from 0
+vdd  VDD  0 pwl(0 0 0.5u {vdd})
+vddl VDDL 0 pwl(0 0 0.5u {vddl})
+vcl  vcl_src 0 pwl(0 0 0.5u 1.8)
 rcl  vcl_src VCLAMP 5
 
-* Clock, power-down release and gain 4
-vclk clk_s 0 pulse(0 {vddl} 0 1n 1n 24n 50n)
-vpd  pd_s  0 pwl(0 {vddl} 0.1u {vddl} 0.101u 0)
-vgn  gn_s  0 {vddl}
+* Clock, power-down release at 1 us, gain 4
+vclk clk_s 0 pulse(0 {vddl} 0.6u 1n 1n 24n 50n)
+vpd  pd_s  0 pwl(0 0 0.5u {vddl} 1.0u {vddl} 1.001u 0)
+vgn  gn_s  0 pwl(0 0 0.5u {vddl})
 rclk clk_s CLK 50
 rpd  pd_s  PD 1k
 rgn  gn_s  GAIN 1k
 
 * Photodiode, column wire and ADC loads
 cpd  PHOTO 0 {cpd}
-iph  PHOTO 0 {iphoto}
+iph  PHOTO 0 pwl(0 0 0.5u {iphoto})
 ccol COL 0 2p
 chr  HOLD_R 0 0.5p
 chs  HOLD_S 0 0.5p
 
-* Start the hold capacitors at the clamp level. With both switches open they
-* have no DC path, and the operating point would be singular.
-.ic v(HOLD_R)=1.8 v(HOLD_S)=1.8
+* Give nodes that have no DC path at the start (hold capacitors, INP before
+* the sequencer's first event) 1 Tohm to ground, so the operating point exists.
+.options rshunt=1e12
 cval VALID 0 20f
 
 xdut VDD 0 VDDL CLK PD GAIN VCLAMP PHOTO COL HOLD_R HOLD_S VALID readout_channel
@@ -38,7 +38,7 @@ xdut VDD 0 VDDL CLK PD GAIN VCLAMP PHOTO COL HOLD_R HOLD_S VALID readout_channel
 .control
 set num_threads=1
 save v(COL) v(HOLD_R) v(HOLD_S) v(VALID) v(VDDL) v(VDD) i(vdd) v(xdut.SHR) v(xdut.SHS) v(xdut.EN)
-tran 2n 11u
+tran 2n 11.9u
 
 * Sample edges of the first complete read
 meas tran vlogic find v(VDDL) at=1u

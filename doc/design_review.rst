@@ -61,9 +61,10 @@ First review
      - Bright light reads dark, because the photodiode reaches its floor
        before RST falls and COL follows FD down during the reset sample.
      - Medium
-     - Anti-eclipse clamp in column_source until SHR ends.
-     - Open: an overload read at ten times full-scale light comes with the
-       corner work.
+     - Anti-eclipse clamp in column_source until the transfer, tracking
+       the reset level (see S3).
+     - Project rows overload_g4 and overload_g1, the overload bench at ten
+       times full-scale light.
    * - R7
      - VCLAMP applied before VDD forward-biases the clamp switch's junctions
        and back-powers VDD.
@@ -93,3 +94,51 @@ First review
      - Benches that run a read simulate the synthesised sequencer in
        ngspice's d_cosim with Icarus.
      - The read bench's run time, printed by CI.
+
+Second review
+-------------
+
+A second reading of the plan found three more cases. Each was run on the
+first-cut channel as described below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A .noise run at the SHS operating point gives the noise of one sample
+       on HOLD_S. The two samples are 2.05 us apart and their white noise
+       adds in power, so the CDS difference has about 1.4 times as much.
+     - Medium
+     - The noise bench weights the HOLD_S noise density by
+       4 sin^2(pi f T), with T = 2.05 us between the SHR and SHS falling
+       edges, integrates it and divides by the gain of 4.
+     - The noise bench (row noise_cds_g4), which prints the single-sample
+       figure beside the CDS figure.
+   * - S2
+     - With a VDDL header over the sequencer, PD would open the header and
+       release the reset together, so the flip-flops could power up with
+       reset inactive and start anywhere in the read with VALID high.
+     - Medium
+     - The header is not built, because the whole channel meets the
+       power-down row without it. PD still releases the reset through a
+       two-stage synchroniser on CLK, so the counter leaves reset at
+       cycle 100 on a clock edge.
+     - The powerdown bench, and the read bench, which starts at PD release
+       and finds the first VALID after a complete read. A PD release test
+       with a header would come with the header.
+   * - S3
+     - A 0.3 V anti-eclipse limit lets an overexposed pixel be clamped at
+       0.35 V at slow_cold. That level is sampled as the reset, so the
+       brightest pixels read about 70 % of full scale with VALID high.
+     - Medium
+     - The anti-eclipse clamp tracks the sampled reset level and holds COL
+       about 0.1 V below it until the transfer.
+     - Project rows overload_g4 and overload_g1, a read at ten times
+       full-scale light that must give at least the full-scale output
+       (1 V at gain 4, 0.5 V at gain 1).

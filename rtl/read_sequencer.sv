@@ -66,19 +66,17 @@ module read_sequencer (
                     shr   <= 1'b1;
                     valid <= 1'b0;
                 end
-                8'd57: begin
-                    shr <= 1'b0;
-                    tx  <= 1'b1;
-                end
+                8'd56:  shr <= 1'b0;
+                8'd57:  tx <= 1'b1;
                 8'd58:  shs <= 1'b1;
-                8'd68:  tx <= 1'b0;
+                8'd67:  tx <= 1'b0;
+                8'd97:  shs <= 1'b0;
                 8'd98: begin
-                    shs   <= 1'b0;
                     valid <= 1'b1;
                     rst   <= 1'b1;
                 end
                 8'd99:  tx <= 1'b1;
-                8'd110: tx <= 1'b0;
+                8'd109: tx <= 1'b0;
                 8'd111: begin
                     en    <= 1'b0;
                     sel   <= 1'b0;

@@ -1,0 +1,90 @@
+Design notes
+============
+
+Each note records a failure met while the first-cut channel was built, with
+its cause and the fix that the design now carries. Figures name the bench and
+corner that gave them, and come from the schematic.
+
+Amplifier reference ran at 47 uA
+--------------------------------
+
+The beta multiplier first had about 7.8 kohm of rppd and ran in strong
+inversion, where its current goes as 1/R^2, so it settled at 47 uA instead
+of 5 uA. RREF is now rppd 1 um by 110 um (about 28.5 kohm), which gives
+4.9 uA at tt.
+
+Amplifier loop gain was 53 dB at gain 4
+---------------------------------------
+
+The folded current sources, the NMOS mirror and the output NMOS had only 0.18
+to 0.24 V across them and sat near triode. The cascode bias diodes were
+resized (MB7 to 1/3 um, MB9 to 2/2 um), which gives 0.3 to 0.4 V of headroom
+and about 62 dB of loop gain at gain 4 (loop bench, tt).
+
+Floating diffusion driven above VDD
+-----------------------------------
+
+When SEL connected the source follower to a discharged column with RST high,
+the follower's gate-source capacitance lifted FD to 4.1 V at tt, and the NMOS
+reset device cannot pull it back down. A 9.8 fF cap_cmim on FD keeps it at
+2.73 V, at the cost of conversion gain.
+
+Anti-eclipse clamp fought the reset sample
+------------------------------------------
+
+Three faults were met in column_source. The mirror that samples the reset
+level kept charging the clamp gate after RST fell and pulled COL up by
+170 mV. A PMOS now pulls the mirror gate to VDD when RST is low. A plain
+source-follower clamp, limited by the subthreshold slope, left an 8.7 mV dark
+offset at release and clamped 0.19 to 0.22 V deep. It was replaced by a
+common-gate comparator that drives a PMOS clamp. A source-side NMOS sampling
+switch let the reference device drain the clamp gate by 0.1 V after RST fell.
+The switch is now a gate-side PMOS with a 38 fF cap_cmim hold capacitor, and
+the clamp holds an overexposed pixel 0.105 to 0.110 V below its reset level
+at every corner (scratch runs of the pixel, column source and clamp).
+
+Level shifter powered up with both outputs low
+----------------------------------------------
+
+With VDDL at 0 neither pull-down conducts, so both PMOS loads charged their
+latch nodes and switched off, and the 2:1 PMOS sizing alone did not decide the
+state. The keeper MNK pulls latch_b low once latch_a rises, and it is off in
+the active state. The shifter bench's power-up case now ends with OUT low at
+every corner.
+
+Operating points without a DC path
+----------------------------------
+
+Benches that start with both hold switches open (gain, step, wake, mismatch)
+found no operating point, because the hold capacitors reach DC only through
+the leakage of off switches, which the solver could not resolve. It blamed
+the string nodes instead. These benches now start the hold nodes at VCLAMP
+with ``.ic``. The read, overload and noise benches also start with INP
+floating before the sequencer's first event, and they set ``rshunt`` to
+1 Tohm, which moves no figure by more than a few pA. The powerdown bench
+ramps its supplies from 0 over 0.5 us instead.
+
+SHR fell on the TX edge
+-----------------------
+
+The first read bench gave an 11 % CDS error at a 30 mV column swing. The
+sequencer ended SHR on the clock edge that raised TX, so the TX coupling into
+FD lifted COL by 15 mV while HOLD_R was being sampled. The decodes of SHR,
+TX and SHS now end one cycle earlier, as the read sequence requires, and the
+error at the same swing fell to 0.29 % (read bench, tt).
+
+Yosys buffer insertion
+----------------------
+
+``insbuf`` run before ``opt_clean`` added 40 buffers to the sequencer. It now
+runs after ``opt_clean -purge``, which leaves the one buffer that separates
+SEL from EN.
+
+Sequencer leakage above its share
+---------------------------------
+
+The sequencer alone, as kit transistors with PD high and the clock stopped,
+leaks 609 nA at fast_hot against its 550 nA share (12.7 nA at tt). Its 18
+sg13g2_dfrbpq_1 leak about 20 nA each. The whole channel draws 0.673 uA at
+fast_hot (powerdown bench), inside the 1 uA row, so the VDDL header of the
+fallback is not built.
