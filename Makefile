@@ -10,7 +10,7 @@ XSCHEMRC = $(KIT)/libs.tech/xschem/xschemrc
 CELLS = pixel_4t column_source input_clamp oma gain_network replica_network sample_hold level_shifter
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists sequencer test read clean
+.PHONY: all setup netlists sequencer test read read-time clean
 
 all: netlists sequencer
 
@@ -31,15 +31,30 @@ clean:
 # Tests and sign-off
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all
+# Tools that a fresh machine may lack
+setup:
+	@mkdir -p "$(HOME)/.xschem"
+	@python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet pytest
+
+test: setup all
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; \
+	$(MAKE) --no-print-directory read-time || status=1; \
 	exit $$status
 
+# Wall time of each read bench run of the last sign-off, from its deck and log
+read-time:
+	@runs=$$(ls -d build/signoff/channel/spec/read/*/ 2>/dev/null); \
+	test -n "$$runs" || { echo "read bench: no runs found"; exit 1; }; \
+	for run in $$runs; do \
+	  seconds=$$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )); \
+	  echo "read bench run time at $$(basename $$run): $$seconds s (limit 300 s)"; \
+	done
+
 # Main job: one read at tt
-read: all
+read: setup all
 	signoff sim signoff/channel.toml read --corner tt

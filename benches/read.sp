@@ -5,7 +5,7 @@
 
 * Photodiode model, full-scale light at tt
 .param cpd = 20f
-.param iphoto = 0.5n
+.param iphoto = 0.512n
 
 * Supplies and clamp reference, ramped together from 0
 vdd  VDD  0 pwl(0 0 0.5u {vdd})

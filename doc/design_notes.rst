@@ -19,7 +19,8 @@ Amplifier loop gain was 53 dB at gain 4
 The folded current sources, the NMOS mirror and the output NMOS had only 0.18
 to 0.24 V across them and sat near triode. The cascode bias diodes were
 resized (MB7 to 1/3 um, MB9 to 2/2 um), which gives 0.3 to 0.4 V of headroom
-and about 62 dB of loop gain at gain 4 (loop bench, tt).
+and raised the loop gain at gain 4 to about 62 dB at 1 kHz (loop bench, tt,
+first cut).
 
 Floating diffusion driven above VDD
 -----------------------------------
@@ -88,3 +89,17 @@ leaks 609 nA at fast_hot against its 550 nA share (12.7 nA at tt). Its 18
 sg13g2_dfrbpq_1 leak about 20 nA each. The whole channel draws 0.673 uA at
 fast_hot (powerdown bench), inside the 1 uA row, so the VDDL header of the
 fallback is not built.
+
+Gain mismatch set by the output NMOS pair
+-----------------------------------------
+
+The first cut gave a gain-4 mismatch of 0.00504 (sigma/mean, mismatch bench,
+30 samples at tt) against 0.005. Runs with mismatch enabled on one group of
+devices at a time showed that the output NMOS pair dominates. It carries most
+of the gain-4 signal current, from 10 to 26 uA, so its threshold mismatch
+sets the ratio of the A and B signal currents. The strings gave 0.0014. Both
+output NMOS devices went from 12/2 um to 24/4 um, the same W/L with four times
+the area, and the class-AB copy MB1 was scaled with them. The row now reads
+0.00282 (mismatch bench, tt). The larger devices load node N, so the gain-1
+phase margin fell from 60 to 53.4 degrees at fast_hot (loop bench), which
+still meets the 50 degree row but leaves little room for layout parasitics.

@@ -24,6 +24,7 @@ T {MN5 and MN6 run at the output devices' density, so A2 sits at N} 6940 -90 0 0
 T {Two cascoded outputs} 8940 -160 0 0 0.4 0.4 {}
 T {Same gates for A and B. 10 uA quiescent, 25 uA sink.} 8940 -120 0 0 0.25 0.25 {}
 T {Miller caps from OUTA only, because B stays outside the loop} 8940 -90 0 0 0.25 0.25 {}
+T {Output NMOS 24u/4u. The sink pair carries the gain-4 signal, so its area sets the A to B gain match.} 8940 -60 0 0 0.25 0.25 {}
 T {Sleep pulls} 10940 -160 0 0 0.4 0.4 {}
 T {EN low turns every source off and parks each gate on a rail} 10940 -120 0 0 0.25 0.25 {}
 T {Tails are pulled so the pairs hold the folding nodes} 10940 -90 0 0 0.25 0.25 {}
@@ -89,7 +90,7 @@ C {lab_pin.sym} 2020 270 0 1 {name=d11 sig_type=std_logic lab=VABN}
 C {lab_pin.sym} 1980 300 0 0 {name=g11 sig_type=std_logic lab=VABN}
 C {lab_pin.sym} 2020 330 0 1 {name=s11 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 2020 300 0 1 {name=b11 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MB1 l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MB1 l=4u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=d12 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1980 600 0 0 {name=g12 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 2020 630 0 1 {name=s12 sig_type=std_logic lab=VSS}
@@ -260,7 +261,7 @@ C {lab_pin.sym} 9020 570 0 1 {name=d46 sig_type=std_logic lab=OUTA}
 C {lab_pin.sym} 8980 600 0 0 {name=g46 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 9020 630 0 1 {name=s46 sig_type=std_logic lab=ONA}
 C {lab_pin.sym} 9020 600 0 1 {name=b46 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 9000 900 0 0 {name=MNOA l=2u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9000 900 0 0 {name=MNOA l=4u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 9020 870 0 1 {name=d47 sig_type=std_logic lab=ONA}
 C {lab_pin.sym} 8980 900 0 0 {name=g47 sig_type=std_logic lab=N}
 C {lab_pin.sym} 9020 930 0 1 {name=s47 sig_type=std_logic lab=VSS}
@@ -286,7 +287,7 @@ C {lab_pin.sym} 10020 570 0 1 {name=d52 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 9980 600 0 0 {name=g52 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 10020 630 0 1 {name=s52 sig_type=std_logic lab=ONB}
 C {lab_pin.sym} 10020 600 0 1 {name=b52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 10000 900 0 0 {name=MNOB l=2u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10000 900 0 0 {name=MNOB l=4u w=24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 10020 870 0 1 {name=d53 sig_type=std_logic lab=ONB}
 C {lab_pin.sym} 9980 900 0 0 {name=g53 sig_type=std_logic lab=N}
 C {lab_pin.sym} 10020 930 0 1 {name=s53 sig_type=std_logic lab=VSS}

@@ -23,6 +23,25 @@ CLK, PD, GAIN (VDDL) --[read_sequencer]-- 8 x [level_shifter] -- EN SEL RST TX C
 
 RESULTS_TABLE
 
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
+| VDDL | supply | 1.08 to 1.32 V | logic supply |
+| CLK | input | VDDL | 20 MHz clock, may stop while PD is high |
+| PD | input | VDDL | power-down, high is off, asynchronous |
+| GAIN | input | VDDL | 0 for gain 1, 1 for gain 4, taken at each wake |
+| VCLAMP | input | 1.8 V | clamp reference and string return, 5 ohm source or less, never above VDD + 0.3 V |
+| PHOTO | analog | | photodiode node |
+| COL | analog | | column line (2 pF of wire) |
+| HOLD_R, HOLD_S | output | 0.65 to 1.8 V | held reset and signal levels, each loaded by a 0.5 pF ADC |
+| VALID | output | VDDL | high from the end of a complete read's SHS until the next SHR or PD |
+
+## Read sequence
+
+A read lasts 112 cycles of 50 ns, and reads repeat every 200 cycles while PD is low. EN and SEL rise at cycle 0, RST falls at 30, CLAMP falls at 40, SHR is high from 41 to 57, TX from 58 to 68 and SHS from 59 to 98. VALID and RST rise at 99, TX resets the photodiode from 100 to 110, and the channel sleeps again at 112. PD resets the sequencer at once into power-down, with RST and TX high, so the photodiode is held in reset. Its release passes a two-stage synchroniser, and the sequencer then starts at cycle 100, so the first read has a full integration and VALID stays low until a complete read.
+
 ## Quick start
 
 You need the tools of the machine image (ngspice, xschem, Yosys, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`) and the sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
