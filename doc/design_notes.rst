@@ -102,4 +102,7 @@ output NMOS devices went from 12/2 um to 24/4 um, the same W/L with four times
 the area, and the class-AB copy MB1 was scaled with them. The row now reads
 0.00282 (mismatch bench, tt). The larger devices load node N, so the gain-1
 phase margin fell from 60 to 53.4 degrees at fast_hot (loop bench), which
-still meets the 50 degree row but leaves little room for layout parasitics.
+met the 50 degree row but left little room for layout parasitics. Both Miller
+capacitors were then enlarged from 20 to 23 um squares (1.6 pF in all), which
+gives 57.2 degrees at fast_hot and slows the worst step settling from 0.77 to
+0.87 us at slow_cold (loop and step benches).

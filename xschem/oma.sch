@@ -16,7 +16,7 @@ T {VBN} 3940 -160 0 0 0.4 0.4 {}
 T {2 uA into the column source master} 3940 -120 0 0 0.25 0.25 {}
 T {Complementary input pairs} 4940 -160 0 0 0.4 0.4 {}
 T {10 uA per device, split tails} 4940 -120 0 0 0.25 0.25 {}
-T {RDN and RDP (40k) lower the pairs' gm, so 1.2 pF of Miller holds gain 1 near 7 MHz} 4940 -90 0 0 0.25 0.25 {}
+T {RDN and RDP (40k) lower the pairs' gm, so 1.6 pF of Miller holds gain 1 near 6 MHz} 4940 -90 0 0 0.25 0.25 {}
 T {Short narrow gates keep INP under 8 fF. PMOS wells sit on their own sources.} 4940 -60 0 0 0.25 0.25 {}
 T {Folded summing with floating class-AB control} 6940 -160 0 0 0.4 0.4 {}
 T {20 uA sources, 10 uA through each floating pair} 6940 -120 0 0 0.25 0.25 {}
@@ -266,10 +266,10 @@ C {lab_pin.sym} 9020 870 0 1 {name=d47 sig_type=std_logic lab=ONA}
 C {lab_pin.sym} 8980 900 0 0 {name=g47 sig_type=std_logic lab=N}
 C {lab_pin.sym} 9020 930 0 1 {name=s47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 9020 900 0 1 {name=b47 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 9000 1200 0 0 {name=CCP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 9000 1200 0 0 {name=CCP model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 9000 1170 0 0 {name=p48 sig_type=std_logic lab=OUTA}
 C {lab_pin.sym} 9000 1230 0 0 {name=m48 sig_type=std_logic lab=P}
-C {sg13g2_pr/cap_cmim.sym} 9000 1500 0 0 {name=CCN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 9000 1500 0 0 {name=CCN model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 9000 1470 0 0 {name=p49 sig_type=std_logic lab=OUTA}
 C {lab_pin.sym} 9000 1530 0 0 {name=m49 sig_type=std_logic lab=N}
 C {sg13g2_pr/sg13_hv_pmos.sym} 10000 0 0 0 {name=MPOB l=2u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
