@@ -105,4 +105,7 @@ phase margin fell from 60 to 53.4 degrees at fast_hot (loop bench), which
 met the 50 degree row but left little room for layout parasitics. Both Miller
 capacitors were then enlarged from 20 to 23 um squares (1.6 pF in all), which
 gives 57.2 degrees at fast_hot and slows the worst step settling from 0.77 to
-0.87 us at slow_cold (loop and step benches).
+0.87 us at slow_cold (loop and step benches). Note that with OUTB at 0.6 V
+at slow_cold the output NMOS sits at the edge of saturation (Vds 0.24 V
+against a Vdsat of 0.25 V, operating point only), so the low end of the
+output range has little margin.

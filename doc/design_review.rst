@@ -79,14 +79,15 @@ First review
      - Medium
      - Current-limited pull-ups, and a crossing at VDD 3.6 V and VDDL 1.08 V
        at -20 C in ss and sf.
-     - Open: the shifter bench exists, and its row at that crossing comes
-       with the corner work.
+     - Project row shifter_delay, with VDD at 3.0 and 3.6 V at every corner,
+       so slow_cold (ss, -20 C, VDDL 1.08 V) also runs at 3.6 V. The sf
+       crossing is open.
    * - R9
      - With VDD up before VDDL, the switch controls power up at random.
      - Low
      - Each level shifter powers up in its sleep state.
-     - Open: the shifter bench's power-up case runs, and its row comes with
-       the corner work.
+     - Project row shifter_powerup, in which VDD ramps with VDDL at 0 and
+       the shifter must end with OUT low.
    * - R10
      - A transistor-level sequencer makes the read bench take about 13
        minutes at each corner.

@@ -21,7 +21,25 @@ CLK, PD, GAIN (VDDL) --[read_sequencer]-- 8 x [level_shifter] -- EN SEL RST TX C
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the leaf cells netlisted from xschem, with the kit's junction areas and estimated wire loads, and the sequencer in d_cosim (the powerdown bench runs it as kit transistors). They were made by one CI run of `make test` (`signoff run signoff/channel.toml`) on commit 2d3f627, and each is the worst over tt, slow_cold and fast_hot unless the row names a corner. The full read uses the photocurrent that gives 250 mV on COL at tt (249.6 mV in that run, 202 mV at slow_cold and 277 mV at fast_hot). The drawn core, the model, the logic bench and the sequencer's flow are not built yet, and `signoff/pending` lists them.
+
+| Figure | Limit | Result | Where |
+|---|---|---|---|
+| Wake-up to 0.1 % of final, gain 4, mid-scale | at most 2 us | 0.83 us | slow_cold |
+| Settling of a 1 V output step to 0.1 %, gain 4 | at most 1.5 us | 0.87 us | slow_cold |
+| Gain error, gain 1 | at most 1 % | 0.113 % | fast_hot |
+| Gain error, gain 4 | at most 1 % | 0.234 % | fast_hot |
+| Gain mismatch at gain 4 (sigma/mean, 30 seeded samples) | at most 0.005 | 0.0028 | tt |
+| CDS noise at gain 4, input-referred, estimate from .noise | at most 400 uV | 21.1 uV | tt, 85 C |
+| Mean VDD current over a full-scale read | at most 300 uA | 130 uA | tt |
+| Power-down current, both supplies, clock stopped | at most 1 uA | 0.654 uA | fast_hot |
+| Full read at full-scale light, gain 4, CDS error | at most 1 % | 0.262 % (0.209 % at tt) | slow_cold |
+| Phase margin, gain 1 / gain 4 | at least 50 deg | 57.2 / 81.5 deg | fast_hot |
+| Bias start-up to 1 % (EN release and 100 us supply ramp) | at most 1 us | 0.44 us | slow_cold |
+| Pixel swing on 2 pF of column line | at least 0.5 V | 1.03 V | slow_cold |
+| Level shifter delay into 200 fF, VDD 3.0 and 3.6 V | at most 10 ns | 4.26 ns | fast_hot, VDD 3.0 V |
+| CDS output at ten times full-scale light, gain 4 / gain 1 | at least 1 V / 0.5 V | 1.76 / 1.05 V | slow_cold |
+| Read bench run time, one thread | at most 5 min | 36 s | each corner |
 
 ## Ports
 
@@ -54,7 +72,7 @@ Run the tests, the whole sign-off on every configuration in `signoff/`, and prin
 
     make test
 
-`make test` needs `pytest` (`python3 -m pip install pytest numpy`). `.ci/run` installs it and then calls `make test`.
+Both commands make the folder that xschem needs in your home and install `pytest` with pip when it is missing. `.ci/run` installs the Debian packages that the build uses, then calls `make test`.
 
 ## Layout of the repository
 
