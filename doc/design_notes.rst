@@ -2,8 +2,11 @@ Design notes
 ============
 
 Each note records a failure met while the first-cut channel was built, with
-its cause and the fix that the design now carries. Figures name the bench and
-corner that gave them, and come from the schematic.
+its cause and the fix that the design now carries. Every figure comes from
+the schematic. Unless a note says otherwise, it comes from a
+``signoff sim signoff/channel.toml BENCH --corner CORNER`` run of the named
+bench during development. Figures marked as scratch runs come from
+development decks of a single block, which are not part of the project.
 
 Amplifier reference ran at 47 uA
 --------------------------------
@@ -11,7 +14,7 @@ Amplifier reference ran at 47 uA
 The beta multiplier first had about 7.8 kohm of rppd and ran in strong
 inversion, where its current goes as 1/R^2, so it settled at 47 uA instead
 of 5 uA. RREF is now rppd 1 um by 110 um (about 28.5 kohm), which gives
-4.9 uA at tt.
+4.9 uA at tt (scratch runs of the amplifier).
 
 Amplifier loop gain was 53 dB at gain 4
 ---------------------------------------
@@ -28,7 +31,8 @@ Floating diffusion driven above VDD
 When SEL connected the source follower to a discharged column with RST high,
 the follower's gate-source capacitance lifted FD to 4.1 V at tt, and the NMOS
 reset device cannot pull it back down. A 9.8 fF cap_cmim on FD keeps it at
-2.73 V, at the cost of conversion gain.
+2.73 V, at the cost of conversion gain (scratch runs of the pixel and
+column source).
 
 Anti-eclipse clamp fought the reset sample
 ------------------------------------------
@@ -60,10 +64,21 @@ Benches that start with both hold switches open (gain, step, wake, mismatch)
 found no operating point, because the hold capacitors reach DC only through
 the leakage of off switches, which the solver could not resolve. It blamed
 the string nodes instead. These benches now start the hold nodes at VCLAMP
-with ``.ic``. The read, overload and noise benches also start with INP
-floating before the sequencer's first event, and they set ``rshunt`` to
-1 Tohm, which moves no figure by more than a few pA. The powerdown bench
-ramps its supplies from 0 over 0.5 us instead.
+with ``.ic``. The read and overload benches also start with INP floating
+before the sequencer's first event. They set ``rshunt`` to 1 Tohm, which
+moves no figure by more than a few pA, and still failed at fast_hot once the
+light was switched on with a ramp. They now ramp VDD, VDDL and VCLAMP together
+from 0 over 0.5 us and release PD at 1 us. The noise bench sets ``rshunt``
+for HOLD_R, and the powerdown bench ramps its supplies in the same way.
+
+Sequencer model lost on a reset
+-------------------------------
+
+The first overload bench ran gain 4 and gain 1 as two transients with
+``alterparam`` and ``reset``. After the reset, d_cosim reconnected to Icarus
+with no ports (3/0 inputs, 9/0 outputs) and the second read gave no value.
+The bench now makes two reads in one transient, and GAIN falls between them,
+because the sequencer takes GAIN at each wake.
 
 SHR fell on the TX edge
 -----------------------
@@ -85,10 +100,11 @@ Sequencer leakage above its share
 ---------------------------------
 
 The sequencer alone, as kit transistors with PD high and the clock stopped,
-leaks 609 nA at fast_hot against its 550 nA share (12.7 nA at tt). Its 18
-sg13g2_dfrbpq_1 leak about 20 nA each. The whole channel draws 0.673 uA at
-fast_hot (powerdown bench), inside the 1 uA row, so the VDDL header of the
-fallback is not built.
+leaks 609 nA at fast_hot against its 550 nA share (12.7 nA at tt, scratch
+runs of the sequencer netlist before the edge fix above). Its 18
+sg13g2_dfrbpq_1 leak about 20 nA each. The whole channel draws 0.654 uA at
+fast_hot (powerdown bench in the CI run of commit 2d3f627), inside the 1 uA
+row, so the VDDL header of the fallback is not built.
 
 Gain mismatch set by the output NMOS pair
 -----------------------------------------

@@ -1,5 +1,6 @@
 """Sequencer netlist writer"""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -35,9 +36,20 @@ def test_kit_pin_order_with_logic_supply(tmp_path):
     assert ".subckt read_sequencer VDDL VSS CLK PD GAIN EN SEL RST TX CLAMP SHR SHS G4 VALID" in text
 
 
+def reverse_connections(text):
+    def flip(match):
+        pins = [pin.strip() for pin in match.group(2).split(",")]
+        return match.group(1) + ",\n    ".join(reversed(pins)) + "\n  );"
+    return re.sub(r"(\(\n\s*)(\.[^;]*?)\s*\);", flip, text)
+
+
 def test_connection_order_does_not_matter(tmp_path):
+    text = (CASES / "sequencer_two_cells.v").read_text()
+    reordered = tmp_path / "reordered.v"
+    reordered.write_text(reverse_connections(text))
+    assert reordered.read_text() != text
     first, out_first = write_spice(CASES / "sequencer_two_cells.v", tmp_path / "a")
-    second, out_second = write_spice(CASES / "sequencer_two_cells_reordered.v", tmp_path / "b")
+    second, out_second = write_spice(reordered, tmp_path / "b")
     assert first.returncode == 0 and second.returncode == 0
     assert cell_lines(out_first) == cell_lines(out_second)
 
