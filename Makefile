@@ -5,6 +5,10 @@ PDK_ROOT ?= /opt/pdk
 override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
+# Let a failed step in a recorded pipeline fail the target
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 KIT = $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC = $(KIT)/libs.tech/xschem/xschemrc
 CELLS = pixel_4t column_source input_clamp oma_core sample_hold level_shifter
@@ -15,6 +19,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 all: netlists sequencer
 
 include rtl/rtl.mk
+include tb/tb.mk
 
 # Leaf schematics to SPICE
 netlists: $(NETLISTS)
@@ -81,14 +86,14 @@ layout-image: layout
 # Sweeps outside CI
 # Each records what signoff sim printed, failures too, under doc/, with the
 # commit it ran on.
-.PHONY: light-sweep mismatch-cold crossings noise-split
+.PHONY: light-sweep mismatch-cold crossings noise-split plots sequencer-current
 
 RUN_NAME = echo "Run on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/*.txt' || echo ' with uncommitted changes'), $$(date -u '+%Y-%m-%d %H:%M') UTC, $(1)."
 EXTRACTED = with the amplifier core extracted from its layout
 
 # CDS error at 10, 50 and 100 % of each gain's full-scale light
 light-sweep: setup all
-	@status=0; { \
+	@{ status=0; \
 	  echo "CDS error against light, read bench (gain 4) and first_read bench (gain 1)"; \
 	  $(call RUN_NAME,$(EXTRACTED)); \
 	  echo "Full-scale light is iphoto = 0.512n, which gives 250 mV on COL at tt, and the sweep takes 10, 50 and 100 % of it at both gains."; \
@@ -98,23 +103,23 @@ light-sweep: setup all
 	  echo; \
 	  signoff sim signoff/channel.toml first_read --corner tt,slow_cold,fast_hot \
 	    --at iphoto=0.0512n,0.256n,0.512n --out build/light_sweep/gain1 -j 3 2>&1 || status=1; \
-	} | tee doc/light_sweep.txt; exit $$status
+	exit $$status; } | tee doc/light_sweep.txt
 
 # Gain mismatch and dark offset at slow_cold, 30 samples
 mismatch-cold: setup all
-	@status=0; { \
+	@{ status=0; \
 	  echo "Mismatch bench at slow_cold, 30 seeded samples"; \
 	  $(call RUN_NAME,$(EXTRACTED)); \
 	  echo; \
 	  signoff sim signoff/channel.toml mismatch --corner slow_cold --samples 30 \
 	    --out build/mismatch_cold -j 3 2>&1 || status=1; \
-	} | tee doc/mismatch_slow_cold.txt; exit $$status
+	exit $$status; } | tee doc/mismatch_slow_cold.txt
 
 # Shortest bench of each block at the crossings of the specification's ranges
 CROSSING_BENCHES = wake step gain loop startup pixel shifter overload powerdown read first_read sequencing
 
 crossings: setup all
-	@status=0; { \
+	@{ status=0; \
 	  echo "Block benches at the corner crossings"; \
 	  $(call RUN_NAME,$(EXTRACTED)); \
 	  echo; \
@@ -135,14 +140,34 @@ crossings: setup all
 	    --out build/crossings/shifter_ss -j 3 2>&1 || status=1; \
 	  signoff sim benches/extra.toml shifter --corner sf_cold,fs_cold \
 	    --out build/crossings/shifter_sf_fs -j 3 2>&1 || status=1; \
-	} | tee doc/crossings.txt; exit $$status
+	exit $$status; } | tee doc/crossings.txt
 
 # Contributors to the CDS noise, by the schematic's device names
 noise-split: setup netlists sequencer
-	@status=0; { \
+	@{ status=0; \
 	  echo "Noise split bench at tt, 27 and 85 C, input-referred contributors after the CDS weighting"; \
 	  $(call RUN_NAME,from the schematic); \
 	  echo; \
 	  signoff sim benches/extra.toml noise_core --corner tt --at temp=27,85 --schematic \
 	    --out build/noise_split -j 2 2>&1 || status=1; \
-	} | tee doc/noise_split.txt; exit $$status
+	exit $$status; } | tee doc/noise_split.txt
+
+# Datasheet waveforms at tt: read, wake-up and the 1 V step
+plots: setup all
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+	@{ status=0; \
+	  echo "Datasheet waveforms at tt (read, wake and step benches)"; \
+	  $(call RUN_NAME,$(EXTRACTED)); \
+	  echo; \
+	  signoff sim signoff/channel.toml read wake step --corner tt --out build/plots -j 3 2>&1 || status=1; \
+	  python3 scripts/plot_waveforms.py build/plots doc 2>&1 || status=1; \
+	exit $$status; } | tee doc/plots.txt
+
+# VDDL current of the clocked sequencer as kit transistors
+sequencer-current: setup all
+	@{ status=0; \
+	  echo "Sequencer current at tt, 20 MHz clock, kit transistors"; \
+	  $(call RUN_NAME,from the synthesised netlist); \
+	  echo; \
+	  signoff sim benches/extra.toml sequencer_current --corner tt --out build/sequencer_current 2>&1 || status=1; \
+	exit $$status; } | tee doc/sequencer_current.txt

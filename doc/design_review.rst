@@ -28,7 +28,9 @@ First review
      - Power-down holds RST and TX high, the sequencer restarts at cycle 100
        after PD falls, and VALID stays low until a complete read.
      - The read bench starts at PD release and measures the first complete
-       read (rows read_typical and read_corners).
+       read (rows read_typical and read_corners). The sequencer's testbench
+       asserts PD in every cycle and checks the power-down state, the restart
+       at cycle 100 and VALID (row logic_bench).
    * - R2
      - The column cannot reset to 0.85 V at slow_cold. It resets near
        0.65 V, so a 0.5 V swing ends near 0.15 V.
