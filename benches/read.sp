@@ -20,8 +20,14 @@
 
 .control
 set num_threads=1
-save v(COL) v(HOLD_R) v(HOLD_S) v(VALID) v(VDDL) v(VDD) i(vdd) i(vcl) v(xdut.SHR) v(xdut.SHS) v(xdut.EN)
+save v(COL) v(HOLD_R) v(HOLD_S) v(VALID) v(VDDL) v(VDD) i(vdd) i(vddl) i(vcl) v(xdut.SHR) v(xdut.SHS) v(xdut.EN)
+save v(xdut.RST) v(xdut.TX) v(xdut.xana.OUTB)
 tran 2n 11.9u
+
+* Write the waveforms for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata read_waveform.txt v(COL) v(HOLD_R) v(HOLD_S) v(VALID) v(xdut.SHR) v(xdut.SHS) v(xdut.EN) v(xdut.RST) v(xdut.TX) v(xdut.xana.OUTB)
 
 * Sample edges of the first complete read
 meas tran vlogic find v(VDDL) at=1u
@@ -51,11 +57,17 @@ meas tran ten_rise when v(xdut.EN)=$&halfa rise=last
 meas tran ten_fall when v(xdut.EN)=$&halfa fall=last
 meas tran ivdd avg i(vdd) from=$&ten_rise to=$&ten_fall
 meas tran ivclamp avg i(vcl) from=$&ten_rise to=$&ten_fall
+meas tran ivddl avg i(vddl) from=$&ten_rise to=$&ten_fall
 let supply_ua = abs(ivdd) * 1e6
 let vclamp_ua = -ivclamp * 1e6
 let read_us = (ten_fall - ten_rise) * 1e6
 print read_us
 print supply_ua
 print vclamp_ua
+
+* VDDL current of the control buffers and level shifters
+* The sequencer runs in d_cosim here, so its own current is not included.
+let vddl_controls_ua = abs(ivddl) * 1e6
+print vddl_controls_ua
 .endc
 .end

@@ -23,6 +23,11 @@ set num_threads=1
 save v(HOLD_S)
 tran 1n 6u
 
+* Write the waveform for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata step_waveform.txt v(HOLD_S)
+
 * Settling to 0.1% of the step, from the start of the column edge
 meas tran vbefore find v(HOLD_S) at=2.99u
 meas tran vafter find v(HOLD_S) at=6u

@@ -23,6 +23,11 @@ set num_threads=1
 save v(HOLD_S) v(EN) v(VCLAMP) v(VDD)
 tran 1n 7u
 
+* Write the waveform for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata wake_waveform.txt v(HOLD_S) v(EN) v(VCLAMP)
+
 * Time from the EN edge to 0.1% of the final held signal
 meas tran vsupply find v(VDD) at=1u
 let half = vsupply / 2
