@@ -20,6 +20,7 @@ all: netlists sequencer
 
 include rtl/rtl.mk
 include tb/tb.mk
+include flow/flow.mk
 
 # Leaf schematics to SPICE
 netlists: $(NETLISTS)

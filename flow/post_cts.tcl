@@ -1,0 +1,9 @@
+# Repair after the clock tree
+
+# Read the constraints again so that the ports count from the built tree
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
