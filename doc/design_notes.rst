@@ -431,3 +431,33 @@ added about 4.6 % to RREF, RDP and RDN in the extracted netlist, because the
 kit's model adds an end resistance at every head, so those resistors are
 drawn in a few long rows instead, which leaves 0.7 % and 0.35 %. Each case
 came from a one-thread KLayout DRC or an extraction of oma_input alone.
+
+Recorded sweeps hid their own failures
+--------------------------------------
+
+The make targets that record a sweep under doc/ ran their steps in a brace
+group piped into ``tee`` and then exited with a status variable set inside
+the group. The group runs in a subshell of the pipeline, so the variable never
+left it, and a failed ``signoff sim`` still ended the target with status 0.
+The Makefile now runs every recipe in bash with ``pipefail``, and each group
+exits with its own status, so a failed step fails the target after its output
+is recorded.
+
+Reset test read unknown bits as known
+-------------------------------------
+
+The first reset test used ``$isunknown`` on one bit of an array word chosen by
+loop variables, and Icarus 13 gave a wrong answer there. The test now compares
+each bit with 0 and 1 itself. Before it asserts PD it counts the unknown
+outputs of the netlist at power-up and stops with an error if there are none,
+so a test that cannot see an unknown fails instead of passing.
+
+Flow and the hand-placed clock gate
+-----------------------------------
+
+The ihp-sg13g2 platform of the stock flow lists sg13g2_lgcp_1 as a cell not to
+use. The RTL instantiates it by hand, and the flow keeps it and times its
+enable (48.4 ns of setup slack at the slow corner, ``make flow-bench``). PD is
+asynchronous and clears only the two synchroniser stages, so the SDC gives it
+no hold check and bounds it to one clock period. The fast corner's hold slack
+of 0.12 ns sits just above the repair margin of 0.1 ns that the flow is given.
