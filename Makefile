@@ -19,6 +19,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 all: netlists sequencer
 
 include rtl/rtl.mk
+include model/model.mk
 include tb/tb.mk
 include flow/flow.mk
 
