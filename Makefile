@@ -154,15 +154,17 @@ noise-split: setup netlists sequencer
 	    --out build/noise_split -j 2 2>&1 || status=1; \
 	exit $$status; } | tee doc/noise_split.txt
 
-# Datasheet waveforms at tt: read, wake-up and the 1 V step
+# Datasheet plots: read, wake-up and the 1 V step at tt, and the layout
 plots: setup all
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 	@{ status=0; \
-	  echo "Datasheet waveforms at tt (read, wake and step benches)"; \
+	  echo "Datasheet plots: read, wake and step benches at tt, and the layout of oma_core"; \
 	  $(call RUN_NAME,$(EXTRACTED)); \
 	  echo; \
 	  signoff sim signoff/channel.toml read wake step --corner tt --out build/plots -j 3 2>&1 || status=1; \
 	  python3 scripts/plot_waveforms.py build/plots doc 2>&1 || status=1; \
+	  echo "plot: layout"; \
+	  $(MAKE) --no-print-directory layout-image 2>&1 || status=1; \
 	exit $$status; } | tee doc/plots.txt
 
 # VDDL current of the clocked sequencer as kit transistors
