@@ -461,3 +461,45 @@ enable (48.4 ns of setup slack at the slow corner, ``make flow-bench``). PD is
 asynchronous and clears only the two synchroniser stages, so the SDC gives it
 no hold check and bounds it to one clock period. The fast corner's hold slack
 of 0.12 ns sits just above the repair margin of 0.1 ns that the flow is given.
+
+Pixel compresses above the gain-4 full scale
+--------------------------------------------
+
+The model's light sweep found the CDS nonlinearity at gain 1 at 8.49 % of the
+0.5 V full scale at tt (6.93 % at slow_cold, 3.90 % at fast_hot), against the
+0.5 % of the stretch row. Above about 25,000 electrons, which is the gain-4
+full-scale charge, the photodiode no longer empties into the floating
+diffusion. TX, with 3.3 V on its gate, leaves the photodiode at one threshold
+below its gate, and the NMOS reset device leaves FD only about 0.3 V above
+that level. Once FD has fallen that far, the two nodes share charge and the
+conversion gain roughly halves, so 0.5 V at gain 1 needs 3.2 times the
+gain-4 full-scale light. First reads at gain 1 with twice and four times that
+light gave 373.8 and 581.9 mV on the transistors against 373.2 and 581.6 mV
+from the model (first_read bench at tt, schematic), so the compression is
+the pixel's and not the model's. A reset device that takes FD to VDD (a PMOS
+on RSTB), or a lower high level of TX, would give FD about 0.6 V of swing
+before sharing starts. Neither was tried, and the row stays open in
+``signoff/pending``.
+
+Miller capacitor fault missed its plates
+----------------------------------------
+
+The second circuit fault was first drawn as Miller capacitors of a quarter
+of their area, by a patch to the layout script. With sides of 11.5 and 16 um
+the plates no longer reach the via stacks that the script places for the
+23 um capacitors, so the extracted capacitors float and the fault measured an
+open circuit instead of a small capacitor. The fault now shrinks the floating
+diffusion capacitor of the pixel to a tenth of its area. The model's
+conversion gain then rises from 10.21 to 18.81 uV per electron, FD resets
+above VDD, and the read_corners row fails (20.7 % at tt and 36.3 % at
+slow_cold, read bench on a patched copy).
+
+Model settles faster than the step bench
+----------------------------------------
+
+The model's settling of a 1 V step is 0.556 us at tt against 0.721 us from the
+step bench, because its loop is linear with two poles and does not slew. Its
+gain errors lie within 0.05 % of the gain bench's and its phase margins
+within 0.3 deg of the loop bench's. The model measures the loop with INP held
+by the clamp, because INP held only through 1 Gohm put the output at its
+lower rail at fast_hot.

@@ -1,1 +1,24 @@
 # Channel model build
+
+MODEL_CONFIG ?= signoff/channel.toml
+MODEL_RUN = build/model/run
+MODEL_DATA = $(MODEL_RUN)/spec/model/tt/model.json
+
+.PHONY: model-tt ptc linearity plot-setup
+
+# Model at tt, outside CI
+model-tt: setup all
+	@rm -rf $(MODEL_RUN)
+	signoff sim $(MODEL_CONFIG) model --corner tt --out $(MODEL_RUN)
+	@test -s $(MODEL_DATA) || { echo "model run left no $(MODEL_DATA)"; exit 1; }
+
+plot-setup:
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+
+# Photon transfer curve
+ptc: model-tt plot-setup
+	python3 model/plots.py ptc $(MODEL_DATA) build/model/ptc.csv doc/ptc.png
+
+# Linearity at gains 1 and 4
+linearity: model-tt plot-setup
+	python3 model/plots.py linearity $(MODEL_DATA) build/model/linearity.csv doc/linearity.png
