@@ -81,9 +81,11 @@ layout: build/xschem/oma_core.spice
 	@test -s build/layout/oma_core_drawn.gds || { cat build/layout/magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/rppd_block.py build/layout/oma_core_drawn.gds build/layout/oma_core.gds
 
+LAYOUT_IMAGE = KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/oma_core_image.py \
+  -rd input=build/layout/oma_core.gds -rd output=doc/oma_core_layout.png
+
 layout-image: layout
-	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/oma_core_image.py \
-	  -rd input=build/layout/oma_core.gds -rd output=doc/oma_core_layout.png
+	$(LAYOUT_IMAGE)
 
 # Sweeps outside CI
 # Each records what signoff sim printed, failures too, under doc/, with the
@@ -164,7 +166,7 @@ plots: setup all
 	  signoff sim signoff/channel.toml read wake step --corner tt --out build/plots -j 3 2>&1 || status=1; \
 	  python3 scripts/plot_waveforms.py build/plots doc 2>&1 || status=1; \
 	  echo "plot: layout"; \
-	  $(MAKE) --no-print-directory layout-image 2>&1 || status=1; \
+	  $(LAYOUT_IMAGE) 2>&1 || status=1; \
 	exit $$status; } | tee doc/plots.txt
 
 # VDDL current of the clocked sequencer as kit transistors

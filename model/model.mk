@@ -6,10 +6,14 @@ MODEL_DATA = $(MODEL_RUN)/spec/model/tt/model.json
 
 .PHONY: model-tt ptc linearity plot-setup
 
-# Model at tt, outside CI
+# Model at tt, outside CI, recorded under doc/
 model-tt: setup all
 	@rm -rf $(MODEL_RUN)
-	signoff sim $(MODEL_CONFIG) model --corner tt --out $(MODEL_RUN)
+	@{ echo "Channel model at tt"; \
+	  $(call RUN_NAME,$(EXTRACTED)); \
+	  echo; \
+	  signoff sim $(MODEL_CONFIG) model --corner tt --out $(MODEL_RUN) 2>&1; \
+	} | tee doc/model_tt.txt
 	@test -s $(MODEL_DATA) || { echo "model run left no $(MODEL_DATA)"; exit 1; }
 
 plot-setup:

@@ -46,7 +46,8 @@ def ptc(record, data, image):
 
     # Signal and shot noise through the pixel's own transfer
     # The light sweep gives the column swing at each charge, and the shot
-    # noise of each segment passes with that segment's conversion gain.
+    # noise passes with the local conversion gain, interpolated between the
+    # slopes of the sweep's segments.
     copies = sorted(record["copies"], key=lambda copy: copy["electrons"])
     swept = np.array([copy["electrons"] for copy in copies])
     swing = np.array([copy["swing"] for copy in copies])
@@ -55,8 +56,8 @@ def ptc(record, data, image):
     gain_uv = record["conversion_gain_uv_per_e"]
     charge = np.logspace(1, np.log10(swept[-1]), 80)
     signal_mv = 1e3 * (np.interp(charge, swept, swing) - swing[0])
-    segment = np.clip(np.searchsorted(swept, charge) - 1, 0, len(slope_uv) - 1)
-    shot_uv = slope_uv[segment] * np.sqrt(charge)
+    middle = 0.5 * (swept[1:] + swept[:-1])
+    shot_uv = np.interp(charge, middle, slope_uv) * np.sqrt(charge)
     total_uv = np.hypot(read_uv, shot_uv)
     source = f"model run {record['folder']} at {record['corner']}, commit {commit()}"
     write_csv(data, ["electrons", "signal_mv", "shot_uv", "read_uv", "total_uv"],
