@@ -42,6 +42,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 setup:
 	@mkdir -p "$(HOME)/.xschem"
 	@python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet pytest
+	@python3 -c "import numpy" 2>/dev/null || python3 -m pip install --quiet numpy
 
 test: setup all
 	python3 -m pytest -q tests
