@@ -326,54 +326,8 @@ Corner crossings
 the specification's ranges allow, with the extracted amplifier core, and keeps
 what signoff printed, failures too, in the crossing record under doc/. The
 run on commit 66a9d93 held every row at every crossing, and no run failed.
-The table gives each block's worst figure over the crossings and where it
-fell.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Worst at the crossings
-     - Where
-   * - Wake-up, gain 4
-     - 0.963 us
-     - ss, 3.0 V, 85 C
-   * - Settling of a 1 V step, gain 4
-     - 0.886 us
-     - ss, 3.0 V, 85 C
-   * - Gain error, gain 1 / gain 4
-     - 0.238 / 0.347 %
-     - ff, 3.0 V, 85 C
-   * - Phase margin, gain 1 / gain 4
-     - 54.6 / 80.7 deg
-     - ff, 3.0 V, -20 C
-   * - Bias start-up
-     - 0.560 us
-     - ss, 3.0 V, 85 C
-   * - Pixel swing
-     - 1.023 V
-     - ss, 3.0 V, 85 C
-   * - Level shifter delay
-     - 5.25 ns
-     - ss, 3.0 V, 85 C
-   * - Level shifter delay, VDD 3.6 V, VDDL 1.08 V, -20 C
-     - 3.40 / 3.07 / 2.87 ns
-     - ss / sf / fs
-   * - Overload CDS output, gain 4 / gain 1
-     - 1752 / 1030 mV
-     - ss, 3.0 V, 85 C
-   * - Power-down current, clock stopped
-     - 0.694 uA
-     - ff, 3.0 V, 85 C
-   * - Full read, CDS error
-     - 0.352 %
-     - ff, 3.0 V, 85 C
-   * - First read at 10 % light, gain 1, CDS error
-     - 0.313 %
-     - ss, 3.0 V, 85 C
-   * - Read after VCLAMP came up first, CDS error
-     - 0.352 %
-     - ff, 3.0 V, 85 C
+The datasheet, section Corners and crossings, gives each block's worst
+figure over the crossings and where it fell.
 
 The tt runs with wcs and bcs passives are no worse than these, and the noise and
 mismatch rows, which the specification sets at tt, were not run there. Three
@@ -480,6 +434,19 @@ the pixel's and not the model's. A reset device that takes FD to VDD (a PMOS
 on RSTB), or a lower high level of TX, would give FD about 0.6 V of swing
 before sharing starts. Neither was tried, and the row stays open in
 ``signoff/pending``.
+
+Dark level of 25 mV on the column
+---------------------------------
+
+The model's light sweep also found that the column moves by 25.2 mV between
+the two samples at zero light (pixel run of the model at tt), so the CDS
+output carries a dark level of about 25 mV at gain 1 and 101 mV at gain 4.
+It is the same for every column and leaves the rows, which compare the CDS
+output with the column swing, untouched, but it takes a tenth of the gain-4
+range. The rows' benches drive the column from a source, which is why they
+did not show it. The cause was not traced. The charge that TX's channel
+leaves on FD when it turns off, and transfer through TX below threshold
+while it is high, are the candidates.
 
 Miller capacitor fault missed its plates
 ----------------------------------------

@@ -38,19 +38,7 @@ module sequencer_reset_tb;
         return "clock stopped at power-up";
     endfunction
 
-    function automatic string output_name(int index);
-        case (index)
-            8: return "en";
-            7: return "sel";
-            6: return "rst";
-            5: return "tx";
-            4: return "clamp";
-            3: return "shr";
-            2: return "shs";
-            1: return "g4";
-            default: return "valid";
-        endcase
-    endfunction
+    `include "output_names.svh"
 
     // Test a bit for X or Z
     // Icarus 13 gives a wrong $isunknown on a bit of an array word picked by variables, so the bits

@@ -82,19 +82,7 @@ module sequencer_tb;
         return "netlist";
     endfunction
 
-    function automatic string output_name(int index);
-        case (index)
-            8: return "en";
-            7: return "sel";
-            6: return "rst";
-            5: return "tx";
-            4: return "clamp";
-            3: return "shr";
-            2: return "shs";
-            1: return "g4";
-            default: return "valid";
-        endcase
-    endfunction
+    `include "output_names.svh"
 
     // Work out the outputs of a cycle
     // After a release the sequencer enters at cycle 100 with the power-down levels, and EN, SEL and

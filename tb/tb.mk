@@ -27,14 +27,14 @@ $(TB_NETLIST): $(SEQUENCER_NETLIST)
 
 # Compile with the kit models
 # The Icarus log keeps the kit models' "sorry" lines about ifnone paths.
-$(TB_BENCH): tb/sequencer_tb.sv rtl/read_sequencer.sv $(TB_NETLIST) tb/tb.mk
+$(TB_BENCH): tb/sequencer_tb.sv tb/output_names.svh rtl/read_sequencer.sv $(TB_NETLIST) tb/tb.mk
 	@mkdir -p $(TB_BUILD)
-	iverilog -g2012 -s sequencer_tb -o $@ tb/sequencer_tb.sv rtl/read_sequencer.sv $(TB_NETLIST) \
+	iverilog -g2012 -I tb -s sequencer_tb -o $@ tb/sequencer_tb.sv rtl/read_sequencer.sv $(TB_NETLIST) \
 	  $(STDCELL_VERILOG) 2> $(TB_BUILD)/sequencer_tb_iverilog.log \
 	  || { cat $(TB_BUILD)/sequencer_tb_iverilog.log; rm -f $@; exit 1; }
 
-$(TB_RESET): tb/sequencer_reset_tb.sv $(SEQUENCER_NETLIST) tb/tb.mk
+$(TB_RESET): tb/sequencer_reset_tb.sv tb/output_names.svh $(SEQUENCER_NETLIST) tb/tb.mk
 	@mkdir -p $(TB_BUILD)
-	iverilog -g2012 -s sequencer_reset_tb -o $@ tb/sequencer_reset_tb.sv $(SEQUENCER_NETLIST) \
+	iverilog -g2012 -I tb -s sequencer_reset_tb -o $@ tb/sequencer_reset_tb.sv $(SEQUENCER_NETLIST) \
 	  $(STDCELL_VERILOG) 2> $(TB_BUILD)/sequencer_reset_tb_iverilog.log \
 	  || { cat $(TB_BUILD)/sequencer_reset_tb_iverilog.log; rm -f $@; exit 1; }
