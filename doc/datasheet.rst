@@ -708,17 +708,20 @@ read does not have it.
 Linearity and photon transfer
 -----------------------------
 
-The model's light sweep gives the CDS output against the signal charge at
-both gains (run model-plots at tt, script ``model/plots.py``). Up to the gain-4 full-scale charge of about
-25,000 electrons the response is close to a straight line, with 2.36 % of
-nonlinearity at gain 4. Above it the photodiode no longer empties into the
-floating diffusion but shares charge with it, so the conversion gain roughly
-halves, and 0.5 V at gain 1 takes about 3.2 times the gain-4 full-scale
-light. The nonlinearity at gain 1 is therefore 8.49 % of the 0.5 V full scale
-at tt, and the stretch row of 0.5 % is not met. At zero light the column
-still moves by 25.2 mV between the two samples at tt (the model's pixel run),
-so the CDS output has a dark level of about 25 mV at gain 1 and 101 mV at
-gain 4, which is common to every column. Its cause was not traced.
+The model's light sweep gives the CDS output against the signal charge at both
+gains (run model-plots at tt, script ``model/plots.py``). Up to the gain-4
+full-scale charge of about 25,000 electrons the nonlinearity at gain 4 is
+2.36 % of its 1 V full scale, most of it at low light. Above that charge the photodiode
+no longer empties into the floating diffusion but shares charge with it, so
+the conversion gain roughly halves, and 0.5 V at gain 1 takes about 3.2 times
+the gain-4 full-scale light. The nonlinearity at gain 1 is therefore 8.49 % of
+the 0.5 V full scale at tt, and the stretch row of 0.5 % is not met. Three
+changes of the pixel (a PMOS reset, a drain-side PMOS select and a wider TX)
+brought it to 2.0 % at best on the transistors (run pixel-attempts) and were
+not adopted. At zero light the column still moves by 25.2 mV between the two
+samples at tt (the model's pixel run), so the CDS output has a dark level of
+about 25 mV at gain 1 and 101 mV at gain 4, which is common to every column.
+Its cause was not traced.
 
 The photon-transfer curve adds the photodiode's shot noise, through the
 local conversion gain of the light sweep, to the model's read noise. The shot
@@ -826,3 +829,6 @@ Runs
    * - model-plots
      - ``make ptc linearity``
      - 84aacf9
+   * - pixel-attempts
+     - ``signoff sim signoff/channel.toml first_read --corner tt`` at five lights on scratch copies with a changed pixel, kept as the pixel attempts record in doc/
+     - d615833

@@ -430,10 +430,47 @@ conversion gain roughly halves, so 0.5 V at gain 1 needs 3.2 times the
 gain-4 full-scale light. First reads at gain 1 with twice and four times that
 light gave 373.8 and 581.9 mV on the transistors against 373.2 and 581.6 mV
 from the model (first_read bench at tt, schematic), so the compression is
-the pixel's and not the model's. A reset device that takes FD to VDD (a PMOS
-on RSTB), or a lower high level of TX, would give FD about 0.6 V of swing
-before sharing starts. Neither was tried, and the row stays open in
-``signoff/pending``.
+the pixel's and not the model's.
+
+Three changes of the pixel were tried on scratch copies of commit d615833,
+each with the first_read bench at tt, gain 1 and five lights, and kept in
+the pixel attempts record under doc/. The figure below is the largest
+deviation from the best line through the lights whose output stays within
+0.5 V, as a share of 0.5 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pixel
+     - Column reset level
+     - Nonlinearity
+   * - As built (NMOS reset, NMOS select, TX 0.3/0.45 um)
+     - 1.636 V
+     - 8.27 % (four lights)
+   * - Attempt 1: PMOS reset on RSTB, FD resets to VDD
+     - 2.133 V
+     - 3.37 % (three lights)
+   * - Attempt 2: attempt 1 and a PMOS select between VDD and the follower's
+       drain
+     - 2.183 V
+     - 2.04 % (three lights)
+   * - Attempt 3: attempt 2 and TX at 1.2/0.45 um
+     - 2.181 V
+     - 2.04 % (three lights), 2.43 % (five lights)
+
+The PMOS reset removes the charge sharing at high light. With the NMOS
+select, the column could not follow FD near its new reset level, because the
+select device's own threshold limits COL, and the drain-side PMOS select
+removes that limit. What remains lies at low light. In attempt 3 the first
+quarter of the gain-1 range moved the column by 91 mV and each later quarter
+by about 122 mV, which points to the charge transfer through TX ending below
+threshold, where a small signal is not fully moved in the ten cycles of
+transfer. The capacitor photodiode has no pinned potential to end the
+transfer, and the reset and transfer pulses of the read sequence are equally
+long, so none of the three changes reaches 0.5 %. None was adopted, because
+each changes the pixel's ports and column levels for every read bench while
+still missing the row by a factor of four. The row stays open in
+``signoff/pending`` with these figures.
 
 Dark level of 25 mV on the column
 ---------------------------------
