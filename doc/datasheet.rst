@@ -806,7 +806,7 @@ Runs
      - Command
      - Commit
    * - CI
-     - ``.ci/run`` (``make test``) in a fresh clone with an empty HOME, 13 min on 8 cores
+     - ``.ci/run`` (``make test``) in a fresh clone with an empty HOME, 13 min on 8 cores, repeated on commit ea9e41f with the same table
      - f49165f
    * - crossings
      - ``make crossings``

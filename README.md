@@ -21,7 +21,7 @@ CLK, PD, GAIN (VDDL) --[read_sequencer]-- 8 x [level_shifter] -- EN SEL RST TX C
 
 ## Results
 
-The figures below were made by one CI run of `make test` on commit f49165f, in a fresh clone with an empty HOME. Each is the worst over tt, slow_cold and fast_hot unless the row names a corner. The View column says what was simulated. "Extracted core" means that the amplifier core (oma_core, with both strings and their switches) is the netlist that Magic extracts from its layout, while the other blocks are schematics with the kit's junction areas and estimated wire loads. "Model" rows come from the Python model of the channel, whose parameters come from block runs at each corner. The Run column names a run in the datasheet's table of runs. The datasheet (regent-column readout channel, section Performance) gives every row, the supply currents, the crossings, the mismatch spread, the noise contributors and the plots.
+The figures below were made by one CI run of `make test` on commit f49165f, in a fresh clone with an empty HOME, which took 13 minutes on 8 cores. A second run on commit ea9e41f, after changes to the documents, the testbench's include file and the pending list, gave the same table. Each is the worst over tt, slow_cold and fast_hot unless the row names a corner. The View column says what was simulated. "Extracted core" means that the amplifier core (oma_core, with both strings and their switches) is the netlist that Magic extracts from its layout, while the other blocks are schematics with the kit's junction areas and estimated wire loads. "Model" rows come from the Python model of the channel, whose parameters come from block runs at each corner. The Run column names a run in the datasheet's table of runs. The datasheet (regent-column readout channel, section Performance) gives every row, the supply currents, the crossings, the mismatch spread, the noise contributors and the plots.
 
 `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` both end in SIGNOFF PASS, and every binding row is met. The stretch row for the CDS nonlinearity at gain 1 is printed and missed. It gates nothing, and `signoff/pending` lists it with its cause, which is the pixel's compression above the gain-4 full-scale charge. The pending list also records that the specification's request for project scripts of two layout rules is left to the kit's DRC deck, which the sign-off runs.
 
