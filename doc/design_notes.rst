@@ -506,4 +506,7 @@ step bench, because its loop is linear with two poles and does not slew. Its
 gain errors lie within 0.05 % of the gain bench's and its phase margins
 within 0.3 deg of the loop bench's. The model measures the loop with INP held
 by the clamp, because INP held only through 1 Gohm put the output at its
-lower rail at fast_hot.
+lower rail at fast_hot. Output B's resistance is measured open loop, but
+output A's is given in closed loop, because an open-loop extraction of it
+gave more than the string's own resistance, which is not physical. The cause
+was not found.
