@@ -25,14 +25,23 @@ xctl VDD 0 VDDL EN_L SEL_L RST_L TX_L CLAMP_L SHR_L SHS_L G4_L
 
 .control
 set num_threads=1
-save i(vseq) i(vddl)
+save i(vseq) i(vddl) v(TX_L) v(VDDL)
 tran 1n 1.6u
 
+* Show that the sequencer runs
+* TX falls at cycle 110 after the restart at 100, about 0.9 us here. Without
+* that edge the measure fails, and with it the run.
+meas tran vlogic find v(VDDL) at=0.5u
+let half = vlogic / 2
+meas tran tx_fall when v(TX_L)=$&half fall=1
+let tx_fall_us = tx_fall * 1e6
+print tx_fall_us
+
 * Average over 20 clock cycles after the release
-* The window holds the restart at cycle 100, TX falling at 110 and the sleep edges at 112.
+* The window holds the restart at cycle 100 and TX falling at 110. EN and SEL stay low until the next wake.
 meas tran i_seq avg i(vseq) from=0.55u to=1.55u
 meas tran i_logic avg i(vddl) from=0.55u to=1.55u
-let sequencer_ua = abs(i_seq) * 1e6
+let sequencer_ua = abs(i_seq) * 1e6 + 0 * tx_fall
 let buffers_ua = abs(i_logic) * 1e6
 print sequencer_ua
 print buffers_ua

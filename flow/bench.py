@@ -36,48 +36,46 @@ class BenchError(Exception):
     pass
 
 
+def matched_lines(text, prefix, pattern):
+    """Yield the groups of every line that starts with the prefix."""
+    for line in text.splitlines():
+        if not line.startswith(prefix + " "):
+            continue
+        match = pattern.fullmatch(line.strip())
+        if not match:
+            raise BenchError(f"garbled {prefix} line: {line!r}")
+        yield match.groups()
+
+
+def collect(pairs, names, label, report):
+    """Return {name: value} with each of the names exactly once."""
+    found = {}
+    for name, value in pairs:
+        if name not in names:
+            raise BenchError(f"unknown {label} {name!r}")
+        if name in found:
+            raise BenchError(f"{label} {name} printed twice")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{report} lacks {', '.join(missing)}")
+    return found
+
+
 def parse_slack(text, corner):
     """Return {kind: slack in ns} from one corner's session."""
-    found = {}
-    for line in text.splitlines():
-        if not line.startswith("slack "):
-            continue
-        match = SLACK_LINE.fullmatch(line.strip())
-        if not match:
-            raise BenchError(f"garbled slack line: {line!r}")
-        name, kind, value = match.groups()
+    pairs = []
+    for name, kind, value in matched_lines(text, "slack", SLACK_LINE):
         if name != corner:
             raise BenchError(f"slack of corner {name} in the {corner} report")
-        if kind not in KINDS:
-            raise BenchError(f"unknown slack kind {kind!r}")
-        if kind in found:
-            raise BenchError(f"{corner} {kind} slack printed twice")
-        found[kind] = float(value)
-    missing = [kind for kind in KINDS if kind not in found]
-    if missing:
-        raise BenchError(f"{corner} report lacks {', '.join(missing)} slack")
-    return found
+        pairs.append((kind, float(value)))
+    return collect(pairs, KINDS, f"{corner} slack", f"{corner} report")
 
 
 def parse_counts(text):
     """Return {check: count} from the layout session."""
-    found = {}
-    for line in text.splitlines():
-        if not line.startswith("count "):
-            continue
-        match = COUNT_LINE.fullmatch(line.strip())
-        if not match:
-            raise BenchError(f"garbled count line: {line!r}")
-        name, value = match.groups()
-        if name not in COUNTS:
-            raise BenchError(f"unknown count {name!r}")
-        if name in found:
-            raise BenchError(f"count {name} printed twice")
-        found[name] = int(value)
-    missing = [name for name in COUNTS if name not in found]
-    if missing:
-        raise BenchError(f"layout report lacks {', '.join(missing)}")
-    return found
+    pairs = [(name, int(value)) for name, value in matched_lines(text, "count", COUNT_LINE)]
+    return collect(pairs, list(COUNTS), "count", "layout report")
 
 
 def figures(slacks, counts):

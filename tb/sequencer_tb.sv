@@ -297,6 +297,26 @@ module sequencer_tb;
         $display("%s: done, %0d failures so far", step, total_failures());
     endtask
 
+    // Stop the clock for 1 us while PD is high, then restart and release
+    typedef enum {NO_EDGE, FALLING, RISING} stop_edge_type;
+
+    task automatic stop_clock(input int cycle, input int pd_delay, input stop_edge_type stop_edge,
+                              input int stop_delay, input int edges_after, input int release_delay,
+                              input string name, input int periods);
+        check_name = name;
+        reach(cycle, 1'b1);
+        #(pd_delay) set_pd(1'b1);
+        if (stop_edge == FALLING) @(negedge clk);
+        if (stop_edge == RISING) @(posedge clk);
+        #(stop_delay) clock_running = 1'b0;
+        #1000 clock_running = 1'b1;
+        repeat (edges_after) @(posedge clk);
+        #(release_delay) set_pd(1'b0);
+        check_name = {"restart after ", name};
+        reach(WAKE, 1'b0);
+        repeat (periods) reach(PERIOD - 1, 1'b1);
+    endtask
+
     initial begin
         string gains;
 
@@ -340,47 +360,15 @@ module sequencer_tb;
         end
         report_step("pd sweep before the first complete read");
 
-        // Stop the clock low in power-down
+        // Stop the clock low and high in power-down
         $display("clock stop: CLK stopped low, then high, while PD is high");
-        reach(70, 1'b1);
-        check_name = "PD at cycle 70, clock stopped low";
-        #5 set_pd(1'b1);
-        @(negedge clk);
-        #5 clock_running = 1'b0;
-        #1000 clock_running = 1'b1;
-        repeat (5) @(posedge clk);
-        #20 set_pd(1'b0);
-        check_name = "restart after the clock stopped low";
-        reach(WAKE, 1'b0);
-        reach(PERIOD - 1, 1'b1);
-        reach(PERIOD - 1, 1'b1);
-
-        // Stop the clock high in power-down
-        check_name = "PD at cycle 105, clock stopped high";
-        reach(105, 1'b1);
-        #30 set_pd(1'b1);
-        @(posedge clk);
-        #5 clock_running = 1'b0;
-        #1000 clock_running = 1'b1;
-        repeat (3) @(posedge clk);
-        #40 set_pd(1'b0);
-        check_name = "restart after the clock stopped high";
-        reach(WAKE, 1'b0);
-        reach(PERIOD - 1, 1'b1);
+        stop_clock(70, 5, FALLING, 5, 5, 20, "PD at cycle 70, clock stopped low", 2);
+        stop_clock(105, 30, RISING, 5, 3, 40, "PD at cycle 105, clock stopped high", 1);
 
         // Assert PD in the high phase and stop the clock at once
         // The latch of the clock gate is closed while CLK is high, so the gated clock stays high
         // through the stop and falls with CLK. It must never rise.
-        check_name = "PD at cycle 20 in the high phase, clock stopped high";
-        reach(20, 1'b1);
-        #5 set_pd(1'b1);
-        #3 clock_running = 1'b0;
-        #1000 clock_running = 1'b1;
-        repeat (4) @(posedge clk);
-        #15 set_pd(1'b0);
-        check_name = "restart after PD in the high phase";
-        reach(WAKE, 1'b0);
-        reach(PERIOD - 1, 1'b1);
+        stop_clock(20, 5, NO_EDGE, 3, 4, 15, "PD at cycle 20 in the high phase, clock stopped high", 1);
         report_step("clock stop");
 
         // Print the results
