@@ -60,7 +60,7 @@ VCLAMP must never rise above VDD + 0.3 V. Above that level the clamp
 switch's junctions conduct and VCLAMP back-powers VDD. With VDD held at 0 V
 and VCLAMP at 1.8 V, VCLAMP delivers 238 uA at tt, 214 uA at slow_cold and
 276 uA at fast_hot, and nearly all of it leaves through VDD (sequencing bench,
-run CI). The channel
+extracted core, run CI). The channel
 reads normally once VDD is up, and the sequencing row holds that first read
 within 1 %. The other pins are limited by the kit's ratings of its 3.3 V
 devices (VDD domain) and of the standard cells (VDDL domain).
@@ -391,8 +391,8 @@ the table of runs at the end.
      - CI
 
 The full read uses the light that gives 250 mV on COL at tt
-(iphoto = 0.512 nA on 20 fF). The same light gives 249.1, 200.7 and 277.0 mV on COL at
-tt, slow_cold and fast_hot. The noise figure is an estimate from ``.noise``
+(iphoto = 0.512 nA on 20 fF). The same light gives 249.1, 200.7 and 277.0 mV
+on COL at tt, slow_cold and fast_hot (read bench, extracted core, run CI). The noise figure is an estimate from ``.noise``
 with the 4 sin^2(pi f T) weighting of the CDS, because ngspice has no
 periodic noise analysis. Its bench keeps RST high so that the floating
 diffusion has an operating point, which a read does not do, so the figure is
@@ -455,7 +455,8 @@ densities through the chain with the 4 sin^2(pi f T) weighting. The model's
 settled mid-scale CDS output (gain 4, half the gain-4 full-scale light) is
 compared with one transistor read at the same corner, which is the
 model_agreement row. The table gives the model's figures and, beside them,
-the bench that measures the same figure on the transistors (run CI).
+the bench that measures the same figure on the transistors with the
+extracted core (run CI).
 
 .. list-table::
    :header-rows: 1
@@ -526,7 +527,9 @@ does not slew. Its noise leaves out the reset device, which the noise bench
 has because it keeps RST high. Without the 95.4 uV of that device in the
 noise split, the bench's 236.1 uV at tt becomes about 216 uV. The second planted circuit fault (the floating diffusion
 capacitor at a tenth of its area) raises the model's conversion gain from
-10.21 to 18.81 uV per electron, and the read_corners row catches it.
+10.21 to 18.81 uV per electron (model bench at tt on a patched copy of the
+tree, a development run that was not kept as a record), and the read_corners
+row catches it in the faults check of run CI.
 
 Supply currents
 ---------------
@@ -547,13 +550,16 @@ Supply currents
      - about 10.3 uA at tt, of which 10.2 uA is the sequencer
      - 14.4 nA at tt, 690.8 nA at fast_hot
 
-The VDDL current of a read has two parts. The control buffers and level
+The awake figures come from the read bench and the power-down figures from
+the powerdown bench, both with the extracted core (run CI). The VDDL current
+of a read has two parts. The control buffers and level
 shifters draw 0.055 uA (read bench, tt), where the sequencer runs in
 d_cosim and draws nothing. The sequencer itself, as kit transistors with a
 20 MHz clock, draws 10.2 uA at tt (sequencer current bench, run
 sequencer-current). With the clock left running in power-down the channel
 draws 1.02 uA at tt, because the synchroniser still sees the clock, so the
-power-down figure holds only with the clock stopped.
+power-down figure holds only with the clock stopped (powerdown bench with the
+clock running, schematic, a development run after commit 599c82a).
 
 Corners and crossings
 ---------------------
@@ -563,7 +569,7 @@ crossings of the specification's ranges (ss at 3.0 V and 85 C, ff at 3.6 V
 and -20 C, ff at 3.0 V and 85 C, tt with wcs and with bcs passives, and the
 level shifter's VDD 3.6 V and VDDL 1.08 V at -20 C in ss, sf and fs). Every
 row held at every crossing. The table gives each figure's worst crossing (run
-crossings).
+crossings, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -618,7 +624,7 @@ Mismatch and column offset
 --------------------------
 
 The mismatch bench draws the kit's mismatch for 30 fixed seeds and reads the
-gain at gain 4 from two column steps. The output NMOS pair of the amplifier
+gain at gain 4 from two column steps, with the extracted core. The output NMOS pair of the amplifier
 dominates the spread.
 
 .. list-table::
@@ -717,9 +723,10 @@ the conversion gain roughly halves, and 0.5 V at gain 1 takes about 3.2 times
 the gain-4 full-scale light. The nonlinearity at gain 1 is therefore 8.49 % of
 the 0.5 V full scale at tt, and the stretch row of 0.5 % is not met. Three
 changes of the pixel (a PMOS reset, a drain-side PMOS select and a wider TX)
-brought it to 2.0 % at best on the transistors (run pixel-attempts) and were
-not adopted. At zero light the column still moves by 25.2 mV between the two
-samples at tt (the model's pixel run), so the CDS output has a dark level of
+brought it to 2.0 % at best on the transistors, with the extracted core (run
+pixel-attempts), and were not adopted. At zero light the column still moves by
+25.2 mV between the two samples at tt (the model's pixel run on the
+transistors, runs CI and model-plots), so the CDS output has a dark level of
 about 25 mV at gain 1 and 101 mV at gain 4, which is common to every column.
 Its cause was not traced.
 
@@ -740,8 +747,8 @@ The read below starts at the release of PD at 1 us. The sequencer restarts
 at cycle 100, opens SHR and SHS on its first edge and wakes the channel at
 cycle 0, about 6.1 us. OUTB swings to about 3.1 V while the amplifier wakes,
 with both hold switches open, and returns before SHR closes. The plots come
-from the read, wake and step benches at tt (run plots, script
-``scripts/plot_waveforms.py``).
+from the read, wake and step benches at tt with the extracted core (run
+plots, script ``scripts/plot_waveforms.py``).
 
 .. image:: read_waveform.png
    :alt: Read at full-scale light and gain 4
@@ -756,7 +763,7 @@ Sequencer
 ---------
 
 The read sequencer synthesises to 90 sg13g2 cells, among them 18 flip-flops
-and one clock gate. Its testbench runs the RTL and the synthesised netlist
+and one clock gate (Yosys statistics of the build in run CI). Its testbench runs the RTL and the synthesised netlist
 side by side in Icarus and checks every output twice in every cycle against a
 reference written from the read sequence above. It asserts PD in every cycle of a period,
 between clock edges as well, releases it after 0, 1 or 3 edges, changes GAIN
@@ -786,11 +793,11 @@ Layout
 ------
 
 The amplifier core is drawn in Magic by ``layout/oma_core.tcl`` and
-``layout/oma_input.tcl`` and measures 245 by 198 um. The output stage's A and
+``layout/oma_input.tcl`` and measures 245 by 198 um as drawn. The output stage's A and
 B devices are interleaved ABBA with their cascodes alike, the two strings
 alternate unit by unit between a dummy at each end, and both input pairs are
-placed BAAB about one axis. The core has no DRC error in the kit's deck and
-matches its schematic in LVS (90 devices, ``signoff/core.toml``). The plot is
+placed BAAB about one axis. In run CI the core has no DRC error in the kit's
+deck and matches its schematic in LVS (90 devices, ``signoff/core.toml``). The plot is
 drawn by ``layout/oma_core_image.py`` (run plots).
 
 .. image:: oma_core_layout.png
@@ -822,7 +829,7 @@ Runs
      - 84aacf9
    * - sequencer-current
      - ``make sequencer-current``
-     - 84aacf9
+     - f49e260
    * - plots
      - ``make plots``
      - 84aacf9

@@ -411,17 +411,19 @@ Flow and the hand-placed clock gate
 
 The ihp-sg13g2 platform of the stock flow lists sg13g2_lgcp_1 as a cell not to
 use. The RTL instantiates it by hand, and the flow keeps it and times its
-enable (48.4 ns of setup slack at the slow corner, ``make flow-bench``). PD is
+enable (48.4 ns of setup slack at the slow corner, routed sequencer, in a
+development run of ``make flow-bench``). PD is
 asynchronous and clears only the two synchroniser stages, so the SDC gives it
 no hold check and bounds it to one clock period. The fast corner's hold slack
-of 0.12 ns sits just above the repair margin of 0.1 ns that the flow is given.
+of 0.12 ns (CI run on commit f49165f) sits just above the repair
+margin of 0.1 ns that the flow is given.
 
 Pixel compresses above the gain-4 full scale
 --------------------------------------------
 
 The model's light sweep found the CDS nonlinearity at gain 1 at 8.49 % of the
-0.5 V full scale at tt (6.93 % at slow_cold, 3.90 % at fast_hot), against the
-0.5 % of the stretch row. Above about 25,000 electrons, which is the gain-4
+0.5 V full scale at tt (6.93 % at slow_cold, 3.90 % at fast_hot, model bench
+in the CI run on commit f49165f), against the 0.5 % of the stretch row. Above about 25,000 electrons, which is the gain-4
 full-scale charge, the photodiode no longer empties into the floating
 diffusion. TX, with 3.3 V on its gate, leaves the photodiode at one threshold
 below its gate, and the NMOS reset device leaves FD only about 0.3 V above
@@ -429,12 +431,14 @@ that level. Once FD has fallen that far, the two nodes share charge and the
 conversion gain roughly halves, so 0.5 V at gain 1 needs 3.2 times the
 gain-4 full-scale light. First reads at gain 1 with twice and four times that
 light gave 373.8 and 581.9 mV on the transistors against 373.2 and 581.6 mV
-from the model (first_read bench at tt, schematic), so the compression is
+from the model (first_read bench at tt with the extracted core, development
+runs), so the compression is
 the pixel's and not the model's.
 
 Three changes of the pixel were tried on scratch copies of commit d615833,
-each with the first_read bench at tt, gain 1 and five lights, and kept in
-the pixel attempts record under doc/. The figure below is the largest
+each with the first_read bench at tt, gain 1 and five lights, with the
+extracted core and the changed pixel schematic, and kept in the pixel
+attempts record under doc/. The figure below is the largest
 deviation from the best line through the lights whose output stays within
 0.5 V, as a share of 0.5 V.
 
@@ -476,7 +480,8 @@ Dark level of 25 mV on the column
 ---------------------------------
 
 The model's light sweep also found that the column moves by 25.2 mV between
-the two samples at zero light (pixel run of the model at tt), so the CDS
+the two samples at zero light (pixel run of the model at tt, CI run on
+commit f49165f), so the CDS
 output carries a dark level of about 25 mV at gain 1 and 101 mV at gain 4.
 It is the same for every column and leaves the rows, which compare the CDS
 output with the column swing, untouched, but it takes a tenth of the gain-4
@@ -496,13 +501,15 @@ open circuit instead of a small capacitor. The fault now shrinks the floating
 diffusion capacitor of the pixel to a tenth of its area. The model's
 conversion gain then rises from 10.21 to 18.81 uV per electron, FD resets
 above VDD, and the read_corners row fails (20.7 % at tt and 36.3 % at
-slow_cold, read bench on a patched copy).
+slow_cold, read bench with the extracted core on a patched copy, development
+runs).
 
 Model settles faster than the step bench
 ----------------------------------------
 
 The model's settling of a 1 V step is 0.556 us at tt against 0.721 us from the
-step bench, because its loop is linear with two poles and does not slew. Its
+step bench (both in the CI run on commit f49165f, the bench with the
+extracted core), because its loop is linear with two poles and does not slew. Its
 gain errors lie within 0.05 % of the gain bench's and its phase margins
 within 0.3 deg of the loop bench's. The model measures the loop with INP held
 by the clamp, because INP held only through 1 Gohm put the output at its

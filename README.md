@@ -63,7 +63,7 @@ The figures below were made by one CI run of `make test` on commit f49165f, in a
 | HOLD_R, HOLD_S | output | 0.65 to 1.8 V | held reset and signal levels, each loaded by a 0.5 pF ADC |
 | VALID | output | VDDL | high from the end of a complete read's SHS until the next SHR or PD |
 
-VCLAMP must never rise above VDD + 0.3 V, which is an absolute maximum rating. With VDD held at 0 V and VCLAMP at 1.8 V, VCLAMP delivers 214 to 276 uA into the VDD rail (sequencing bench at slow_cold and fast_hot, CI run on commit f49165f), so a VCLAMP source that comes up first back-powers VDD. The channel reads normally once VDD is up, and the sequencing row holds that first read within 1 %.
+VCLAMP must never rise above VDD + 0.3 V, which is an absolute maximum rating. With VDD held at 0 V and VCLAMP at 1.8 V, VCLAMP delivers 214 to 276 uA into the VDD rail (sequencing bench at slow_cold and fast_hot, extracted core, CI run on commit f49165f), so a VCLAMP source that comes up first back-powers VDD. The channel reads normally once VDD is up, and the sequencing row holds that first read within 1 %.
 
 ## Read sequence
 
@@ -71,11 +71,11 @@ A read lasts 112 cycles of 50 ns, and reads repeat every 200 cycles while PD is 
 
 ## Amplifier core layout
 
-The amplifier, its loop string and the replica string form one cell, oma_core, which is drawn in Magic by `layout/oma_core.tcl` and `layout/oma_input.tcl` with the kit's device generators, and signed off as kind analog by `signoff/core.toml`. A KLayout step (`layout/rppd_block.py`) adds the EXTBlock layer over the rppd bodies, which Magic does not write. `make layout` builds `build/layout/oma_core.gds`, and `make layout-image` draws the plot below. The cell is 245 by 198 um (49,800 um2).
+The amplifier, its loop string and the replica string form one cell, oma_core, which is drawn in Magic by `layout/oma_core.tcl` and `layout/oma_input.tcl` with the kit's device generators, and signed off as kind analog by `signoff/core.toml`. A KLayout step (`layout/rppd_block.py`) adds the EXTBlock layer over the rppd bodies, which Magic does not write. `make layout` builds `build/layout/oma_core.gds`, and `make layout-image` draws the plot below. The cell is 245 by 198 um (49,800 um2) as drawn.
 
 ![oma_core layout](doc/oma_core_layout.png)
 
-The subcell oma_input holds the bias, the complementary input pairs, the folded stage and the two Miller capacitors, which sit at its lower edge next to the outputs. Both input pairs are laid out BAAB about one axis with their tails mirrored, so INP reaches the four gates on a short riser and has 7.0 fF of wiring to nets other than INM. The top cell holds the output stage, whose A and B devices of each polarity are interleaved ABBA in one group with their cascodes alike, and the two strings, whose units alternate (loop, replica) in one array between a dummy unit at each end. The tap switches of both strings have the same shape and orientation. INM and FB are separate ports, joined at the channel top, so that the loop bench can break the loop between them. The core signs off with no DRC error in the kit's deck, an LVS match of 90 devices, and its settling row met on the extracted netlist at the three corners, and a planted fault (a tap switch wired to the wrong string) is caught by LVS.
+The subcell oma_input holds the bias, the complementary input pairs, the folded stage and the two Miller capacitors, which sit at its lower edge next to the outputs. Both input pairs are laid out BAAB about one axis with their tails mirrored, so INP reaches the four gates on a short riser and has 7.0 fF of wiring to nets other than INM (extracted layout, Magic extraction during development). The top cell holds the output stage, whose A and B devices of each polarity are interleaved ABBA in one group with their cascodes alike, and the two strings, whose units alternate (loop, replica) in one array between a dummy unit at each end. The tap switches of both strings have the same shape and orientation. INM and FB are separate ports, joined at the channel top, so that the loop bench can break the loop between them. In the CI run on commit f49165f the core signs off with no DRC error in the kit's deck, an LVS match of 90 devices, and its settling row met on the extracted netlist at the three corners, and a planted fault (a tap switch wired to the wrong string) is caught by LVS.
 
 ## Quick start
 
