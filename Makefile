@@ -96,18 +96,15 @@ layout-image: layout
 RUN_NAME = echo "Run on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/*.txt' || echo ' with uncommitted changes'), $$(date -u '+%Y-%m-%d %H:%M') UTC, $(1)."
 EXTRACTED = with the amplifier core extracted from its layout
 
-# CDS error at 10, 50 and 100 % of each gain's full-scale light
+# Whole channel from dark to each gain's full-scale light
 light-sweep: setup all
 	@{ status=0; \
-	  echo "CDS error against light, read bench (gain 4) and first_read bench (gain 1)"; \
+	  echo "Light sweep of the whole channel, read bench at 11 lights from dark to each gain's full scale, tt, slow_cold and fast_hot"; \
 	  $(call RUN_NAME,$(EXTRACTED)); \
-	  echo "Full-scale light is iphoto = 0.512n, which gives 250 mV on COL at tt, and the sweep takes 10, 50 and 100 % of it at both gains."; \
+	  echo "The pixel bench of each corner gives the full-scale lights, 250 mV of column swing for gain 4 and 0.5 V for gain 1."; \
 	  echo; \
-	  signoff sim signoff/channel.toml read --corner tt,slow_cold,fast_hot \
-	    --at iphoto=0.0512n,0.256n,0.512n --out build/light_sweep/gain4 -j 3 2>&1 || status=1; \
-	  echo; \
-	  signoff sim signoff/channel.toml first_read --corner tt,slow_cold,fast_hot \
-	    --at iphoto=0.0512n,0.256n,0.512n --out build/light_sweep/gain1 -j 3 2>&1 || status=1; \
+	  python3 -u scripts/light_sweep.py --corners tt,slow_cold,fast_hot --lights 11 \
+	    --out build/light_sweep -j 3 2>&1 || status=1; \
 	exit $$status; } | tee doc/light_sweep.txt
 
 # Gain mismatch and dark offset at slow_cold, 30 samples

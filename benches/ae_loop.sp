@@ -2,6 +2,7 @@
 
 * Supplies and column bias
 vdd VDD 0 {vdd}
+vcl VCL 0 1.8
 ibn VDD VBN 2u
 xbias VBN VBN 0 0 sg13_hv_nmos w=20u l=2u ng=2
 
@@ -20,7 +21,7 @@ rcla cla_s CLAMP 1k
 
 * Pixel, column source and line, with the loop broken between COL and SENSE
 cpd  PHOTO 0 20f
-xpix VDD 0 PHOTO RST TX SEL COL pixel_4t
+xpix VDD 0 VCL PHOTO RST TX SEL COL pixel_4t
 xcol VDD 0 COL VBN EN ENB RST TX CLAMP SENSE column_source
 ccol COL 0 2p
 vinj SENSE COL dc 0 ac 1

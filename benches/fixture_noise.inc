@@ -7,7 +7,7 @@ vcl  vcl_src 0 dc 1.8 ac 1
 rcl  vcl_src VCLAMP 5
 
 * Photodiode without light, column wire and ADC loads
-cpd  PHOTO 0 10f
+cpd  PHOTO 0 20f
 ccol COL 0 2p
 chr  HOLD_R 0 0.5p
 chs  HOLD_S 0 0.5p
@@ -31,7 +31,7 @@ vg4  G4_L    0 {vddl}
 
 xctl VDD 0 VDDL EN_L SEL_L RST_L TX_L CLAMP_L SHR_L SHS_L G4_L
 + EN ENB SEL SELB RST RSTB TX TXB CLAMP CLAMPB SHR SHRB SHS SHSB G4 G4B channel_controls
-xpix VDD 0 PHOTO RST TX SEL COL pixel_4t
+xpix VDD 0 VCLAMP PHOTO RST TX SEL COL pixel_4t
 xcol VDD 0 COL VBN EN ENB RST TX CLAMP COL column_source
 xana VDD 0 VCLAMP COL HOLD_R HOLD_S VBN
 + EN ENB CLAMP CLAMPB SHR SHRB SHS SHSB G4 G4B channel_analog

@@ -7,7 +7,7 @@
 * Ten times full-scale light, power-down release at 1 us
 * The sequencer takes GAIN at each wake, so the second read runs at gain 1.
 .param cpd = 20f
-.param iphoto = 5n
+.param iphoto = 12.9n
 .param tsupply = 0
 .param clock = 1
 .param tpd = 1.0u

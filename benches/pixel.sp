@@ -1,51 +1,67 @@
-* Pixel swing on the column line
+* Pixel bench: column swing against light, pixel and column source alone
+.include $ROOT/spice/readout_channel.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Supplies and column bias
-vdd VDD 0 {vdd}
-ibn VDD VBN 2u
-xbias VBN VBN 0 0 sg13_hv_nmos w=20u l=2u ng=2
+* Corner supply, release at 1 us, reads at 6 us and 16 us
+.param vdd_pixel = {vdd}
+.param t_release = 1u
+.include $ROOT/benches/fixture_pixel.inc
 
-* Row and column controls, cycle 0 at 1 us
-.param t0 = 1u
-.param tr = 2n
-vrst rst_s 0 pwl(0 {vdd} {t0+1.5u} {vdd} {t0+1.5u+tr} 0 {t0+4.95u} 0 {t0+4.95u+tr} {vdd})
-vtx tx_s 0 pwl(0 {vdd} 0.5u {vdd} {0.5u+tr} 0 {t0+2.9u} 0 {t0+2.9u+tr} {vdd} {t0+3.4u} {vdd} {t0+3.4u+tr} 0
-+ {t0+5.0u} 0 {t0+5.0u+tr} {vdd} {t0+5.5u} {vdd} {t0+5.5u+tr} 0)
-ven en_s 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {t0+5.6u} {vdd} {t0+5.6u+tr} 0)
-venb enb_s 0 pwl(0 {vdd} {t0} {vdd} {t0+tr} 0 {t0+5.6u} 0 {t0+5.6u+tr} {vdd})
-vcla clamp_s 0 pwl(0 {vdd} {t0+2.0u} {vdd} {t0+2.0u+tr} 0 {t0+5.6u} 0 {t0+5.6u+tr} {vdd})
-rrst rst_s RST 1k
-rtx tx_s TX 1k
-rsel en_s SEL 1k
-ren en_s EN 1k
-renb enb_s ENB 1k
-rcla clamp_s CLAMP 1k
-
-* Photodiode, bright enough to saturate at the transfer without overflow before SHR ends
-cpd PHOTO 0 20f
-iph PHOTO 0 10n
-
-* Pixel, column source and line
-xpix VDD 0 PHOTO RST TX SEL COL pixel_4t
-xcol VDD 0 COL VBN EN ENB RST TX CLAMP COL column_source
-ccol COL 0 2p
+* Thirteen lights from dark to 3.6 nA
+* The top light is about 1.4 times the tt light for the 0.5 V gain-1 full
+* scale, so the fit sees where the column starts to compress.
+.param light_step = 0.3n
+.csparam light_step = {light_step}
+.csparam t_reset_end = {read2(30)}
+xlit0  VDD VCLAMP EN ENB SEL RST TX CLAMP COL0  pixel_column light={0*light_step}
+xlit1  VDD VCLAMP EN ENB SEL RST TX CLAMP COL1  pixel_column light={1*light_step}
+xlit2  VDD VCLAMP EN ENB SEL RST TX CLAMP COL2  pixel_column light={2*light_step}
+xlit3  VDD VCLAMP EN ENB SEL RST TX CLAMP COL3  pixel_column light={3*light_step}
+xlit4  VDD VCLAMP EN ENB SEL RST TX CLAMP COL4  pixel_column light={4*light_step}
+xlit5  VDD VCLAMP EN ENB SEL RST TX CLAMP COL5  pixel_column light={5*light_step}
+xlit6  VDD VCLAMP EN ENB SEL RST TX CLAMP COL6  pixel_column light={6*light_step}
+xlit7  VDD VCLAMP EN ENB SEL RST TX CLAMP COL7  pixel_column light={7*light_step}
+xlit8  VDD VCLAMP EN ENB SEL RST TX CLAMP COL8  pixel_column light={8*light_step}
+xlit9  VDD VCLAMP EN ENB SEL RST TX CLAMP COL9  pixel_column light={9*light_step}
+xlit10 VDD VCLAMP EN ENB SEL RST TX CLAMP COL10 pixel_column light={10*light_step}
+xlit11 VDD VCLAMP EN ENB SEL RST TX CLAMP COL11 pixel_column light={11*light_step}
+xlit12 VDD VCLAMP EN ENB SEL RST TX CLAMP COL12 pixel_column light={12*light_step}
 
 .control
 set num_threads=1
-save v(COL) @n.xcol.xm1.nsg13_hv_nmos[vdss]
-tran 2n 6.5u
+save v(VDD) v(VCLAMP) v(xlit0.VBN) v(SHR) v(SHS) v(TX) v(xlit0.xpix.FD)
+save v(COL0) v(COL1) v(COL2) v(COL3) v(COL4) v(COL5) v(COL6) v(COL7) v(COL8) v(COL9) v(COL10) v(COL11) v(COL12)
+tran 2n 21.7u
 
-* Reset at the end of SHR, bright level at the end of SHS
-meas tran reset_v find v(COL) at=3.85u
-meas tran bright_v find v(COL) at=5.9u
-meas tran dsat_v find @n.xcol.xm1.nsg13_hv_nmos[vdss] at=3.85u
+* Find the second read's samples and its integration
+meas tran vsupply find v(VDD) at=1u
+let half = vsupply / 2
+meas tran t_reset_sample when v(SHR)=$&half fall=3
+meas tran t_signal_sample when v(SHS)=$&half fall=3
+meas tran t_integration_start when v(TX)=$&half fall=3
+meas tran t_integration_end when v(TX)=$&half fall=4
+let integration_us = (t_integration_end - t_integration_start) * 1e6
+print integration_us
 
-* Floor is the lower of the pixel's saturation and the column source's edge
-let floor_v = bright_v
-if dsat_v > bright_v
-  let floor_v = dsat_v
+* Print the operating point
+* FD is read as RST starts to fall, the end of the hard reset, and at the
+* reset sample, after RST's feedthrough.
+meas tran vclamp_v find v(VCLAMP) at=$&t_reset_end
+meas tran fd_reset_v find v(xlit0.xpix.FD) at=$&t_reset_end
+meas tran fd_sample_v find v(xlit0.xpix.FD) at=$&t_reset_sample
+meas tran col_reset_v find v(COL0) at=$&t_reset_sample
+meas tran vbn_v find v(xlit0.VBN) at=$&t_reset_sample
+
+* Print each light's column swing
+* The post script fits them and takes a gain-G CDS output as G times the
+* column swing.
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
+  meas tran col_reset_$k find v(col$k) at=$&t_reset_sample
+  meas tran col_signal_$k find v(col$k) at=$&t_signal_sample
+  let light_na_$k = $k * light_step * 1e9
+  let swing_mv_$k = (col_reset_$k - col_signal_$k) * 1e3
+  print light_na_$k
+  print swing_mv_$k
 end
-let swing_v = reset_v - floor_v
-echo "swing_v = $&swing_v"
 .endc
 .end

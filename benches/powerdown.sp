@@ -24,6 +24,9 @@ Power-down current, clock stopped
 .ic v(xdut.xana.xcore.ONB)=1.5 v(xdut.VBN)=1.5 v(COL)=1.5 v(xdut.xcol.AEG)=1.5 v(xdut.xcol.STACK3)=1.5
 .ic v(xdut.xcol.XSTACK)=1.5
 
+* Start the pixel's nodes, which sleep at VCLAMP through RST and TX, from 0.5 V
+.ic v(xdut.xpix.FD)=0.5 v(PHOTO)=0.5
+
 .control
 set num_threads=1
 save i(vdd) i(vddl) i(vcl) v(VDD)
@@ -33,6 +36,7 @@ save v(xdut.xana.xcore.OPB) v(xdut.xcol.X) v(xdut.xana.xcore.NB1) v(xdut.xana.xc
 save v(xdut.xana.xcore.VABN) v(xdut.xana.xcore.X1) v(xdut.xana.xcore.N) v(xdut.xana.xcore.A2)
 save v(xdut.xana.xcore.S1) v(xdut.xana.xcore.SX) v(xdut.xana.xcore.ONA) v(xdut.xana.xcore.ONB)
 save v(xdut.VBN) v(COL) v(xdut.xcol.AEG) v(xdut.xcol.STACK3) v(xdut.xcol.XSTACK)
+save v(VCLAMP) v(xdut.xpix.FD) v(PHOTO)
 tran 5n 4u
 
 * Average the settled supply currents
@@ -105,6 +109,11 @@ meas tran column_stack3_v find v(xdut.xcol.STACK3) at=4u
 let off_rail_nodes = off_rail_nodes + (abs(column_stack3_v) gt 0.1)
 meas tran column_xstack_v find v(xdut.xcol.XSTACK) at=4u
 let off_rail_nodes = off_rail_nodes + (abs(column_xstack_v) gt 0.1)
+meas tran reset_drain_v find v(VCLAMP) at=4u
+meas tran pixel_fd_v find v(xdut.xpix.FD) at=4u
+let off_rail_nodes = off_rail_nodes + (abs(reset_drain_v - pixel_fd_v) gt 0.1)
+meas tran pixel_photo_v find v(PHOTO) at=4u
+let off_rail_nodes = off_rail_nodes + (abs(reset_drain_v - pixel_photo_v) gt 0.1)
 echo "off_rail_nodes = $&off_rail_nodes"
 .endc
 .end

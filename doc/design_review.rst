@@ -303,3 +303,121 @@ named, on the schematic unless a row names the extracted core.
        sleep phase that would rearm it. The branch is 1.2 % of the read
        current.
      - Row startup at every corner, and row read_current.
+
+Review of the built specification
+---------------------------------
+
+A review of the built channel, with every binding row met on the extracted
+core, read the circuits, benches, layout and model. It ran the pixel alone at
+14 lights, five variants and three corners, the headroom bench at fast_hot,
+and the model with parts of it removed and with a planted circuit fault. The
+rows below give each finding, the fix and the run that now covers it. A row
+marked open has no fix yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The pixel's reset did not reset. M1 had drain and gate on VDD, so FD
+       floated after the follower's Cgs lifted it at SEL, and the photodiode
+       was reset through TX below threshold and kept a history. The response
+       to light had a toe and a knee (8.49 % nonlinearity at gain 1, tt), a
+       dark level of 101 mV at gain 4, a first read after 1 ms of power-down
+       9 to 44 % short, and about 0.6 V of column swing per volt of VDD moved
+       between the photodiode's reset and the transfer. No bench judged the
+       pixel against light.
+     - High
+     - M1's drain is the reset drain VRD, tied to VCLAMP, so FD and, through
+       TX in strong inversion, the photodiode reset hard to 1.8 V. The
+       transfer shares charge between the photodiode and FD, which is linear
+       in light. RST and TX rise and fall through 100 kohm and 0.2 pF, so
+       the gates' channel charge returns to the reset drain and the
+       photodiode's reset level does not follow VDD. New rows judge the
+       pixel against light.
+     - {{C1_COVER}}
+   * - C2
+     - At fast_hot the output cascode leaves saturation inside the output
+       range (-16.9 mV of margin at OUTB 0.698 V, -58.8 mV at 0.652 V),
+       because VCN comes from a diode that rises at fast_hot and the headroom
+       bench judges a 1 V output only.
+     - Medium
+     - Open. A cascode bias that tracks the sink, and the headroom rows at
+       OUTB 0.65 V.
+     - Open (``signoff/pending``, review_c2).
+   * - C3
+     - The drawn core does not match A and B as the README claimed. The
+       output group is A A B B B B A A with no dummy fingers, the strings
+       alternate loop and replica, and OUTA, OUTB, FB, LN1 and RN1 run as
+       adjacent Metal3 tracks, so a sampling kick on OUTB reaches the
+       amplifier's input. The VCLAMP return has about 22 ohm of metal that a
+       capacitance-only extraction hides.
+     - Medium
+     - Open. Dummies at both ends, common-centroid strings, shields between
+       the output and loop sides, and the VCLAMP return's resistance from
+       the drawn geometry.
+     - Open (``signoff/pending``, review_c3).
+   * - C4
+     - Both strings return into VCLAMP, and a drop of V on it moves the
+       gain-4 output by about 3 V. In an array of 1000 columns, 0.1 ohm of
+       shared reference gives 1.2 % of full scale of banding in a bright row.
+     - High for an array
+     - Open. A bench that carries N columns' current through a shared
+       impedance, and the impedance that an array needs in the datasheet.
+     - Open (``signoff/pending``, review_c4).
+   * - C5
+     - The core is 251 by 198 um with about 11 % device fill, so a column
+       needs about 55,000 um2, which no column-parallel array can use.
+     - High as product IP
+     - Open. The core redrawn as a strip with the MIM capacitors over the
+       devices.
+     - Open (``signoff/pending``, review_c5).
+   * - M1
+     - The model's gain was the product of step ratios from one transient
+       of the whole transistor chain, so model_agreement compared the
+       transistors with themselves and passed with terms removed or with
+       the clamp capacitor fault planted.
+     - High
+     - Open. The gain composed from separate block runs.
+     - Open (``signoff/pending``, review_m1).
+   * - M2
+     - Fourteen changes to the model's code passed all 55 model tests, and a
+       density check used an absolute tolerance larger than its quantity.
+     - High
+     - Open. Tolerances scaled to the quantity and known-answer cases of the
+       composition.
+     - Open (``signoff/pending``, review_m2).
+   * - M3
+     - The linearity figure was a scalar gain times the follower's swing, so
+       the channel added nothing, and its range moved with the corner on
+       five uneven points.
+     - Medium
+     - {{M3_FIX}}
+     - {{M3_COVER}}
+   * - M4
+     - The model's settling and wake-up leave out slewing (settling 22 to
+       26 % short of the step bench, wake-up 7 to 18 % long), and nothing
+       compares them.
+     - Medium
+     - Open. A slew segment and rows against transistor runs.
+     - Open (``signoff/pending``, review_m4).
+   * - M5
+     - No planted fault moves a row on a model figure.
+     - Medium
+     - Open. A row on a model figure and a fault that it catches.
+     - Open (``signoff/pending``, review_m5).
+   * - Small
+     - The photon-transfer curve left out the photodiode's reset noise, and
+       its dip was the pixel's knee. The README gave 90 LVS devices where
+       the report gives 99. The design notes and the README gave different
+       setup slacks. The model's mid-scale light was the tt light at every
+       corner, the noise benches refer by a typed gain of 4, and the flow
+       times both corners with one RC model.
+     - Low
+     - {{SMALL_FIX}}
+     - {{SMALL_COVER}}

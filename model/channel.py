@@ -7,6 +7,7 @@ import numpy as np
 from measure import MeasureError, settling_time
 
 ELECTRON_CHARGE = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
 
 
 # Pixel
@@ -18,6 +19,28 @@ def conversion_gain_uv(swing, charge_electrons):
     if charge_electrons <= 0:
         raise MeasureError("no signal charge for the conversion gain")
     return 1e6 * swing / charge_electrons
+
+
+def full_scale_light(lights, swings, chain_gain, full_scale):
+    """Light whose column swing, times the chain gain, reaches full scale.
+
+    A parabola through three (light, swing) points of the pixel gives its
+    swing between them and a little beyond.
+    """
+    lights = np.asarray(lights, dtype=float)
+    swings = np.asarray(swings, dtype=float)
+    if lights.shape != (3,) or swings.shape != (3,) or len(set(lights)) != 3:
+        raise MeasureError("full-scale light needs three distinct lights and their swings")
+    if not (np.all(np.isfinite(lights)) and np.all(np.isfinite(swings))) or chain_gain <= 0:
+        raise MeasureError("no finite swings or chain gain to scale to full scale")
+    curve = np.polyfit(lights, swings, 2)
+    curve[2] -= full_scale / chain_gain
+    slope = np.polyder(curve)
+    found = [root.real for root in np.roots(curve)
+             if abs(root.imag) < 1e-9 * abs(root) and root.real > 0 and np.polyval(slope, root.real) > 0]
+    if not found or min(found) > 1.5 * lights.max():
+        raise MeasureError("the pixel's swing does not reach full scale near the probed lights")
+    return min(found)
 
 
 def follower_level(curve_gate, curve_column, gate):
@@ -37,6 +60,30 @@ def follower_gain(curve_gate, curve_column, gate):
     return float(np.interp(gate, np.asarray(curve_gate)[order], slope))
 
 
+# Reset noise
+def total_capacitance(charge_electrons, fd_swing):
+    """Photodiode and floating diffusion together, from the charge and FD's swing."""
+    if charge_electrons <= 0 or fd_swing <= 0:
+        raise MeasureError("no charge or FD swing for the pixel's capacitance")
+    return ELECTRON_CHARGE * charge_electrons / fd_swing
+
+
+def reset_noise_variance(c_pd, c_fd, temperature_c):
+    """Variance at FD of the reset noise that charge sharing leaves after CDS.
+
+    The photodiode's reset (TX falls with FD held) and FD's reset (RST falls)
+    reach FD through the share C_PD / Ct. When TX opens at the end of the
+    transfer, the split of the shared charge adds kT C_PD / (C_FD Ct).
+    """
+    if c_pd <= 0 or c_fd <= 0:
+        raise MeasureError(f"pixel capacitances C_PD {c_pd:.3g} F and C_FD {c_fd:.3g} F must be positive")
+    kt = BOLTZMANN * (temperature_c + 273.15)
+    c_total = c_pd + c_fd
+    resets = (c_pd / c_total) ** 2 * (kt / c_fd + kt / c_pd)
+    split = kt * c_pd / (c_fd * c_total)
+    return resets + split
+
+
 # Chain gain
 def closed_loop_gain(ratio, loop_gain):
     """OUTA over INP for a string ratio and a loop gain at low frequency."""
@@ -49,6 +96,37 @@ def chain_gain(attenuation, ratio, loop_gain, match, hold):
 
 def gain_error_pct(gain, ideal):
     return 100 * abs(gain / ideal - 1)
+
+
+# Large-signal transfer
+def held_output(tracked, pedestals):
+    """CDS output once SHS opens, from the tracked output.
+
+    The pedestal of the opening is taken as linear in the output between
+    two measured (tracked output, pedestal) pairs.
+    """
+    (low_output, low_pedestal), (high_output, high_pedestal) = sorted(pedestals)
+    if high_output - low_output <= 0:
+        raise MeasureError("the two pedestals share one output level")
+    tracked = np.asarray(tracked, dtype=float)
+    slope = (high_pedestal - low_pedestal) / (high_output - low_output)
+    return tracked + low_pedestal + slope * (tracked - low_output)
+
+
+def cds_output(curve_step, curve_output, step):
+    """CDS output for a column step, on the channel's transfer curve."""
+    curve_step = np.asarray(curve_step, dtype=float)
+    curve_output = np.asarray(curve_output, dtype=float)
+    step = np.asarray(step, dtype=float)
+    if len(curve_step) < 2 or len(curve_step) != len(curve_output):
+        raise MeasureError("transfer curve has no matched points")
+    if not (np.all(np.isfinite(curve_output)) and np.all(np.isfinite(step))):
+        raise MeasureError("transfer curve or column step is not finite")
+    if np.any(np.diff(curve_step) <= 0):
+        raise MeasureError("transfer curve steps do not increase")
+    if np.any(step < curve_step[0]) or np.any(step > curve_step[-1]):
+        raise MeasureError("column step lies outside the transfer curve")
+    return np.interp(step, curve_step, curve_output)
 
 
 # Dynamics

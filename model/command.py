@@ -28,11 +28,29 @@ COSIM = ROOT / "spice" / "read_sequencer_cosim.spice"
 FULL_SCALE = {1: 0.5, 4: 1.0}
 VCLAMP = 1.8
 
-# Light levels as shares of the read bench's light, which gives full scale
-# at gain 4
+# Mid-scale light as a share of the read bench's light, which gives full
+# scale at gain 4
 MID_LIGHT = 0.5
-GAIN1_LIGHTS = [0.0, 0.5, 1.0, 2.0, 3.0, 4.0]
-GAIN4_LIGHTS = [0.0, 0.25, 0.5, 0.75, 1.0]
+
+# Probe lights as shares of the mid-scale light, the last near gain 1's full
+# scale, then the sweep from dark to each gain's full-scale light
+PROBE_SHARES = (0.0, 1.0, 4.0)
+LIGHT_STEPS = 10
+
+# Decks run at once beside the transistor read
+WIDTH = 2
+
+# Column ramps of the ramp run, cycle 0 at 0.1 us
+# Each leg holds COL at its reset level until RAMP_JUMP, jumps to its first
+# level and ramps from RAMP_START. A lead of RAMP_LEAD at either end of the
+# ramp lets the output's lag behind the ramp settle outside the covered steps.
+RAMP_COVER = (-0.02, 1.1)
+RAMP_REST = 3.55e-6
+RAMP_JUMP = 3.6e-6
+RAMP_START = 4.6e-6
+RAMP_TIME = 9e-6
+RAMP_LEAD = 1e-6
+RAMP_DWELL = 1e-6
 
 
 def say(text):
@@ -106,6 +124,22 @@ class Runs:
 
     def run(self, name, deck, params=None, control=None, files=None):
         return self.finish(self.start(name, deck, params, control, files))
+
+    def pool(self, jobs, width):
+        """Results of the jobs in their order, with at most width running at once."""
+        results = [None] * len(jobs)
+        waiting = list(enumerate(jobs))
+        active = {}
+        while waiting or active:
+            while waiting and len(active) < width:
+                index, job = waiting.pop(0)
+                active[index] = self.start(**job)
+            ended = [index for index, handle in active.items() if handle["process"].poll() is not None]
+            if not ended:
+                time.sleep(0.2)
+            for index in ended:
+                results[index] = self.finish(active.pop(index))
+        return results
 
     def stop(self):
         for process in list(self.running):
@@ -198,12 +232,12 @@ def pixel_run(runs, conditions, vbn):
         raise MeasureError("pixel run: read edges are out of order")
     levels = measure.require(values, ["col_reset", "col_signal", "fd_reset", "fd_signal"], "pixel run")
     integration = edges["ttx_transfer"] - edges["ttx_reset"]
-    mid = pixel_copy(MID_LIGHT, light, integration, levels)
+    mid = pixel_copy(light, integration, levels)
     return {"edges": edges, "integration": integration, "mid": mid, "controls": folder / "controls.txt"}
 
 
-def pixel_copy(share, light, integration, levels):
-    copy = {"share": share, "light": light, "electrons": channel.electrons(light, integration)}
+def pixel_copy(light, integration, levels):
+    copy = {"light": light, "electrons": channel.electrons(light, integration)}
     copy.update(levels)
     copy["swing"] = copy["col_reset"] - copy["col_signal"]
     copy["fd_swing"] = copy["fd_reset"] - copy["fd_signal"]
@@ -226,7 +260,7 @@ def replay_source(name, node, time_points, values, tolerance=2e-5):
     return "\n".join(lines)
 
 
-def lights_run(runs, conditions, vbn, pixel):
+def replay_lines(pixel, vbn):
     table = measure.read_table(pixel["controls"])
     nodes = {"v(vdd)": "VDD", "v(vclamp)": "VCLAMP", "v(xdut.en)": "EN", "v(xdut.enb)": "ENB",
              "v(xdut.sel)": "SEL", "v(xdut.rst)": "RST", "v(xdut.tx)": "TX", "v(xdut.clamp)": "CLAMP",
@@ -237,28 +271,41 @@ def lights_run(runs, conditions, vbn, pixel):
             raise MeasureError(f"pixel run: no {vector} in the recorded controls")
         lines.append(replay_source(f"v{node.lower()}", node, table["time"], table[vector]))
     lines.append(f"vbn VBN 0 {vbn:.9g}")
+    return lines
+
+
+def lights_job(name, conditions, replay, edges, lights):
+    lines = list(replay)
     samples = []
-    shares = sorted(set(GAIN1_LIGHTS) | set(GAIN4_LIGHTS))
-    for index, share in enumerate(shares):
-        light = share * conditions["iphoto"]
+    for index, light in enumerate(lights):
         lines += [f"xlight{index} VDD 0 VCLAMP VBN EN ENB SEL RST TX CLAMP CLAMPB COL{index} PHOTO{index} pixel_column",
                   f"ccol{index} COL{index} 0 2p",
                   f"cpd{index} PHOTO{index} 0 {{cpd}}",
                   f"iph{index} PHOTO{index} 0 pwl(0 0 {{tsupply}} 0 {{tsupply+0.5u}} {light:.9g})"]
         for quantity, node in (("col", f"COL{index}"), ("fd", f"xlight{index}.xpix.FD")):
-            samples.append(f"meas tran {quantity}_r_{index} find v({node}) at={pixel['edges']['tshr']:.9g}")
-            samples.append(f"meas tran {quantity}_s_{index} find v({node}) at={pixel['edges']['tshs']:.9g}")
-    values, _ = runs.run("lights", "lights.sp", params=conditions, files={
-        "replay.inc": "\n".join(lines) + "\n", "samples.inc": "\n".join(samples) + "\n"})
+            samples.append(f"meas tran {quantity}_r_{index} find v({node}) at={edges['tshr']:.9g}")
+            samples.append(f"meas tran {quantity}_s_{index} find v({node}) at={edges['tshs']:.9g}")
+    return {"name": name, "deck": "lights.sp", "params": conditions,
+            "files": {"replay.inc": "\n".join(lines) + "\n", "samples.inc": "\n".join(samples) + "\n"}}
+
+
+def light_copies(values, lights, integration, vdd, source):
     copies = []
-    for index, share in enumerate(shares):
+    for index, light in enumerate(lights):
         level = measure.require(values, [f"col_r_{index}", f"col_s_{index}", f"fd_r_{index}", f"fd_s_{index}"],
-                                "lights run")
+                                source)
         levels = {"col_reset": level[f"col_r_{index}"], "col_signal": level[f"col_s_{index}"],
                   "fd_reset": level[f"fd_r_{index}"], "fd_signal": level[f"fd_s_{index}"]}
-        copies.append(pixel_copy(share, share * conditions["iphoto"], pixel["integration"], levels))
-        check_pixel(copies[-1], runs.vdd)
+        copies.append(pixel_copy(light, integration, levels))
+        check_pixel(copies[-1], vdd)
     return copies
+
+
+def light_sweep(full_scale_light, steps=LIGHT_STEPS):
+    """Evenly spaced lights from dark to the full-scale light."""
+    if not full_scale_light > 0 or steps < 2:
+        raise MeasureError("a light sweep needs a positive full-scale light and two or more steps")
+    return [full_scale_light * index / steps for index in range(steps + 1)]
 
 
 def follower_run(runs, conditions, vbn, copies):
@@ -277,13 +324,17 @@ def follower_run(runs, conditions, vbn, copies):
     return {"gate": gate, "column": column}
 
 
-def chain_run(runs, mid, gain1_mid):
+def chain_job(mid):
+    # Step gain 1 by twice the mid-scale swing, its own mid-scale
     control = {"vreset_g4": mid["col_reset"], "dcol_g4": mid["swing"],
-               "vreset_g1": gain1_mid["col_reset"], "dcol_g1": gain1_mid["swing"]}
+               "vreset_g1": mid["col_reset"], "dcol_g1": 2 * mid["swing"]}
     params = {"vreset": mid["col_reset"], "dcol": mid["swing"], "g4": 1}
-    values, folder = runs.run("chain", "chain.sp", params=params, control=control)
+    return {"name": "chain", "deck": "chain.sp", "params": params, "control": control}
+
+
+def chain_terms(values, folder, vdd):
     op = measure.require(values, ["vdd_v", "vbn_v"], "chain run")
-    within("vbn_v", op["vbn_v"], 0.3, runs.vdd - 0.5, "the amplifier bias is off")
+    within("vbn_v", op["vbn_v"], 0.3, vdd - 0.5, "the amplifier bias is off")
     wave = measure.read_table(folder / "bias_wave.txt")
     enable = measure.crossing(wave["time"], wave["v(en)"], op["vdd_v"] / 2)
     startup = measure.settling_time(wave["time"], wave["v(vbn)"], enable, 0.01 * op["vbn_v"], op["vbn_v"])
@@ -295,7 +346,7 @@ def chain_run(runs, mid, gain1_mid):
         level = measure.require(values, names, "chain run")
         for node in ("outa", "outb"):
             for sample in ("r", "s"):
-                within(f"{tag}_{node}_{sample}", level[f"{tag}_{node}_{sample}"], 0.3, runs.vdd - 0.3,
+                within(f"{tag}_{node}_{sample}", level[f"{tag}_{node}_{sample}"], 0.3, vdd - 0.3,
                        "an amplifier output is at a rail")
         within(f"{tag}_inp_r", level[f"{tag}_inp_r"] - VCLAMP, -0.1, 0.1, "INP is not clamped near VCLAMP")
 
@@ -319,12 +370,84 @@ def chain_run(runs, mid, gain1_mid):
     return terms
 
 
-def noise_run(runs, conditions, mid, interval, model_chain):
+def ramp_corners(leg, low, high):
+    """Times and column steps of one leg's source, and the time SHS opens.
+
+    The falling leg takes COL from above the covered steps to below them and
+    stays there. The rising leg returns, then goes back to the reset level,
+    so that the two SHS openings give the pedestal at both ends.
+    """
+    rate = (high - low) / (RAMP_TIME - 2 * RAMP_LEAD)
+    lead = rate * RAMP_LEAD
+    first, last = {"fall": (low - lead, high + lead), "rise": (high + lead, low - lead)}[leg]
+    end = RAMP_START + RAMP_TIME
+    corners = [(0.0, 0.0), (RAMP_JUMP, 0.0), (RAMP_JUMP + 20e-9, first), (RAMP_START, first), (end, last)]
+    if leg == "rise":
+        corners.append((end + 20e-9, 0.0))
+    return corners, end + RAMP_DWELL
+
+
+def ramp_cover(gain):
+    return tuple(share * FULL_SCALE[gain] / gain for share in RAMP_COVER)
+
+
+def ramp_job(gain, leg, vreset):
+    corners, opening = ramp_corners(leg, *ramp_cover(gain))
+    source = " ".join(f"{moment:.9g} {vreset - step:.9g}" for moment, step in corners)
+    return {"name": f"ramp_g{gain}_{leg}", "deck": "ramp.sp",
+            "params": {"vreset": vreset, "g4": int(gain == 4), "shs_fall": opening},
+            "control": {"tstart": RAMP_REST, "ttrack": opening - 20e-9, "theld": opening + 80e-9,
+                        "tstop": opening + 100e-9},
+            "files": {"ramp.inc": f"alter @vcol[pwl] = [ {source} ]\n"}}
+
+
+def ramp_curve(gain, results, vdd):
+    """CDS output against the column step, from the two legs at one gain."""
+    legs = {}
+    pedestals = []
+    rest = []
+    for leg, (values, folder) in results.items():
+        source = f"ramp run g{gain} {leg}"
+        level = measure.require(values, ["vbn_v", "inp_r", "outb_r", "col_r", "cds_start", "cds_track",
+                                         "cds_held", "col_end"], source)
+        within(f"{source} vbn_v", level["vbn_v"], 0.3, vdd - 0.5, "the amplifier bias is off")
+        within(f"{source} inp_r", level["inp_r"] - VCLAMP, -0.1, 0.1, "INP is not clamped near VCLAMP")
+        within(f"{source} outb_r", level["outb_r"] - VCLAMP, -0.2, 0.2, "the amplifier is not at its rest level")
+        table = measure.read_table(folder / "ramp.txt")
+        legs[leg] = measure.ramp_leg(table["time"], table["col"], table["cds"], RAMP_START,
+                                     RAMP_START + RAMP_TIME, level["col_r"])
+        pedestals.append((level["cds_track"], level["cds_held"] - level["cds_track"]))
+        rest.append(level["cds_start"])
+    step, tracked, lag = measure.ramp_transfer(legs["fall"], legs["rise"], *ramp_cover(gain))
+
+    # Anchor the curve at the output held before the ramp
+    # Leakage moves the output slowly while SHS stays closed, and the legs
+    # reach each step at times whose mean is several microseconds after SHR.
+    offset = float(np.mean(rest) - np.interp(0.0, step, tracked))
+    output = channel.held_output(tracked + offset, pedestals)
+    within(f"ramp lag at gain {gain}", float(np.max(np.abs(lag))), 0, 0.05 * FULL_SCALE[gain],
+           "the ramp is too fast for the output to follow")
+    within(f"ramp offset at gain {gain}", abs(offset), 0, 0.005 * FULL_SCALE[gain],
+           "the output drifts while SHS is closed")
+    inside = (step >= 0) & (step <= FULL_SCALE[gain] / gain)
+    slope = np.gradient(output, step)[inside]
+    within(f"ramp slope at gain {gain}", float(np.min(slope)), 0.5 * gain, 1.1 * gain,
+           "the amplifier does not follow the column over full scale")
+    within(f"ramp slope at gain {gain}", float(np.max(slope)), 0.5 * gain, 1.1 * gain,
+           "the amplifier does not follow the column over full scale")
+    return {"step": step, "output": output, "lag": float(np.max(np.abs(lag))), "offset": offset,
+            "gain": float(np.polyfit(step[inside], output[inside], 1)[0])}
+
+
+def noise_job(conditions, mid):
     params = {"cpd": conditions["cpd"], "fd_signal": mid["fd_signal"], "col_signal": mid["col_signal"]}
-    values, folder = runs.run("noise", "noise.sp", params=params)
+    return {"name": "noise", "deck": "noise.sp", "params": params}
+
+
+def noise_terms(values, folder, vdd, interval, model_chain):
     op = measure.require(values, ["colp_v", "vbnp_v", "outba_v", "inpa_v", "vclamp_v"], "noise run")
     within("outba_v", op["outba_v"] - op["vclamp_v"], -0.2, 0.2, "the amplifier is not biased as in a read")
-    within("colp_v", op["colp_v"], 0.3, runs.vdd - 0.3, "the column is not biased")
+    within("colp_v", op["colp_v"], 0.3, vdd - 0.3, "the column is not biased")
     column = measure.read_table(folder / "noise_column.txt")
     amplifier = measure.read_table(folder / "noise_amplifier.txt")
     frequency = column["frequency"]
@@ -375,7 +498,7 @@ def main(runs):
     figure("vbn_v", vbn)
     figure("outb_rest_v", loop["op"]["outb_v"])
 
-    # Pixel at the read's timing, then the light sweep
+    # Pixel at the read's timing
     pixel = pixel_run(runs, conditions, vbn)
     edges = pixel["edges"]
     interval = edges["tshs"] - edges["tshr"]
@@ -390,23 +513,19 @@ def main(runs):
     figure("conversion_gain_uv_per_e", channel.conversion_gain_uv(mid["swing"], mid["electrons"]))
     figure("fd_conversion_gain_uv_per_e", channel.conversion_gain_uv(mid["fd_swing"], mid["electrons"]))
     check_pixel(mid, runs.vdd)
-    copies = lights_run(runs, conditions, vbn, pixel)
-    replayed = next(copy for copy in copies if copy["share"] == MID_LIGHT)
+
+    # Chain gains, probe lights and the first ramp
+    replay = replay_lines(pixel, vbn)
+    probe = [share * mid["light"] for share in PROBE_SHARES]
+    legs = [(gain, leg) for gain in (4, 1) for leg in ("fall", "rise")]
+    ramps = {}
+    chained, probe_run, ramps[legs[0]] = runs.pool(
+        [chain_job(mid), lights_job("lights_probe", conditions, replay, edges, probe),
+         ramp_job(*legs[0], mid["col_reset"])], WIDTH)
+    chain = chain_terms(*chained, runs.vdd)
+    probed = light_copies(probe_run[0], probe, pixel["integration"], runs.vdd, "lights run of the probe")
+    replayed = probed[PROBE_SHARES.index(1.0)]
     figure("replay_swing_mv", replayed["swing"] * 1e3)
-    gain1_mid = next(copy for copy in copies if copy["share"] == 2 * MID_LIGHT)
-
-    # Follower transfer
-    follower = follower_run(runs, conditions, vbn, copies + [mid])
-    midpoint = 0.5 * (mid["fd_reset"] + mid["fd_signal"])
-    follower_gain = channel.follower_gain(follower["gate"], follower["column"], midpoint)
-    within("follower_gain", follower_gain, 0.5, 1.0, "the source follower is not in saturation")
-    figure("follower_gain", follower_gain)
-    mid["follower_swing"] = float(channel.follower_level(follower["gate"], follower["column"], mid["fd_reset"])
-                                  - channel.follower_level(follower["gate"], follower["column"], mid["fd_signal"]))
-    figure("follower_swing_mv", mid["follower_swing"] * 1e3)
-
-    # Chain gains
-    chain = chain_run(runs, mid, gain1_mid)
     figure("bias_startup_us", chain["startup_us"])
     gains = {}
     for gain in (4, 1):
@@ -432,6 +551,31 @@ def main(runs):
         figure(f"chain_gain_g{gain}", gains[gain])
         figure(f"chain_gain_direct_g{gain}", term["direct"])
         figure(f"gain_error_g{gain}_pct", channel.gain_error_pct(gains[gain], gain))
+
+    # Light sweeps to each gain's full scale, the noise run and the other ramps
+    sweeps = {}
+    for gain in (4, 1):
+        top = channel.full_scale_light(probe, [copy["swing"] for copy in probed], gains[gain], FULL_SCALE[gain])
+        sweeps[gain] = light_sweep(top)
+        figure(f"full_scale_light_g{gain}_na", top * 1e9)
+    jobs = [lights_job(f"lights_g{gain}", conditions, replay, edges, sweeps[gain]) for gain in (4, 1)]
+    jobs += [noise_job(conditions, mid)] + [ramp_job(*leg, mid["col_reset"]) for leg in legs[1:]]
+    results = runs.pool(jobs, WIDTH)
+    copies = {gain: light_copies(values, sweeps[gain], pixel["integration"], runs.vdd, f"lights run at gain {gain}")
+              for gain, (values, _) in zip((4, 1), results[:2])}
+    noise_result = results[2]
+    ramps.update(zip(legs[1:], results[3:]))
+
+    # Follower transfer
+    follower = follower_run(runs, conditions, vbn, copies[4] + copies[1] + [mid])
+    midpoint = 0.5 * (mid["fd_reset"] + mid["fd_signal"])
+    follower_gain = channel.follower_gain(follower["gate"], follower["column"], midpoint)
+    within("follower_gain", follower_gain, 0.5, 1.0, "the source follower is not in saturation")
+    figure("follower_gain", follower_gain)
+    mid["follower_swing"] = float(channel.follower_level(follower["gate"], follower["column"], mid["fd_reset"])
+                                  - channel.follower_level(follower["gate"], follower["column"], mid["fd_signal"]))
+    figure("follower_swing_mv", mid["follower_swing"] * 1e3)
+
     figure("outa_closed_loop_res_ohm", loop["output_a"]["resistance"])
     figure("outb_res_mohm", loop["output_b"]["own"] / 1e6)
     figure("string_res_a_kohm", loop["output_a"]["string"] / 1e3)
@@ -455,7 +599,7 @@ def main(runs):
     def model_chain(frequency):
         return scale * channel.response(frequency, *dynamics)
 
-    noise = noise_run(runs, conditions, mid, interval, model_chain)
+    noise = noise_terms(*noise_result, runs.vdd, interval, model_chain)
     figure("noise_col_v", noise["op"]["colp_v"])
     figure("noise_outb_v", noise["op"]["outba_v"])
     figure("noise_uv", noise["output"] / gains[4] * 1e6)
@@ -475,38 +619,63 @@ def main(runs):
     figure("model_cds_mv", model_cds * 1e3)
     figure("cds_diff_pct_fs", measure.agreement_pct(model_cds, read_cds, FULL_SCALE[4]))
 
+    # Reset noise that charge sharing leaves
+    c_total = channel.total_capacitance(mid["electrons"], mid["fd_swing"])
+    c_fd = c_total - conditions["cpd"]
+    reset_fd = math.sqrt(channel.reset_noise_variance(conditions["cpd"], c_fd, float(setting("SIGNOFF_TEMP"))))
+    reset_uv = 1e6 * reset_fd * follower_gain
+    figure("c_total_ff", c_total * 1e15)
+    figure("c_fd_ff", c_fd * 1e15)
+    figure("reset_noise_col_uv", reset_uv)
+    figure("reset_noise_e", reset_uv / channel.conversion_gain_uv(mid["swing"], mid["electrons"]))
+
+    # Channel transfer from the ramps
+    transfers = {}
+    for gain in (4, 1):
+        transfers[gain] = ramp_curve(gain, {leg: ramps[(gain, leg)] for leg in ("fall", "rise")}, runs.vdd)
+        figure(f"ramp_gain_g{gain}", transfers[gain]["gain"])
+        figure(f"ramp_lag_g{gain}_mv", transfers[gain]["lag"] * 1e3)
+        figure(f"ramp_offset_g{gain}_mv", transfers[gain]["offset"] * 1e3)
+
     # Nonlinearity
-    # The floating diffusion swing of each light passes the follower's DC
-    # curve and the chain gain. The figure is the largest deviation of that
-    # CDS output from the least-squares line through the sweep points from
-    # dark up to the last one within full scale, as a share of full scale.
+    # Each light's column step passes the channel's transfer from the ramps.
+    # The figures take the sweep from dark to the full-scale light, against a
+    # least-squares line or the line through its end points, as a share of
+    # full scale.
     linearity = {}
-    for gain, shares in ((1, GAIN1_LIGHTS), (4, GAIN4_LIGHTS)):
-        points = [copy for copy in copies if copy["share"] in shares]
-        charge = np.array([copy["electrons"] for copy in points])
-        column = np.array([copy["swing"] for copy in points])
-        reset = channel.follower_level(follower["gate"], follower["column"], [copy["fd_reset"] for copy in points])
-        signal = channel.follower_level(follower["gate"], follower["column"], [copy["fd_signal"] for copy in points])
-        output = gains[gain] * (reset - signal)
-        inside = output <= FULL_SCALE[gain]
-        last = np.nonzero(inside)[0][-1] + 1 if inside.any() else 0
-        if last < 3:
-            raise MeasureError(f"fewer than three light points lie within full scale at gain {gain}")
-        linearity[gain] = {"electrons": charge.tolist(), "cds": output.tolist(), "points": int(last),
-                           "inl_pct": measure.nonlinearity_pct(charge[:last], output[:last], FULL_SCALE[gain])}
-        figure(f"inl_g{gain}_pct", linearity[gain]["inl_pct"])
-        figure(f"inl_g{gain}_top_mv", output[last - 1] * 1e3)
-        figure(f"inl_g{gain}_column_pct",
-               measure.nonlinearity_pct(charge[:last], gains[gain] * column[:last], FULL_SCALE[gain]))
+    for gain in (4, 1):
+        sweep = copies[gain]
+        charge = np.array([copy["electrons"] for copy in sweep])
+        swing = np.array([copy["swing"] for copy in sweep])
+        output = channel.cds_output(transfers[gain]["step"], transfers[gain]["output"], swing)
+        full = FULL_SCALE[gain]
+        line = {
+            "light": [copy["light"] for copy in sweep], "electrons": charge.tolist(), "swing": swing.tolist(),
+            "cds": output.tolist(),
+            "inl_pct": measure.nonlinearity_pct(charge, output, full),
+            "inl_endpoint_pct": measure.endpoint_nonlinearity_pct(charge, output, full),
+            "inl_channel_pct": measure.nonlinearity_pct(swing, output, full),
+            "inl_pixel_pct": measure.nonlinearity_pct(charge, swing, full / gain),
+        }
+        linearity[gain] = line
+        figure(f"inl_g{gain}_pct", line["inl_pct"])
+        figure(f"inl_endpoint_g{gain}_pct", line["inl_endpoint_pct"])
+        figure(f"inl_channel_g{gain}_pct", line["inl_channel_pct"])
+        figure(f"inl_pixel_g{gain}_pct", line["inl_pixel_pct"])
+        figure(f"inl_g{gain}_points", len(sweep))
+        figure(f"inl_g{gain}_top_mv", output[-1] * 1e3)
+    figure("dark_g4_mv", linearity[4]["cds"][0] * 1e3)
     figure("model_minutes", (time.monotonic() - started) / 60)
 
     # Data for the datasheet plots
     record = {
         "corner": corner, "folder": str(folder), "gains": gains, "chain": chain,
         "conversion_gain_uv_per_e": channel.conversion_gain_uv(mid["swing"], mid["electrons"]),
-        "noise_uv": noise["output"] / gains[4] * 1e6, "mid": mid, "copies": copies, "linearity": linearity,
-        "full_scale": FULL_SCALE, "follower": {"gate": follower["gate"].tolist(),
-                                               "column": follower["column"].tolist()},
+        "noise_uv": noise["output"] / gains[4] * 1e6, "reset_noise_uv": reset_uv, "mid": mid,
+        "linearity": linearity, "full_scale": FULL_SCALE,
+        "transfer": {gain: {"step": curve["step"].tolist(), "output": curve["output"].tolist()}
+                     for gain, curve in transfers.items()},
+        "follower": {"gate": follower["gate"].tolist(), "column": follower["column"].tolist()},
     }
     (folder / "model.json").write_text(json.dumps(record, indent=1))
 

@@ -122,6 +122,44 @@ def settling_time(time, value, start, band, final=None):
     return max(crossed, start) - start
 
 
+# Static transfer from two ramps
+def ramp_leg(time, column, output, start, end, reset):
+    """Column step below the reset level and output along a ramp from start to end."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 10:
+        raise MeasureError("fewer than ten points on the ramp")
+    return reset - np.asarray(column, dtype=float)[inside], np.asarray(output, dtype=float)[inside]
+
+
+def ramp_transfer(falling, rising, low, high, points=561):
+    """Static output on steps from low to high, from two ramp legs of (step, output).
+
+    The output lags each leg by the same delay, so the mean of the two legs at
+    one step is the static output, and half their difference is the lag.
+    """
+    grid = np.linspace(low, high, points)
+    legs = []
+    for step, output in (falling, rising):
+        step = np.asarray(step, dtype=float)
+        output = np.asarray(output, dtype=float)
+        if len(step) < 3 or len(step) != len(output):
+            raise MeasureError("a ramp leg needs three or more matched points")
+        if not (np.all(np.isfinite(step)) and np.all(np.isfinite(output))):
+            raise MeasureError("a ramp leg holds a value that is not finite")
+        order = np.argsort(step)
+        step, output = step[order], output[order]
+        if np.any(np.diff(step) <= 0):
+            raise MeasureError("a ramp leg returns to a step it has passed")
+        if step[0] > low or step[-1] < high:
+            raise MeasureError(f"a ramp leg covers {step[0]:.4g} to {step[-1]:.4g} V, not {low:.4g} to {high:.4g} V")
+        legs.append(np.interp(grid, step, output))
+    static = 0.5 * (legs[0] + legs[1])
+    if np.any(np.diff(static) <= 0):
+        raise MeasureError("the static transfer does not rise with the step")
+    return grid, static, 0.5 * (legs[1] - legs[0])
+
+
 # Loop gain and impedance from an AC sweep
 def loop_parameters(frequency, loop_gain):
     """DC gain, crossover and phase margin of a loop gain."""
@@ -208,16 +246,35 @@ def cds_noise(frequency, density, interval):
 
 
 # Nonlinearity and agreement
-def nonlinearity_pct(signal, output, full_scale):
-    """Largest deviation from the least-squares line, share of full scale."""
+def _line_points(signal, output, full_scale):
     signal = np.asarray(signal, dtype=float)
     output = np.asarray(output, dtype=float)
     if len(signal) < 3 or len(signal) != len(output):
         raise MeasureError("nonlinearity needs three or more matched points")
+    if not (np.all(np.isfinite(signal)) and np.all(np.isfinite(output))):
+        raise MeasureError("a nonlinearity point is not finite")
     if full_scale <= 0:
         raise MeasureError("full scale must be positive")
+    return signal, output
+
+
+def nonlinearity_pct(signal, output, full_scale):
+    """Largest deviation from the least-squares line, share of full scale."""
+    signal, output = _line_points(signal, output, full_scale)
     slope, offset = np.polyfit(signal, output, 1)
     residual = output - (slope * signal + offset)
+    return 100 * np.max(np.abs(residual)) / full_scale
+
+
+def endpoint_nonlinearity_pct(signal, output, full_scale):
+    """Largest deviation from the line through the first and last points, share of full scale."""
+    signal, output = _line_points(signal, output, full_scale)
+    order = np.argsort(signal)
+    signal, output = signal[order], output[order]
+    if signal[-1] == signal[0]:
+        raise MeasureError("the end points of the nonlinearity share one signal")
+    slope = (output[-1] - output[0]) / (signal[-1] - signal[0])
+    residual = output - (output[0] + slope * (signal - signal[0]))
     return 100 * np.max(np.abs(residual)) / full_scale
 
 

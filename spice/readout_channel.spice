@@ -17,12 +17,22 @@ xbg4  G4_D    G4_L    VDDL VSS sg13g2_buf_1
 
 xlen  VDD VDDL VSS EN_D    EN    ENB    level_shifter
 xlsel VDD VDDL VSS SEL_D   SEL   SELB   level_shifter
-xlrst VDD VDDL VSS RST_D   RSTB  RST    level_shifter
-xltx  VDD VDDL VSS TX_D    TXB   TX     level_shifter
+xlrst VDD VDDL VSS RST_D   RSTB  RST_EDGE level_shifter
+xltx  VDD VDDL VSS TX_D    TXB   TX_EDGE  level_shifter
 xlcl  VDD VDDL VSS CLAMP_D CLAMPB CLAMP level_shifter
 xlshr VDD VDDL VSS SHR_D   SHR   SHRB   level_shifter
 xlshs VDD VDDL VSS SHS_D   SHS   SHSB   level_shifter
 xlg4  VDD VDDL VSS G4_D    G4    G4B    level_shifter
+
+* Slow RST and TX edges
+* Each falls with a 20 ns time constant (100 kohm, 0.2 pF), so that the reset
+* and transfer gates' channel charge flows back to the reset drain while they
+* turn off. A fast edge leaves part of it on the photodiode, and that part
+* follows VDD (3.4 mV of column swing for VDD 3.0 to 3.6 V at slow_cold).
+xrrst RST_EDGE RST VSS rppd w=0.5e-6 l=190e-6 m=1 b=0
+xrtx  TX_EDGE  TX  VSS rppd w=0.5e-6 l=190e-6 m=1 b=0
+xcrst RST VSS cap_cmim w=11.5e-6 l=11.5e-6 m=1
+xctx  TX  VSS cap_cmim w=11.5e-6 l=11.5e-6 m=1
 
 * Estimated wire loads, 100 um control runs
 cw_en    EN     VSS 10f
@@ -64,7 +74,8 @@ xbvalid VALID VALID_L VDDL VSS sg13g2_buf_1
 xctl VDD VSS VDDL EN_L SEL_L RST_L TX_L CLAMP_L SHR_L SHS_L G4_L
 + EN ENB SEL SELB RST RSTB TX TXB CLAMP CLAMPB SHR SHRB SHS SHSB G4 G4B channel_controls
 
-xpix VDD VSS PHOTO RST TX SEL COL pixel_4t
+* The pixel resets to VCLAMP, a reference well below RST's high level
+xpix VDD VSS VCLAMP PHOTO RST TX SEL COL pixel_4t
 * The anti-eclipse clamp senses the column on a port of its own, so that a
 * bench can break its loop there
 xcol VDD VSS COL VBN EN ENB RST TX CLAMP COL column_source

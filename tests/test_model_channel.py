@@ -83,6 +83,131 @@ def test_follower_curve_in_either_sweep_direction():
         channel.follower_level(gate, column, 3.0)
 
 
+def pixel_swing(light):
+    # 1.5 mV dark, 0.196 V/nA, compressing by 2 % at 2.5 nA
+    return 1.5e-3 + 0.196e9 * light - 1.568e15 * light ** 2
+
+
+PROBE = [0.0, 0.645e-9, 2.58e-9]
+
+
+def test_full_scale_light_of_a_linear_pixel():
+    # Mid light 0.645 nA gives 126.42 mV of column swing
+    lights = [0.0, 0.645e-9, 2.58e-9]
+    swings = [0.0, 0.12642, 4 * 0.12642]
+    assert channel.full_scale_light(lights, swings, 3.9895, 1.0) == pytest.approx(1.2789e-9, rel=1e-4)
+    assert channel.full_scale_light(lights, swings, 0.9981, 0.5) == pytest.approx(2.5560e-9, rel=1e-4)
+
+
+def test_full_scale_light_of_a_compressing_pixel():
+    swings = [pixel_swing(light) for light in PROBE]
+    for gain, full_scale in ((3.99, 1.0), (0.998, 0.5)):
+        light = channel.full_scale_light(PROBE, swings, gain, full_scale)
+        assert gain * pixel_swing(light) == pytest.approx(full_scale, rel=1e-9)
+    # Probes in another order give the same light
+    order = [2, 0, 1]
+    assert channel.full_scale_light([PROBE[i] for i in order], [swings[i] for i in order], 3.99, 1.0) == \
+        pytest.approx(channel.full_scale_light(PROBE, swings, 3.99, 1.0), rel=1e-9)
+
+
+def test_full_scale_light_out_of_reach_fails():
+    swings = [pixel_swing(light) for light in PROBE]
+    with pytest.raises(MeasureError, match="does not reach"):
+        channel.full_scale_light(PROBE, swings, 0.5, 1.0)
+
+
+@pytest.mark.parametrize("lights, swings, gain", [
+    ([0.0, 0.645e-9], [0.0, 0.126], 4.0),
+    ([0.0, 0.645e-9, 0.645e-9], [0.0, 0.126, 0.126], 4.0),
+    ([0.0, 0.645e-9, 2.58e-9], [0.0, float("nan"), 0.5], 4.0),
+    ([0.0, 0.645e-9, 2.58e-9], [0.0, 0.126, 0.5], -4.0),
+])
+def test_full_scale_light_refuses_garbled_probes(lights, swings, gain):
+    with pytest.raises(MeasureError):
+        channel.full_scale_light(lights, swings, gain, 1.0)
+
+
+# Reset noise
+KT_27 = 1.380649e-23 * 300.15
+
+
+def test_total_capacitance_from_charge_and_swing():
+    assert channel.total_capacitance(31803.2, 0.153028) == pytest.approx(33.298e-15, rel=1e-4)
+    for charge, swing in ((31803.2, 0.0), (0.0, 0.15), (31803.2, -0.15)):
+        with pytest.raises(MeasureError):
+            channel.total_capacitance(charge, swing)
+
+
+def test_reset_noise_of_equal_capacitances_is_kt_over_c():
+    assert channel.reset_noise_variance(16e-15, 16e-15, 27.0) == pytest.approx(KT_27 / 16e-15, rel=1e-12)
+
+
+def test_reset_noise_of_the_pixel_in_both_orders():
+    # Photodiode 20 fF and FD 12 fF give 2 kT C_PD / (C_FD Ct), 657 uV at FD
+    pixel = channel.reset_noise_variance(20e-15, 12e-15, 27.0)
+    assert math.sqrt(pixel) == pytest.approx(657.01e-6, rel=1e-4)
+    assert pixel == pytest.approx(2 * KT_27 * 20e-15 / (12e-15 * 32e-15), rel=1e-12)
+    swapped = channel.reset_noise_variance(12e-15, 20e-15, 27.0)
+    assert math.sqrt(swapped) == pytest.approx(394.21e-6, rel=1e-4)
+
+
+def test_reset_noise_follows_temperature():
+    cold = channel.reset_noise_variance(20e-15, 12e-15, -40.0)
+    hot = channel.reset_noise_variance(20e-15, 12e-15, 85.0)
+    assert hot / cold == pytest.approx(358.15 / 233.15, rel=1e-12)
+
+
+@pytest.mark.parametrize("c_pd, c_fd", [(20e-15, -2e-15), (20e-15, 0.0), (0.0, 12e-15)])
+def test_reset_noise_refuses_a_capacitance_that_is_not_positive(c_pd, c_fd):
+    with pytest.raises(MeasureError):
+        channel.reset_noise_variance(c_pd, c_fd, 27.0)
+
+
+# Large-signal transfer
+def test_held_output_adds_a_pedestal_linear_in_the_output():
+    pedestals = [(0.0005, -0.37e-3), (1.2561, 0.41e-3)]
+    for order in (pedestals, pedestals[::-1]):
+        held = channel.held_output(np.array([0.0005, 1.2561, 0.62805 + 0.00025]), order)
+        assert held[0] == pytest.approx(0.0005 - 0.37e-3, abs=1e-9)
+        assert held[1] == pytest.approx(1.2561 + 0.41e-3, abs=1e-9)
+        assert held[2] - 0.62830 == pytest.approx(0.02e-3, abs=1e-9)
+    with pytest.raises(MeasureError):
+        channel.held_output(np.array([0.5]), [(0.1, 1e-4), (0.1, 2e-4)])
+
+
+def test_cds_output_on_a_compressing_curve():
+    step = np.linspace(-0.005, 0.275, 561)
+    curve = 3.99 * step - 0.2 * step ** 2
+    output = channel.cds_output(step, curve, [0.0, 0.1, 0.25])
+    assert output == pytest.approx([0.0, 0.397, 0.985], abs=1e-7)
+
+
+@pytest.mark.parametrize("step", [[0.3], [-0.01], [float("nan")]])
+def test_cds_output_refuses_a_step_off_the_curve(step):
+    curve_step = np.linspace(-0.005, 0.275, 561)
+    with pytest.raises(MeasureError):
+        channel.cds_output(curve_step, 3.99 * curve_step, step)
+
+
+def test_cds_output_refuses_a_garbled_curve():
+    curve_step = np.linspace(-0.005, 0.275, 561)
+    with pytest.raises(MeasureError):
+        channel.cds_output(curve_step[::-1], 3.99 * curve_step, [0.1])
+    with pytest.raises(MeasureError):
+        channel.cds_output(curve_step, 3.99 * curve_step[:-1], [0.1])
+
+
+def test_sweep_to_full_scale_light_reaches_full_scale_once():
+    # A compressing pixel and a linear chain at gain 4
+    full = channel.full_scale_light(PROBE, [pixel_swing(light) for light in PROBE], 3.99, 1.0)
+    lights = np.array(command.light_sweep(full))
+    step = np.linspace(-0.005, 0.275, 561)
+    output = channel.cds_output(step, 3.99 * step, pixel_swing(lights))
+    assert output[0] == pytest.approx(3.99 * 1.5e-3, rel=1e-6)
+    assert output[-1] == pytest.approx(1.0, abs=1e-6)
+    assert output[5] == pytest.approx(0.5, abs=0.01)
+
+
 # Noise
 def test_output_density_adds_then_scales():
     chain = np.array([4.0, 2.0j])
@@ -103,6 +228,48 @@ def test_spice_numbers():
 def test_read_bench_parameters_are_found():
     params = command.read_params()
     assert params["iphoto"] > 0 and params["cpd"] > 0
+
+
+def test_light_sweep_runs_from_dark_to_full_scale():
+    lights = command.light_sweep(1.2789e-9)
+    assert len(lights) == 11
+    assert lights[0] == 0.0
+    assert lights[-1] == pytest.approx(1.2789e-9, rel=1e-12)
+    assert np.diff(lights) == pytest.approx(np.full(10, 1.2789e-10), rel=1e-9)
+    for top in (0.0, -1e-9, float("nan")):
+        with pytest.raises(MeasureError):
+            command.light_sweep(top)
+
+
+def test_ramp_covers_each_gain_to_a_little_beyond_full_scale():
+    assert command.ramp_cover(4) == pytest.approx((-0.005, 0.275), abs=1e-12)
+    assert command.ramp_cover(1) == pytest.approx((-0.01, 0.55), abs=1e-12)
+
+
+@pytest.mark.parametrize("leg", ["fall", "rise"])
+def test_ramp_legs_lead_into_the_covered_steps(leg):
+    corners, opening = command.ramp_corners(leg, -0.005, 0.275)
+    times = [moment for moment, _ in corners]
+    assert np.all(np.diff(times) > 0)
+    assert corners[1] == (command.RAMP_JUMP, 0.0)
+    # 0.28 V in 7 us leaves a lead of 40 mV at 40 mV/us on either end
+    ramp = [step for moment, step in corners if command.RAMP_START <= moment <= command.RAMP_START + command.RAMP_TIME]
+    expected = [-0.045, 0.315] if leg == "fall" else [0.315, -0.045]
+    assert ramp == pytest.approx(expected, abs=1e-9)
+    assert corners[-1][1] == pytest.approx(0.315 if leg == "fall" else 0.0, abs=1e-9)
+    assert opening == pytest.approx(command.RAMP_START + command.RAMP_TIME + command.RAMP_DWELL, rel=1e-12)
+
+
+def test_ramp_job_drives_the_column_below_its_reset_level():
+    job = command.ramp_job(4, "fall", 0.8338)
+    source = job["files"]["ramp.inc"]
+    assert source.startswith("alter @vcol[pwl] = [ ")
+    values = [float(field) for field in source.split("= [")[1].split("]")[0].split()]
+    levels = values[1::2]
+    assert levels[0] == pytest.approx(0.8338)
+    assert min(levels) == pytest.approx(0.8338 - 0.315, abs=1e-9)
+    assert max(levels) == pytest.approx(0.8338 + 0.045, abs=1e-9)
+    assert job["params"]["g4"] == 1 and command.ramp_job(1, "rise", 0.8338)["params"]["g4"] == 0
 
 
 def test_operating_point_window():

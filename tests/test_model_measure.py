@@ -259,3 +259,90 @@ def test_corner_points_follow_the_waveform():
     keep = measure.corner_points(time, value, 1e-4)
     assert len(keep) < 200
     assert np.max(np.abs(np.interp(time, time[keep], value[keep]) - value)) <= 1e-4
+
+
+def test_endpoint_nonlinearity_of_a_bow():
+    signal = np.linspace(0, 1, 11)
+    output = 0.5 * signal - 0.02 * signal * (1 - signal)
+    # The end points lie on the ideal line, so the bow's middle is the figure
+    assert measure.endpoint_nonlinearity_pct(signal, output, 0.5) == pytest.approx(100 * 0.005 / 0.5, rel=1e-9)
+    assert measure.endpoint_nonlinearity_pct(signal[::-1], output[::-1], 0.5) == pytest.approx(1.0, rel=1e-9)
+    assert measure.nonlinearity_pct(signal, output, 0.5) < 1.0
+
+
+def test_endpoint_nonlinearity_needs_distinct_ends():
+    with pytest.raises(MeasureError):
+        measure.endpoint_nonlinearity_pct(np.zeros(4), np.arange(4.0), 0.5)
+
+
+# Static transfer from two ramps
+def compressing(step):
+    return 4.0 * step - 0.5 * step ** 2
+
+
+def ramp_legs(lag=0.004, low=-0.05, high=0.32, count=2001):
+    # The falling column leg meets each step late, the rising one early
+    rng = np.random.default_rng(7)
+    falling = np.sort(rng.uniform(low, high, count))
+    rising = np.sort(rng.uniform(low, high, count))[::-1]
+    return (falling, compressing(falling - lag)), (rising, compressing(rising + lag))
+
+
+def test_ramp_transfer_removes_the_lag():
+    step, static, lag = measure.ramp_transfer(*ramp_legs(), -0.005, 0.275)
+    assert step[0] == pytest.approx(-0.005) and step[-1] == pytest.approx(0.275)
+    # The mean of the legs leaves half the curvature times the lag squared
+    assert np.max(np.abs(static - compressing(step))) < 1e-5
+    assert lag == pytest.approx((4.0 - step) * 0.004, abs=2e-6)
+
+
+def test_ramp_transfer_with_the_legs_swapped_keeps_the_curve():
+    falling, rising = ramp_legs()
+    step, static, lag = measure.ramp_transfer(rising, falling, -0.005, 0.275)
+    assert np.max(np.abs(static - compressing(step))) < 1e-5
+    assert lag == pytest.approx(-(4.0 - step) * 0.004, abs=2e-6)
+
+
+def test_ramp_transfer_needs_both_legs_over_the_range():
+    falling, rising = ramp_legs(high=0.2)
+    with pytest.raises(MeasureError, match="covers"):
+        measure.ramp_transfer(falling, rising, -0.005, 0.275)
+
+
+def test_ramp_transfer_refuses_a_garbled_leg():
+    falling, rising = ramp_legs()
+    doubled = (np.concatenate([falling[0], falling[0][:5]]), np.concatenate([falling[1], falling[1][:5]]))
+    with pytest.raises(MeasureError, match="returns"):
+        measure.ramp_transfer(doubled, rising, -0.005, 0.275)
+    broken = (falling[0], np.where(np.arange(len(falling[1])) == 100, np.nan, falling[1]))
+    with pytest.raises(MeasureError, match="finite"):
+        measure.ramp_transfer(broken, rising, -0.005, 0.275)
+    with pytest.raises(MeasureError, match="matched"):
+        measure.ramp_transfer((falling[0], falling[1][:-1]), rising, -0.005, 0.275)
+
+
+def test_ramp_transfer_refuses_a_falling_output():
+    falling, rising = ramp_legs()
+    with pytest.raises(MeasureError, match="rise"):
+        measure.ramp_transfer((falling[0], -falling[1]), (rising[0], -rising[1]), -0.005, 0.275)
+
+
+def test_ramp_leg_takes_the_ramp_window_below_the_reset_level():
+    time = np.linspace(0, 14e-6, 1401)
+    column = np.where(time < 4.6e-6, 0.8338, 0.8338 - 0.04e6 * (time - 4.6e-6))
+    step, output = measure.ramp_leg(time, column, 4 * (0.8338 - column), 4.6e-6, 13.6e-6, 0.8338)
+    assert len(step) == 901
+    assert step[0] == pytest.approx(0.0, abs=1e-12)
+    assert step[-1] == pytest.approx(0.36, rel=1e-9)
+    assert output == pytest.approx(4 * step)
+    with pytest.raises(MeasureError):
+        measure.ramp_leg(time, column, column, 15e-6, 16e-6, 0.8338)
+
+
+@pytest.mark.parametrize("figure", [measure.nonlinearity_pct, measure.endpoint_nonlinearity_pct])
+def test_nonlinearity_refuses_a_point_that_is_not_finite(figure):
+    signal = np.linspace(0, 6e4, 11)
+    output = 1.57e-5 * signal
+    output[4] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        figure(signal, output, 1.0)

@@ -4,13 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {Reset and transfer at minimum size to keep the floating diffusion small.
-The kit computes the FD junction areas from w with as/ad left at 0.} 40 -480 0 0 0.25 0.25 {}
+T {Hard reset: M1's drain is the reset drain VRD (VCLAMP), far enough below
+RST's high level that M1 stays in strong inversion, so FD and, through TX,
+the photodiode reset to VRD exactly, whatever they held before.
+Reset and transfer at minimum size for the least channel charge.
+The kit computes the FD junction areas from w with as/ad left at 0.} 40 -520 0 0 0.25 0.25 {}
 T {Follower and select at 4u so that the reset level holds
 0.65 V or more at slow_cold with the 10 uA column source.
 L 0.6u on the follower for its 1/f noise.} 380 -480 0 0 0.25 0.25 {}
 C {iopin.sym} 40 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 -570 0 0 {name=p2 lab=VSS}
+C {iopin.sym} 40 -630 0 0 {name=p8 lab=VRD}
 C {iopin.sym} 40 -540 0 0 {name=p3 lab=PHOTO}
 C {ipin.sym} 200 -600 0 0 {name=p4 lab=RST}
 C {ipin.sym} 200 -570 0 0 {name=p5 lab=TX}
@@ -24,7 +28,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -330 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 220 -330 0 1 {name=l1 lab=VRD}
 C {lab_pin.sym} 180 -300 0 0 {name=l2 lab=RST}
 C {lab_pin.sym} 220 -270 0 1 {name=l3 lab=FD}
 C {lab_pin.sym} 220 -300 0 1 {name=l4 lab=VSS}
@@ -64,9 +68,10 @@ C {lab_pin.sym} 520 -130 0 1 {name=l13 lab=FOLLOWER}
 C {lab_pin.sym} 480 -100 0 0 {name=l14 lab=SEL}
 C {lab_pin.sym} 520 -70 0 1 {name=l15 lab=COL}
 C {lab_pin.sym} 520 -100 0 1 {name=l16 lab=VSS}
-T {C1 holds FD down while COL rises from VSS at SEL. Without it
-the follower's Cgs lifts FD above VDD during reset, where the
-NMOS reset cannot pull it back (4.1 V at tt).} 40 -20 0 0 0.25 0.25 {}
+T {The transfer shares charge between the photodiode and FD, since a
+capacitor photodiode cannot empty. C1 brings FD to about 13 fF against
+the photodiode's 20 fF, which holds the reset noise that the sharing
+leaves uncancelled near 130 electrons at about 4 uV/e- on the column.} 40 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -300 0 0 {name=C1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -330 0 1 {name=l17 lab=FD}
 C {lab_pin.sym} 700 -270 0 1 {name=l18 lab=VSS}

@@ -9,11 +9,12 @@ vdd  VDD 0 {vdd}
 vhi  HI 0 {vdd}
 vlo  LO 0 0
 vbn  VBN 0 {vbn}
+vcl  VCL 0 1.8
 cpd  PHOTO 0 {cpd}
 rpd  PHOTO 0 1e12
 
 * FD driven directly, reset and transfer devices off
-xpix VDD 0 PHOTO LO LO HI COL pixel_4t
+xpix VDD 0 VCL PHOTO LO LO HI COL pixel_4t
 vfd  xpix.FD 0 {fd_start}
 xcol VDD 0 COL VBN HI LO LO LO LO COL column_source
 ccol COL 0 2p

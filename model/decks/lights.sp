@@ -8,7 +8,7 @@
 
 .control
 set num_threads=1
-tran 2n 11.9u
+tran 2n 11.9u 0 10n
 .include samples.inc
 .endc
 .end

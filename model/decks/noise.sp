@@ -19,7 +19,7 @@ vlo  LO 0 0
 * noiseless and resonates with FD near 1 Hz, where the CDS weighting removes
 * it. A resistor large enough to leave the CDS band let the leakage at FD
 * move it by volts.
-xpix  VDD 0 PHOTO LO LO HI COLP pixel_4t
+xpix  VDD 0 VCLAMP PHOTO LO LO HI COLP pixel_4t
 cpd   PHOTO 0 {cpd}
 lfd   xpix.FD fd_src 1e12
 vfd   fd_src 0 dc {fd_signal} ac 1

@@ -2,7 +2,7 @@
 
 * Pixel, column source and clamp of one column
 .subckt pixel_column VDD VSS VCLAMP VBN EN ENB SEL RST TX CLAMP CLAMPB COL PHOTO
-xpix   VDD VSS PHOTO RST TX SEL COL pixel_4t
+xpix   VDD VSS VCLAMP PHOTO RST TX SEL COL pixel_4t
 xcol   VDD VSS COL VBN EN ENB RST TX CLAMP COL column_source
 xclamp COL INP VCLAMP CLAMP CLAMPB VDD VSS input_clamp
 cw_inp INP VSS 2f

@@ -1,0 +1,188 @@
+"""Pixel response to light"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "benches" / "pixel_light.py"
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import pixel_light  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+LIGHTS_NA = np.arange(13) * 0.3
+DARK_MV = 1.5
+SLOPE_MV_PER_NA = 190.0
+
+
+def straight_swings_mv():
+    return DARK_MV + SLOPE_MV_PER_NA * LIGHTS_NA
+
+
+def log_text(swings_mv, lights_na=LIGHTS_NA, fd_reset=1.8, vclamp=1.8):
+    lines = [
+        "Circuit: * Pixel bench",
+        f"vclamp_v            =  {vclamp:.6e}",
+        f"fd_reset_v          =  {fd_reset:.6e}",
+        "col_reset_v         =  8.363219e-01",
+        "vbn_v               =  6.102000e-01",
+        "integration_us      =  7.900100e+00",
+    ]
+    for index, (light, swing) in enumerate(zip(lights_na, swings_mv)):
+        lines.append(f"light_na_{index} = {light:.10e}")
+        lines.append(f"swing_mv_{index} = {swing:.10e}")
+    return "\n".join(lines) + "\n"
+
+
+def values_of(text):
+    return pixel_light.parse_scalars(text)
+
+
+# Straight response
+def test_straight_line_gives_its_full_scale_lights():
+    print("checking a straight response")
+    result = pixel_light.figures(values_of(log_text(straight_swings_mv())))
+    assert result["swing_v"] == pytest.approx((DARK_MV + SLOPE_MV_PER_NA * 3.6) * 1e-3, rel=1e-6)
+    assert result["fs_light_g4_na"] == pytest.approx((250 - DARK_MV) / SLOPE_MV_PER_NA, rel=1e-6)
+    assert result["fs_light_g1_na"] == pytest.approx((500 - DARK_MV) / SLOPE_MV_PER_NA, rel=1e-6)
+    assert result["dark_g4_mv"] == pytest.approx(4 * DARK_MV, rel=1e-9)
+
+
+def test_conversion_gain_from_the_slope():
+    print("checking the conversion gain")
+    result = pixel_light.figures(values_of(log_text(straight_swings_mv())))
+    # 190 mV per nA over 7.9001 us is 190e-3 V per 49,309 electrons
+    electrons = 1e-9 * 7.9001e-6 / 1.602176634e-19
+    assert result["conversion_gain_uv_per_e"] == pytest.approx(190e-3 / electrons * 1e6, rel=1e-9)
+    assert result["conversion_gain_uv_per_e"] == pytest.approx(3.853, abs=1e-3)
+
+
+def test_dark_level_is_a_magnitude():
+    print("checking a dark swing below zero")
+    swings = straight_swings_mv() - 2 * DARK_MV
+    result = pixel_light.figures(values_of(log_text(swings)))
+    assert result["dark_g4_mv"] == pytest.approx(4 * DARK_MV, rel=1e-9)
+    assert result["fs_light_g4_na"] == pytest.approx((250 + DARK_MV) / SLOPE_MV_PER_NA, rel=1e-6)
+
+
+# Compression above the linear range
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_range_ends_before_the_first_point_off_the_line(sign):
+    print(f"checking a 10 mV step of sign {sign:+d} at light 9")
+    swings = straight_swings_mv()
+    swings[9:] += sign * 10.0
+    lights, points = pixel_light.light_points(values_of(log_text(swings)))
+    top, slope, offset, miss = pixel_light.linear_range(lights, points)
+    assert top == 8
+    assert miss[0] == 9
+    assert slope == pytest.approx(SLOPE_MV_PER_NA * 1e-3, rel=1e-6)
+    result = pixel_light.figures(values_of(log_text(swings)))
+    assert result["swing_v"] == pytest.approx(swings[8] * 1e-3, rel=1e-9)
+
+
+def test_each_top_point_gets_its_own_line():
+    print("checking a bend of 2 mV per nA squared")
+    # A line fitted to -c x^2 on points 0..k, spaced h, misses the end points
+    # by c h^2 k (k - 1) / 6, here 0.03 k (k - 1) mV: 2.16 mV at k = 9 and
+    # 2.70 mV at k = 10.
+    swings = straight_swings_mv() - 2.0 * LIGHTS_NA**2
+    lights, points = pixel_light.light_points(values_of(log_text(swings)))
+    top, _, _, miss = pixel_light.linear_range(lights, points)
+    assert top == 9
+    assert miss[0] == 10
+    assert miss[1] == pytest.approx(2.70e-3, rel=1e-3)
+
+
+def test_tolerance_is_half_a_percent_of_the_gain_one_scale():
+    # With only the last of 13 evenly spaced points off the line by d, the
+    # refitted line leaves d (1 - 1/13 - 36/182) = 0.7253 d at that point,
+    # so 3.30 mV stays inside 2.5 mV and 3.60 mV falls outside.
+    for offset_mv, top in [(3.30, 12), (3.60, 11)]:
+        print(f"checking the last light {offset_mv} mV off the line")
+        swings = straight_swings_mv()
+        swings[12] -= offset_mv
+        lights, points = pixel_light.light_points(values_of(log_text(swings)))
+        assert pixel_light.linear_range(lights, points)[0] == top
+
+
+# Operating point and input faults
+def test_soft_reset_voids_the_figures():
+    print("checking FD 40 mV above VCLAMP")
+    with pytest.raises(MeasureError, match="hard reset"):
+        pixel_light.figures(values_of(log_text(straight_swings_mv(), fd_reset=1.84)))
+
+
+def test_missing_swing_fails():
+    print("checking a copy without its swing")
+    text = log_text(straight_swings_mv()).replace("swing_mv_5 =", "swung_5 =")
+    with pytest.raises(MeasureError, match="5"):
+        pixel_light.figures(values_of(text))
+
+
+def test_too_few_lights_fail():
+    print("checking eleven lights")
+    with pytest.raises(MeasureError, match="12 or more"):
+        pixel_light.figures(values_of(log_text(straight_swings_mv()[:11], LIGHTS_NA[:11])))
+
+
+def test_nan_swing_fails():
+    print("checking a swing of nan")
+    text = log_text(straight_swings_mv()).replace("swing_mv_3 = 1.", "swing_mv_3 = nan # 1.")
+    with pytest.raises(MeasureError, match="nan"):
+        pixel_light.figures(values_of(text))
+
+
+def test_first_light_must_be_dark():
+    print("checking a light list that starts above dark")
+    with pytest.raises(MeasureError, match="not dark"):
+        pixel_light.figures(values_of(log_text(straight_swings_mv(), LIGHTS_NA + 0.1)))
+
+
+@pytest.mark.parametrize("name", ["vbn_v", "integration_us"])
+def test_missing_operating_point_fails(name):
+    print(f"checking a log without {name}")
+    text = log_text(straight_swings_mv()).replace(f"{name} ", "unnamed ")
+    with pytest.raises(MeasureError, match=name):
+        pixel_light.figures(values_of(text))
+
+
+# Script as signoff runs it
+def run_script(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
+
+
+def test_script_prints_figures(tmp_path):
+    print("running the script on a straight response")
+    (tmp_path / "run.log").write_text(log_text(straight_swings_mv()))
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed = pixel_light.parse_scalars(result.stdout)
+    assert printed["dark_g4_mv"] == pytest.approx(6.0, rel=1e-5)
+    assert printed["fs_light_g4_na"] == pytest.approx((250 - DARK_MV) / SLOPE_MV_PER_NA, rel=1e-5)
+
+
+def test_script_fails_without_a_log(tmp_path):
+    print("running the script with no run.log")
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+@pytest.mark.parametrize(
+    "text",
+    ["Error: no such vector col3\n" + log_text(straight_swings_mv()), "garbled \x01\x02 output\n"],
+    ids=["ngspice_error", "garbled"],
+)
+def test_script_fails_on_a_bad_log(tmp_path, text):
+    print("running the script on a bad run.log")
+    (tmp_path / "run.log").write_text(text)
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout

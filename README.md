@@ -97,7 +97,7 @@ Longer runs stay outside CI, and each writes what it printed, failures too, with
 
 | Command | Record | What it runs |
 |---|---|---|
-| `make light-sweep` | `doc/light_sweep.txt` | CDS error at three light levels and both gains |
+| `make light-sweep` | `doc/light_sweep.txt` | the whole channel at eleven lights from dark to each gain's full scale at tt, slow_cold and fast_hot, and its nonlinearity |
 | `make mismatch-cold` | `doc/mismatch_slow_cold.txt` | the mismatch bench at slow_cold |
 | `make crossings` | `doc/crossings.txt` | each block's shortest bench at the crossings of the supply, temperature and process ranges |
 | `make noise-split` | `doc/noise_split.txt` | the contributors to the CDS noise, on the schematic |
