@@ -93,6 +93,9 @@ layout-image: layout
 # commit it ran on.
 .PHONY: light-sweep mismatch-cold crossings noise-split plots sequencer-current
 
+# Parallel simulations of a sweep, one ngspice thread each
+JOBS ?= 3
+
 RUN_NAME = echo "Run on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc/*.txt' || echo ' with uncommitted changes'), $$(date -u '+%Y-%m-%d %H:%M') UTC, $(1)."
 EXTRACTED = with the amplifier core extracted from its layout
 
@@ -104,7 +107,7 @@ light-sweep: setup all
 	  echo "The pixel bench of each corner gives the full-scale lights, 250 mV of column swing for gain 4 and 0.5 V for gain 1."; \
 	  echo; \
 	  python3 -u scripts/light_sweep.py --corners tt,slow_cold,fast_hot --lights 11 \
-	    --out build/light_sweep -j 3 2>&1 || status=1; \
+	    --out build/light_sweep -j $(JOBS) 2>&1 || status=1; \
 	exit $$status; } | tee doc/light_sweep.txt
 
 # Gain mismatch and dark offset at slow_cold, 30 samples
@@ -114,11 +117,11 @@ mismatch-cold: setup all
 	  $(call RUN_NAME,$(EXTRACTED)); \
 	  echo; \
 	  signoff sim signoff/channel.toml mismatch --corner slow_cold --samples 30 \
-	    --out build/mismatch_cold -j 3 2>&1 || status=1; \
+	    --out build/mismatch_cold -j $(JOBS) 2>&1 || status=1; \
 	exit $$status; } | tee doc/mismatch_slow_cold.txt
 
 # Shortest bench of each block at the crossings of the specification's ranges
-CROSSING_BENCHES = wake step gain loop startup pixel shifter overload powerdown read first_read sequencing
+CROSSING_BENCHES = wake step gain loop startup pixel long_sleep shifter overload powerdown read first_read sequencing
 
 crossings: setup all
 	@{ status=0; \
@@ -127,21 +130,21 @@ crossings: setup all
 	  echo; \
 	  echo "ss, 3.0 V, 85 C (slow_cold at 85 C)"; \
 	  signoff sim signoff/channel.toml $(CROSSING_BENCHES) --corner slow_cold --at temp=85 \
-	    --out build/crossings/ss_hot -j 3 2>&1 || status=1; \
+	    --out build/crossings/ss_hot -j $(JOBS) 2>&1 || status=1; \
 	  echo; echo "ff, 3.6 V, -20 C (fast_hot at -20 C)"; \
 	  signoff sim signoff/channel.toml $(CROSSING_BENCHES) --corner fast_hot --at temp=-20 \
-	    --out build/crossings/ff_cold -j 3 2>&1 || status=1; \
+	    --out build/crossings/ff_cold -j $(JOBS) 2>&1 || status=1; \
 	  echo; echo "ff, 3.0 V, 85 C (fast_hot at 3.0 V)"; \
 	  signoff sim signoff/channel.toml $(CROSSING_BENCHES) --corner fast_hot --at vdd=3.0 \
-	    --out build/crossings/ff_low -j 3 2>&1 || status=1; \
+	    --out build/crossings/ff_low -j $(JOBS) 2>&1 || status=1; \
 	  echo; echo "tt transistors with wcs and with bcs passives (benches/extra.toml, no rows)"; \
 	  signoff sim benches/extra.toml $(CROSSING_BENCHES) --corner tt_wcs,tt_bcs \
-	    --out build/crossings/tt_passives -j 3 2>&1 || status=1; \
+	    --out build/crossings/tt_passives -j $(JOBS) 2>&1 || status=1; \
 	  echo; echo "Shifter with VDD 3.6 V and VDDL 1.08 V at -20 C: ss (slow_cold at 3.6 V), sf and fs"; \
 	  signoff sim signoff/channel.toml shifter --corner slow_cold --at vdd=3.6 \
-	    --out build/crossings/shifter_ss -j 3 2>&1 || status=1; \
+	    --out build/crossings/shifter_ss -j $(JOBS) 2>&1 || status=1; \
 	  signoff sim benches/extra.toml shifter --corner sf_cold,fs_cold \
-	    --out build/crossings/shifter_sf_fs -j 3 2>&1 || status=1; \
+	    --out build/crossings/shifter_sf_fs -j $(JOBS) 2>&1 || status=1; \
 	exit $$status; } | tee doc/crossings.txt
 
 # Contributors to the CDS noise, by the schematic's device names
@@ -161,7 +164,7 @@ plots: setup all
 	  echo "Datasheet plots: read, wake and step benches at tt, and the layout of oma_core"; \
 	  $(call RUN_NAME,$(EXTRACTED)); \
 	  echo; \
-	  signoff sim signoff/channel.toml read wake step --corner tt --out build/plots -j 3 2>&1 || status=1; \
+	  signoff sim signoff/channel.toml read wake step --corner tt --out build/plots -j $(JOBS) 2>&1 || status=1; \
 	  python3 scripts/plot_waveforms.py build/plots doc 2>&1 || status=1; \
 	  echo "plot: layout"; \
 	  $(LAYOUT_IMAGE) 2>&1 || status=1; \

@@ -488,7 +488,9 @@ output with the column swing, untouched, but it takes a tenth of the gain-4
 range. The rows' benches drive the column from a source, which is why they
 did not show it. The cause was not traced. The charge that TX's channel
 leaves on FD when it turns off, and transfer through TX below threshold
-while it is high, are the candidates.
+while it is high, are the candidates. The review of the built channel traced
+it to the soft reset, and the hard reset that replaced it leaves 1.5 to
+7.0 mV at gain 4 (note Pixel reset kept a history).
 
 Miller capacitor fault missed its plates
 ----------------------------------------
@@ -517,3 +519,105 @@ lower rail at fast_hot. Output B's resistance is measured open loop, but
 output A's is given in closed loop, because an open-loop extraction of it
 gave more than the string's own resistance, which is not physical. The cause
 was not found.
+
+Pixel reset kept a history
+--------------------------
+
+The review of the built channel ran the pixel alone and showed that its
+reset did not reset. M1 had drain and gate on VDD, so FD floated once the
+follower's Cgs had lifted it at SEL, and the photodiode was reset through TX
+below threshold. The response to light had a toe and a knee (the pixel
+compression note above), a dark level of 101 mV at gain 4, a first read after
+1 ms of power-down 9 to 44 % short, and about 0.6 V of column swing per volt
+of VDD moved between the photodiode's reset and the transfer. None of the
+benches slept long, moved VDD or judged the pixel against light, so none saw
+it.
+
+The pixel now resets hard. M1's drain is the reset drain VRD, tied to VCLAMP
+at the channel top, and RST at VDD keeps M1 in strong inversion down to
+3.0 V at slow_cold, so FD resets to 1.8 V whatever it held. The photodiode
+resets with FD through TX, which is also in strong inversion, during cycles
+100 to 110 while RST is high. A capacitor photodiode cannot empty into FD, so
+the transfer shares charge between the two, which is linear in the
+photodiode's charge. The price is conversion gain (about 4 uV/e- at the
+column instead of 10) and the reset noise that charge sharing leaves
+uncancelled (about 130 electrons, datasheet section Noise). The column resets
+to 0.78 V at slow_cold, enough for 0.6 V of linear swing.
+
+Each attempt was judged by the same measures of the pixel and column source
+alone: the linear range and dark level (pixel bench), the first read after
+1 ms of power-down (long_sleep bench) and a VDD step between two reads
+(supply_step bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Run
+   * - 1: hard reset to VCLAMP and charge sharing, with the level shifters'
+       fast RST and TX edges
+     - Nonlinearity 0.22 to 0.28 % of 0.5 V from the best-fit line, every
+       read alike, dark level 1 to 4 mV of column swing. The VDD step gave
+       1.37 % of full scale at slow_cold and 1.40 % at fast_hot, against
+       1 %.
+     - Scratch decks of the pixel and column source with PWL controls (not
+       kept) for the linearity, and the supply_step bench on a scratch copy
+       of commit 2b2a6ea without the edge resistors and capacitors
+   * - 2: attempt 1 with TX's edges slowed to a 20 ns time constant
+     - VDD step 0.070 % at slow_cold and 0.125 % at fast_hot, dark level at
+       gain 4 2.1 and 10.6 mV
+     - pixel and supply_step benches on a scratch copy of commit 2b2a6ea
+       without RST's resistor and capacitor
+   * - 3: RST's and TX's edges both slowed, adopted
+     - VDD step 0.070 and 0.125 %, dark level at gain 4 1.5 and 7.0 mV,
+       first reads after 1 ms of power-down within 0.01 % of full scale
+     - pixel, supply_step and long_sleep benches on the working tree that
+       became commit 2b2a6ea, and the CI run
+
+With fast edges, part of TX's channel charge stays on the photodiode when TX
+falls at the end of its reset, and that charge follows TX's high level,
+which is VDD. At 20 ns the channel drains back towards FD, which RST holds at
+VRD, while TX turns off, and below its threshold the gate only couples
+through its overlap, which no longer depends on VDD. The slow RST edge does
+the same for FD's reset level at cycle 30 and brings FD's pedestal closer to
+the photodiode's, which lowers the dark level at fast_hot. Each edge is set
+by a 100 kohm rppd and a 0.2 pF cap_cmim on the line after its level
+shifter, in the channel's switch drivers, because in an array the row lines
+are the place for it.
+
+The old soft reset, put back on a scratch copy under the new benches, failed
+them all: the first read after 1 ms of power-down read 9.87 % of full scale
+short at gain 4 (tt), the VDD step gave 147 % at slow_cold, and the pixel
+bench voided its figures because FD reset to 2.617 V, 817 mV above VCLAMP.
+Its dark swing alone, 0.74 mV at gain 4, would not have shown it, which is
+why the pixel bench checks FD's reset level before it reports.
+
+The model's figure for the stretch row now lies between 0.25 and 0.29 % at
+the three corners, against 0.5 %, and almost all of it is the pixel's. The
+channel from the column to the hold pair adds at most 0.005 % (model runs
+and the light sweep, datasheet section Linearity and photon transfer).
+
+Floating diffusion fault no longer moved the read
+-------------------------------------------------
+
+With the hard reset, a floating diffusion capacitor of a tenth of its area
+no longer drives FD above VDD. The conversion gain rises by about a third,
+to 5.18 uV/e- at fast_hot, and a full-scale read then gives 1.36 V at
+gain 4, which the output stage still carries linearly, so read_corners met
+its limit at all three corners on the patched copy (0.26 to 0.34 %, read
+bench, development runs). The fault is now aimed at a row that judges the
+pixel against light, conversion_gain, which holds the conversion gain at the
+column within 15 % of its 4.0 uV/e- design value.
+
+Pixel benches on one column bias
+--------------------------------
+
+The first pixel bench put every light's column source on one VBN diode. The
+bright columns' falls pulled VBN down through the column sources' gates,
+which added 1.0 mV to the dark column's swing at tt (1.63 against 0.63 mV).
+Each copy now has its own 2 uA diode, as each column has behind its own core.
+With ngspice's rshunt at 1 Tohm, as on the block fixture, the 1.8 pA that it
+draws from FD and the photodiode added 0.65 mV to the dark swing at tt, so
+the pixel fixture uses 10 Tohm, which still gives slow_cold an operating
+point.
