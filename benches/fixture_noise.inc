@@ -17,12 +17,9 @@ chs  HOLD_S 0 0.5p
 .options rshunt=1e12
 
 * SHS state at gain 4: awake, row selected, clamp open, SHS closed
-* RST stays high so that the floating diffusion has an operating point. The
-* reset device's noise then reaches the output, although a read has RST low
-* from before SHR, so the figure is an upper bound and its share is printed.
 ven  EN_L    0 {vddl}
 vsel SEL_L   0 {vddl}
-vrst RST_L   0 {vddl}
+vrst RST_L   0 0
 vtx  TX_L    0 0
 vcla CLAMP_L 0 0
 vshr SHR_L   0 0
@@ -35,6 +32,15 @@ xpix VDD 0 VCLAMP PHOTO RST TX SEL COL pixel_4t
 xcol VDD 0 COL VBN EN ENB RST TX CLAMP COL column_source
 xana VDD 0 VCLAMP COL HOLD_R HOLD_S VBN
 + EN ENB CLAMP CLAMPB SHR SHRB SHS SHSB G4 G4B channel_analog
+
+* Hold FD at its dark level through 1e12 H
+* With RST low, as in a read, FD has no DC path. The inductor is noiseless and
+* resonates with FD near 1 Hz, where the CDS weighting removes it, so FD
+* floats in the CDS band and the follower's Cgs bootstraps it. With RST high
+* the hard reset held FD at VCLAMP and the column current's noise read about
+* a third low.
+lfd  xpix.FD fd_hold 1e12
+vfd  fd_hold 0 1.77
 
 * Hold INP at VCLAMP through 1 Gohm
 * With the clamp open INP has no DC path of its own, and rshunt alone would
