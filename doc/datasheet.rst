@@ -15,13 +15,19 @@ correlated double sampling (CDS) pair at gain 1 or 4 and puts the channel
 back to sleep. The CDS output is HOLD_R - HOLD_S. Full scale is 0.5 V at
 gain 1 and 1 V at gain 4, which is 250 mV of column swing at gain 4.
 
+The pixel resets hard to VCLAMP, and its transfer shares charge between the
+photodiode and the floating diffusion (FD), so the CDS output is linear in
+light and does not depend on how long the pixel slept, on what it read before
+or on VDD between its reset and its read. The conversion gain at the column
+is about 3.9 uV per electron.
+
 .. code-block:: text
 
                    VDD 3.3 V                                     VCLAMP 1.8 V
                       |                                                |
    PHOTO --[pixel_4t]-+-- COL ---+--||------ INP ----+-------+   +-----+--------+
     photodiode  RST TX SEL  2 pF |  C_CLAMP 4 pF     |       |   |              |
-                            wire |            [input_clamp]  |   loop string    replica string
+    VRD = VCLAMP            wire |            [input_clamp]  |   loop string    replica string
                           [column_source]                    |   4 x R_U        4 x R_U
                            VBN from the core            +----+----+  |           |
                                                  INM <--|   oma   |--+ OUTA      |
@@ -42,7 +48,7 @@ Operating conditions
      - 3.0 to 3.6 V
    * - VDDL, logic supply
      - 1.08 to 1.32 V
-   * - VCLAMP, clamp reference and string return
+   * - VCLAMP, clamp reference, string return and pixel reset drain
      - 1.8 V from a source of 5 ohm or less
    * - Temperature
      - -20 to 85 C
@@ -98,7 +104,7 @@ Ports
    * - VCLAMP
      - input
      - 1.8 V
-     - clamp reference and string return
+     - clamp reference, string return and the pixel's reset drain
    * - PHOTO
      - analog
      -
@@ -137,13 +143,13 @@ rising edge on which the control changes.
    * - 41 to 57
      - SHR is high, HOLD_R samples the reset level
    * - 58 to 68
-     - TX is high, the photodiode charge moves to the floating diffusion
+     - TX is high, the photodiode shares its charge with FD
    * - 59 to 98
      - SHS is high, HOLD_S samples the signal level
    * - 99
      - VALID rises, RST rises
    * - 100 to 110
-     - TX is high and resets the photodiode
+     - TX is high and, with RST, resets the photodiode and FD to VCLAMP
    * - 112
      - EN and SEL fall and CLAMP rises, the channel sleeps
 
@@ -159,6 +165,59 @@ sees the clock in power-down, because a latch-based clock gate
 
 G4 keeps the gain taken at the last wake between reads and is 0 in
 power-down. A change of GAIN during a read has no effect until the next wake.
+
+RST and TX rise and fall with a 20 ns time constant, set by 100 kohm of rppd
+and 0.2 pF of cap_cmim after each of their level shifters. While the reset
+and transfer devices turn off, their channel charge then drains to VCLAMP,
+so the photodiode's and FD's reset levels do not follow VDD. Integration
+starts at TX's fall at cycle 110 and ends at its fall at cycle 68 of the next
+read, 7.9 us later.
+
+Pixel
+-----
+
+The reset device's drain is the pixel's port VRD, which the channel ties to
+VCLAMP. RST is at VDD when high, so the reset device stays in strong
+inversion and FD resets to 1.8 V exactly, at every corner and whatever FD
+held. TX, in strong inversion as well, resets the photodiode with FD. A
+photodiode that is a capacitor cannot empty into FD, so the transfer shares
+the photodiode's charge with FD, which holds about 13 fF against the
+photodiode's 20 fF. The column swing is then linear in the photodiode's
+charge, at about 3.9 uV per electron, and the CDS cancels FD's reset level
+but not its reset noise, which the section Noise gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - FD's reset level, end of the hard reset
+     - 1.800 V
+     - 1.800 V
+     - 1.800 V
+   * - Column reset level
+     - 0.834 V
+     - 0.791 V
+     - 0.871 V
+   * - Conversion gain at the column
+     - 3.87 uV/e-
+     - 3.75 uV/e-
+     - 3.99 uV/e-
+   * - Light for gain 4's full scale (250 mV of column swing)
+     - 1.296 nA
+     - 1.344 nA
+     - 1.252 nA
+   * - Total capacitance on FD while TX is high / FD alone
+     - 33.3 / 13.3 fF
+     - 34.5 / 14.5 fF
+     - 32.2 / 12.2 fF
+
+The column reset level comes from the read bench, the capacitances from the
+model and the other figures from the pixel bench, all in run CI. The light
+for full scale is 1.29 nA in every bench that reads at full scale, the tt
+figure.
 
 Performance
 -----------
@@ -223,25 +282,25 @@ the table of runs at the end.
      - CI
    * - Gain mismatch at gain 4, sigma/mean of 30 seeded samples
      - at most 0.005
-     - 0.0040
+     - 0.0039
      - tt
      - extracted core
      - CI
    * - CDS noise at gain 4, input-referred, estimate from .noise
      - at most 400 uV
-     - 258.7 uV (236.1 uV at 27 C)
+     - 232.3 uV (210.1 uV at 27 C)
      - tt, 85 C
      - extracted core
      - CI
    * - Mean VDD current over a full-scale read
      - at most 300 uA
-     - 130.2 uA
+     - 130.4 uA
      - tt
      - extracted core
      - CI
    * - Power-down current, both supplies, clock stopped
      - at most 1 uA
-     - 0.696 uA
+     - 0.695 uA
      - fast_hot
      - extracted core
      - CI
@@ -277,14 +336,20 @@ the table of runs at the end.
      - CI
    * - Model against transistors, settled mid-scale CDS output
      - at most 0.2 % of full scale
-     - 0.036 %
-     - slow_cold
+     - 0.0061 %
+     - fast_hot
      - model and extracted core
      - CI
    * - CDS nonlinearity at gain 1 (stretch)
      - at most 0.5 % of 0.5 V
-     - 8.49 %, not met
-     - tt
+     - 0.294 %
+     - fast_hot
+     - model
+     - CI
+   * - CDS nonlinearity at gain 4
+     - at most 0.5 % of 1 V
+     - 0.111 %
+     - fast_hot
      - model
      - CI
    * - Sequencer testbench, failed checks
@@ -317,11 +382,35 @@ the table of runs at the end.
      - no corner
      - routed sequencer
      - CI
-   * - Pixel swing on 2 pF of column line
+   * - Pixel's linear column swing, within 0.5 % of 0.5 V of its line
      - at least 0.5 V
-     - 1.031 V
+     - 0.609 V
      - slow_cold
-     - schematic
+     - pixel and column source
+     - CI
+   * - Dark level at gain 4
+     - at most 20 mV
+     - 7.01 mV
+     - fast_hot
+     - pixel and column source
+     - CI
+   * - Conversion gain at the column
+     - 3.4 to 4.6 uV/e-
+     - 3.75 to 3.99 uV/e-
+     - every corner
+     - pixel and column source
+     - CI
+   * - First read after 1 ms of power-down against the second, gain 4 / gain 1
+     - at most 0.5 %
+     - 0.0084 / 0.0048 %
+     - slow_cold
+     - pixel and column source
+     - CI
+   * - Read after VDD stepped from 3.0 to 3.6 V against a steady 3.6 V, gain 4
+     - at most 1 %
+     - 0.125 %
+     - fast_hot
+     - pixel and column source
      - CI
    * - Level shifter delay into 200 fF, VDD 3.0 and 3.6 V
      - at most 10 ns
@@ -337,7 +426,7 @@ the table of runs at the end.
      - CI
    * - CDS output at ten times full-scale light, gain 4 / gain 1
      - at least 1000 / 500 mV
-     - 1761 / 1051 mV
+     - 1801 / 684 mV
      - fast_hot / slow_cold
      - extracted core
      - CI
@@ -355,13 +444,13 @@ the table of runs at the end.
      - CI
    * - Anti-eclipse clamp loop, phase margin when engaged
      - at least 50 deg
-     - 59.8 deg
-     - slow_cold
+     - 59.1 deg
+     - fast_hot
      - schematic
      - CI
    * - First read after power-down, 10 % of full-scale light, gain 1, CDS error
      - at most 1 %
-     - 0.321 %
+     - 0.336 %
      - slow_cold
      - extracted core
      - CI
@@ -385,59 +474,98 @@ the table of runs at the end.
      - CI
    * - Read bench run time, one thread
      - at most 5 min
-     - 96 s
+     - 152 s
      - fast_hot
      - extracted core
      - CI
 
-The full read uses the light that gives 250 mV on COL at tt
-(iphoto = 0.512 nA on 20 fF). The same light gives 249.1, 200.7 and 277.0 mV
-on COL at tt, slow_cold and fast_hot (read bench, extracted core, run CI). The noise figure is an estimate from ``.noise``
-with the 4 sin^2(pi f T) weighting of the CDS, because ngspice has no
-periodic noise analysis. Its bench keeps RST high so that the floating
-diffusion has an operating point, which a read does not do, so the figure is
-an upper bound.
+The pixel and column source view runs the pixel and its column source alone,
+driven by the read sequence's edges through the channel's level shifters and
+switch drivers, and takes a gain-G output as G times the column swing. These
+rows judge the pixel against light, while the read rows judge the whole
+channel's CDS output against the gain times its column swing. The full read
+uses 1.29 nA on 20 fF, the light that gives 250 mV on COL at tt, and that
+light gives 250.5, 242.0 and 258.7 mV on COL at tt, slow_cold and fast_hot
+(read bench, extracted core, run CI). The noise figure is an estimate from
+``.noise`` with the 4 sin^2(pi f T) weighting of the CDS, because ngspice has
+no periodic noise analysis. It leaves out the reset noise that the charge
+sharing leaves uncancelled, which the section Noise adds.
 
-CDS error against light
------------------------
+Light sweep
+-----------
 
-The CDS error of a read, against the gain times the column swing, depends
-little on the light. The table gives it at 10, 50 and 100 % of the light that
-gives full scale at gain 4 (0.512 nA), at both gains, for the first complete
-read after power-down release (read bench at gain 4 and first_read bench at
-gain 1, run light-sweep, extracted core).
+The whole channel, as transistors with the extracted core, reads eleven
+evenly spaced lights from dark to each gain's full scale at each corner, the
+lights scaled by the pixel bench of that corner (run light-sweep, read bench,
+first complete read after power-down release). The table gives the
+nonlinearity as a share of that gain's full scale, against the least-squares
+line and against the line through dark and the top light. The channel's
+figure takes the CDS output against the column swing, and the whole
+channel's against the electrons of each light, so the difference between
+them is the pixel's.
 
 .. list-table::
    :header-rows: 1
 
-   * - Light
-     - Gain 4, tt
-     - slow_cold
-     - fast_hot
-     - Gain 1, tt
-     - slow_cold
-     - fast_hot
-   * - 10 %
-     - 0.259 %
-     - 0.309 %
-     - 0.332 %
-     - 0.204 %
-     - 0.321 %
-     - 0.216 %
-   * - 50 %
-     - 0.262 %
-     - 0.266 %
-     - 0.332 %
-     - 0.199 %
-     - 0.265 %
-     - 0.219 %
-   * - 100 %
-     - 0.278 %
-     - 0.268 %
-     - 0.339 %
-     - 0.195 %
-     - 0.240 %
-     - 0.217 %
+   * - Corner
+     - Gain
+     - Full-scale light
+     - Channel, fit / end points
+     - Whole, fit / end points
+     - Dark level
+     - Top light's output
+   * - tt
+     - 4
+     - 1.296 nA
+     - 0.005 / 0.008 %
+     - 0.112 / 0.182 %
+     - 6.01 mV
+     - 1003.9 mV
+   * - tt
+     - 1
+     - 2.605 nA
+     - 0.003 / 0.003 %
+     - 0.282 / 0.445 %
+     - 1.50 mV
+     - 498.7 mV
+   * - slow_cold
+     - 4
+     - 1.344 nA
+     - 0.004 / 0.006 %
+     - 0.103 / 0.160 %
+     - 1.41 mV
+     - 1005.7 mV
+   * - slow_cold
+     - 1
+     - 2.696 nA
+     - 0.010 / 0.014 %
+     - 0.242 / 0.388 %
+     - 0.34 mV
+     - 500.2 mV
+   * - fast_hot
+     - 4
+     - 1.252 nA
+     - 0.002 / 0.003 %
+     - 0.117 / 0.189 %
+     - 10.62 mV
+     - 1001.5 mV
+   * - fast_hot
+     - 1
+     - 2.522 nA
+     - 0.002 / 0.002 %
+     - 0.297 / 0.460 %
+     - 2.65 mV
+     - 497.7 mV
+
+The channel from the column to the hold pair is straight within 0.01 % of
+full scale, and the whole channel's bow is the pixel's, as in the model. The
+whole channel's dark level at gain 4 (6.0 and 10.6 mV at tt and fast_hot)
+lies above the pixel bench's four times the dark column swing (2.8 and
+7.0 mV, dark_level_g4 row), and both stay below 20 mV. The difference was
+not traced. The channel alone adds less than 0.1 mV at dark (mismatch
+bench, section Mismatch and column offset), so it lies between the pixel's
+first read in the read bench and its second read in the pixel bench, or in
+the amplifier's VBN, which the pixel bench replaces by a diode.
 
 Channel model
 -------------
@@ -445,18 +573,23 @@ Channel model
 The Python model in ``model/`` composes the channel from block runs that it
 makes at each corner. A pixel run with the read's own controls and light gives
 the column swing and the conversion gain, a DC run of the source follower
-gives its transfer, and eight copies of the pixel replay the same controls
-for the light sweep. The chain gain is the clamp attenuation times the
-closed-loop gain (the string ratio with the loop gain), the match of output B
-to output A and the gain of the hold pair. AC runs of the loop give its gain
-and poles, from which the model computes settling, and wake-up adds the bias
-start-up time. The CDS noise integrates the pixel's and the amplifier's noise
-densities through the chain with the 4 sin^2(pi f T) weighting. The model's
-settled mid-scale CDS output (gain 4, half the gain-4 full-scale light) is
-compared with one transistor read at the same corner, which is the
-model_agreement row. The table gives the model's figures and, beside them,
-the bench that measures the same figure on the transistors with the
-extracted core (run CI).
+gives its transfer, and copies of the pixel replay the same controls at
+eleven lights from dark to each gain's full scale, which a first replay at
+three lights scales for that corner. Ramp runs of the clamp, core, strings
+and hold pair, down and then up through each gain's whole column range, give
+the channel's large-signal transfer from the column step to the CDS output,
+and the model's linearity takes each light's column levels through that
+transfer. The chain gain is the clamp attenuation times the closed-loop gain
+(the string ratio with the loop gain), the match of output B to output A and
+the gain of the hold pair. AC runs of the loop give its gain and poles, from
+which the model computes settling, and wake-up adds the bias start-up time.
+The CDS noise integrates the pixel's and the amplifier's noise densities
+through the chain with the 4 sin^2(pi f T) weighting. The model's settled
+mid-scale CDS output (gain 4, half the gain-4 full-scale light) is compared
+with one transistor read at the same corner, which is the model_agreement
+row. The table gives the model's figures and, in parentheses, the bench that
+measures the same figure on the transistors with the extracted core (run
+CI).
 
 .. list-table::
    :header-rows: 1
@@ -467,23 +600,23 @@ extracted core (run CI).
      - fast_hot
      - Bench
    * - Mid-scale CDS output, model / transistor read
-     - 514.12 / 514.29 mV
-     - 452.49 / 452.85 mV
-     - 585.66 / 585.80 mV
+     - 504.33 / 504.34 mV
+     - 484.93 / 484.94 mV
+     - 522.88 / 522.94 mV
      - read
    * - Agreement, share of the 1 V full scale
-     - 0.017 %
-     - 0.036 %
-     - 0.014 %
+     - 0.0007 %
+     - 0.0016 %
+     - 0.0061 %
      - 
    * - Gain error, gain 4
      - 0.262 % (0.286 %)
-     - 0.268 % (0.265 %)
-     - 0.359 % (0.344 %)
+     - 0.266 % (0.265 %)
+     - 0.356 % (0.344 %)
      - gain
    * - Gain error, gain 1
      - 0.193 % (0.187 %)
-     - 0.236 % (0.187 %)
+     - 0.228 % (0.187 %)
      - 0.222 % (0.217 %)
      - gain
    * - Phase margin, gain 1 / gain 4
@@ -502,34 +635,53 @@ extracted core (run CI).
      - 0.802 us (0.679 us)
      - wake
    * - CDS noise at gain 4, input-referred
-     - 220.4 uV
-     - 190.5 uV
-     - 259.4 uV
+     - 213.3 uV (210.1 uV)
+     - 187.2 uV
+     - 246.6 uV
      - noise (tt only)
    * - Conversion gain at the column / at FD
-     - 10.21 / 12.17 uV/e-
-     - 8.99 / 10.80 uV/e-
-     - 11.64 / 14.00 uV/e-
+     - 3.97 / 4.81 uV/e-
+     - 3.82 / 4.64 uV/e-
+     - 4.12 / 4.98 uV/e-
      - 
    * - Source follower gain
-     - 0.837
-     - 0.831
-     - 0.828
+     - 0.825
+     - 0.823
+     - 0.826
+     - 
+   * - Light for full scale, gain 4 / gain 1
+     - 1.292 / 2.610 nA
+     - 1.337 / 2.694 nA
+     - 1.251 / 2.534 nA
      - 
    * - CDS nonlinearity, gain 1 / gain 4
-     - 8.49 / 2.36 %
-     - 6.93 / 3.20 %
-     - 3.90 / 2.11 %
+     - 0.269 / 0.105 %
+     - 0.255 / 0.099 %
+     - 0.294 / 0.111 %
+     - 
+   * - The channel's part of it, gain 1 / gain 4
+     - 0.0003 / 0.0011 %
+     - 0.0011 / 0.0036 %
+     - 0.0004 / 0.0047 %
+     - 
+   * - Dark level at gain 4
+     - 5.9 mV
+     - 1.2 mV
+     - 11.0 mV
      - 
 
+The model's conversion gain is the mid-scale light's column swing over its
+electrons, while the pixel bench takes the slope of its line, so the two
+differ by the dark level and the line's bow (3.87 against 3.97 uV/e- at tt).
 The model settles faster than the step bench, because its loop is linear and
-does not slew. Its noise leaves out the reset device, which the noise bench
-has because it keeps RST high. Without the 95.4 uV of that device in the
-noise split, the bench's 236.1 uV at tt becomes about 216 uV. The second planted circuit fault (the floating diffusion
-capacitor at a tenth of its area) raises the model's conversion gain from
-10.21 to 18.81 uV per electron (model bench at tt on a patched copy of the
-tree, a development run that was not kept as a record), and the read_corners
-row catches it in the faults check of run CI.
+does not slew. The nonlinearity is taken against the least-squares line of
+the CDS output over electrons, from dark to full scale at eleven evenly
+spaced lights, as a share of that gain's full scale. Nearly all of it is the
+pixel's, and the row for the channel alone is the same output against the
+column swing. The second planted circuit fault (the floating diffusion
+capacitor at a tenth of its area) raises the pixel bench's conversion gain
+to 5.13 to 5.18 uV/e- over the three corners, and the conversion_gain row
+catches it (faults check of run CI).
 
 Supply currents
 ---------------
@@ -541,11 +693,11 @@ Supply currents
      - Awake, mean over a full-scale read
      - Power-down, clock stopped
    * - VDD
-     - 130.2 uA at tt (100.6 uA at slow_cold, 176.0 uA at fast_hot)
-     - 0.32 nA at tt, 4.8 nA at fast_hot
+     - 130.4 uA at tt (100.9 uA at slow_cold, 176.1 uA at fast_hot)
+     - 0.10 nA at tt, 4.6 nA at fast_hot
    * - VCLAMP (delivered)
-     - 14.6 uA at tt (9.3 uA, 18.9 uA)
-     - 0.2 pA at tt, 0.25 nA at fast_hot
+     - 12.3 uA at tt (10.0 uA, 14.3 uA)
+     - 5.7 pA at tt, 0.24 nA at fast_hot
    * - VDDL
      - about 10.3 uA at tt, of which 10.2 uA is the sequencer
      - 14.4 nA at tt, 690.8 nA at fast_hot
@@ -568,8 +720,12 @@ Before the corners were closed, each block's shortest bench ran once at the
 crossings of the specification's ranges (ss at 3.0 V and 85 C, ff at 3.6 V
 and -20 C, ff at 3.0 V and 85 C, tt with wcs and with bcs passives, and the
 level shifter's VDD 3.6 V and VDDL 1.08 V at -20 C in ss, sf and fs). Every
-row held at every crossing. The table gives each figure's worst crossing (run
-crossings, extracted core).
+row held at every crossing. The table gives each figure's worst crossing
+(run crossings, extracted core). The benches of the pixel, the reads and
+power-down ran again after the pixel's reset changed (commit ce41a3e, the
+record under doc/). The amplifier's and the level shifter's benches come from
+the record of commit 66a9d93, which that one replaced and git keeps, because
+neither block has changed since.
 
 .. list-table::
    :header-rows: 1
@@ -592,18 +748,27 @@ crossings, extracted core).
    * - Bias start-up
      - 0.560 us
      - ss, 3.0 V, 85 C
-   * - Pixel swing
-     - 1.023 V
-     - ss, 3.0 V, 85 C
    * - Level shifter delay
      - 5.25 ns
      - ss, 3.0 V, 85 C
    * - Level shifter delay, VDD 3.6 V, VDDL 1.08 V, -20 C
      - 3.40 / 3.07 / 2.87 ns
      - ss / sf / fs
-   * - Overload CDS output, gain 4 / gain 1
-     - 1752 / 1030 mV
+   * - Pixel's linear column swing
+     - 0.548 V
      - ss, 3.0 V, 85 C
+   * - Dark level at gain 4
+     - 6.69 mV
+     - ff, 3.6 V, -20 C
+   * - Conversion gain at the column
+     - 3.71 to 4.04 uV/e-
+     - ss, 3.0 V, 85 C to ff, 3.6 V, -20 C
+   * - First read after 1 ms of power-down, gain 4 / gain 1
+     - 0.0097 / 0.0059 %
+     - ss, 3.0 V, 85 C
+   * - Overload CDS output, gain 4 / gain 1
+     - 1714 / 654 mV
+     - ff, 3.6 V, -20 C / ss, 3.0 V, 85 C
    * - Power-down current, clock stopped
      - 0.694 uA
      - ff, 3.0 V, 85 C
@@ -611,7 +776,7 @@ crossings, extracted core).
      - 0.352 %
      - ff, 3.0 V, 85 C
    * - First read at 10 % light, gain 1, CDS error
-     - 0.313 %
+     - 0.342 %
      - ss, 3.0 V, 85 C
    * - Read after VCLAMP came up first, CDS error
      - 0.352 %
@@ -619,6 +784,8 @@ crossings, extracted core).
 
 Three of these worst cases are rows on locked corners: wake-up and settling
 at slow_cold with 85 C, and the gain-1 phase margin at fast_hot with 3.0 V.
+The pixel's linear swing is narrowest at ss, 3.0 V and 85 C (0.548 V),
+where the row pixel_swing is not judged, and keeps 48 mV of margin there.
 
 Mismatch and column offset
 --------------------------
@@ -634,20 +801,22 @@ dominates the spread.
      - tt (run CI)
      - slow_cold (run mismatch-cold)
    * - Gain at gain 4, sigma/mean
-     - 0.0040
+     - 0.0039
      - 0.00458
    * - Dark CDS output (column offset), mean
-     - 0.028 mV
+     - 0.021 mV
      - 0.026 mV
    * - Dark CDS output, sigma
-     - 0.023 mV
+     - 0.026 mV
      - 0.024 mV
    * - Dark CDS output, range
-     - -0.029 to 0.076 mV
+     - -0.023 to 0.075 mV
      - -0.026 to 0.062 mV
 
 The column offset stays below 0.1 mV because the amplifier's own offset
-reaches both hold capacitors alike and cancels in the difference.
+reaches both hold capacitors alike and cancels in the difference. The
+mismatch bench steps the column from a source and holds no pixel, so the
+slow_cold record, made before the pixel's reset was changed, still applies.
 
 Noise
 -----
@@ -663,20 +832,20 @@ names devices as the schematic does). They add in power to the total.
      - 27 C (uV)
      - 85 C (uV)
    * - Source follower and select (pixel)
-     - 47.8
-     - 52.4
-   * - Reset device (pixel, bench only)
-     - 95.4
-     - 96.9
+     - 46.4
+     - 51.0
+   * - Reset device (pixel, off)
+     - 0.6
+     - 2.0
    * - Column source
-     - 33.6
-     - 37.7
+     - 32.2
+     - 35.8
    * - Column bias devices in the core
-     - 92.5
-     - 103.6
+     - 86.9
+     - 96.5
    * - Amplifier reference
-     - 105.0
-     - 119.6
+     - 98.7
+     - 111.3
    * - Input pairs
      - 39.1
      - 43.2
@@ -699,40 +868,80 @@ names devices as the schematic does). They add in power to the total.
      - 1.1
      - 1.2
    * - Others
-     - 7.3
-     - 12.6
+     - 6.9
+     - 11.8
    * - Total
-     - 237.6
-     - 260.4
+     - 211.7
+     - 234.1
 
-The total on the schematic is 237.6 uV at 27 C, against 236.1 uV from the
-noise bench on the extracted core (run CI).
+The total on the schematic is 211.7 uV at 27 C, against 210.1 uV from the
+noise bench on the extracted core (run CI). The column's current noise, from
+the column source and the core's bias devices, reaches the column through
+the follower, whose gate follows its source while FD floats.
 
-The reset device's share comes from the bench's RST, which is high, and a
-read does not have it.
+The bench holds RST low, as a read does, and FD on a 1e12 H inductor at its
+dark level, so that FD floats in the CDS band and the follower's gate follows
+its source, and the reset device adds only its off-state noise.
+
+Read noise with the pixel's reset noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise row is the ``.noise`` estimate of the channel. The charge sharing
+of the pixel adds reset noise that the CDS cannot cancel: the photodiode's
+kT/C when TX falls at the end of its reset, FD's kT/C when RST falls before
+the reset sample, and the kT/C of the charge split when TX opens after the
+transfer. With C_PD the photodiode's capacitance, C_FD FD's and C_T their sum,
+its variance at FD is
+
+    (C_PD / C_T)^2 (kT / C_FD + kT / C_PD) + kT C_PD / (C_FD C_T)
+
+which the model evaluates from the pixel's capacitances at each corner and
+refers to the column through the follower's gain. The table gives both parts
+at the column and their sum in power, in uV and in electrons (model, run CI,
+at each corner's temperature).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Channel noise, .noise estimate, at the column
+     - 213.3 uV (53.7 e-)
+     - 187.2 uV (49.0 e-)
+     - 246.6 uV (59.8 e-)
+   * - Uncancelled reset noise at the column
+     - 504.9 uV (127.0 e-)
+     - 434.9 uV (113.8 e-)
+     - 587.3 uV (142.4 e-)
+   * - Read noise, both in power
+     - 548.1 uV (137.9 e-)
+     - 473.5 uV (123.9 e-)
+     - 637.0 uV (154.4 e-)
+
+At gain 4 the read noise is 0.22 % of the 250 mV full-scale column swing at
+tt, and gain 1's full scale holds about 126,000 electrons, a dynamic range of
+about 59 dB.
 
 Linearity and photon transfer
 -----------------------------
 
 The model's light sweep gives the CDS output against the signal charge at both
-gains (run model-plots at tt, script ``model/plots.py``). Up to the gain-4
-full-scale charge of about 25,000 electrons the nonlinearity at gain 4 is
-2.36 % of its 1 V full scale, most of it at low light. Above that charge the photodiode
-no longer empties into the floating diffusion but shares charge with it, so
-the conversion gain roughly halves, and 0.5 V at gain 1 takes about 3.2 times
-the gain-4 full-scale light. The nonlinearity at gain 1 is therefore 8.49 % of
-the 0.5 V full scale at tt, and the stretch row of 0.5 % is not met. Three
-changes of the pixel (a PMOS reset, a drain-side PMOS select and a wider TX)
-brought it to 2.0 % at best on the transistors, with the extracted core (run
-pixel-attempts), and were not adopted. At zero light the column still moves by
-25.2 mV between the two samples at tt (the model's pixel run on the
-transistors, runs CI and model-plots), so the CDS output has a dark level of
-about 25 mV at gain 1 and 101 mV at gain 4, which is common to every column.
-Its cause was not traced.
+gains, at eleven lights from dark to each gain's full scale (run model-plots
+at tt, script ``model/plots.py``). The nonlinearity against the least-squares
+line is 0.269 % of the 0.5 V full scale at gain 1 and 0.105 % of 1 V at
+gain 4 at tt, and at most 0.294 and 0.111 % over the three corners (run CI),
+so the stretch row of 0.5 % is met. Against the line through dark and full
+scale the figures are 0.42 to 0.46 % at gain 1 and 0.16 to 0.18 % at gain 4.
+The curve bows slightly downwards at the bright end, from the follower's body
+effect and FD's junctions, and the channel from the column to the hold pair
+adds at most 0.005 %.
 
-The photon-transfer curve adds the photodiode's shot noise, through the
-local conversion gain of the light sweep, to the model's read noise. The shot
-noise equals the read noise of 220 uV at about 7 mV of column signal.
+The photon-transfer curve is drawn at the sweep's simulated lights. Its floor
+is the channel's read noise from ``.noise`` and the reset noise that charge
+sharing leaves uncancelled (section Noise), and the photodiode's shot noise
+adds to it through each gain's conversion gain.
 
 .. image:: linearity.png
    :alt: CDS output and its deviation from a straight line at gains 1 and 4
@@ -745,7 +954,7 @@ Waveforms
 
 The read below starts at the release of PD at 1 us. The sequencer restarts
 at cycle 100, opens SHR and SHS on its first edge and wakes the channel at
-cycle 0, about 6.1 us. OUTB swings to about 3.1 V while the amplifier wakes,
+cycle 0, about 6.1 us. OUTB swings to about 2.9 V while the amplifier wakes,
 with both hold switches open, and returns before SHR closes. The plots come
 from the read, wake and step benches at tt with the extracted core (run
 plots, script ``scripts/plot_waveforms.py``).
@@ -797,7 +1006,7 @@ The amplifier core is drawn in Magic by ``layout/oma_core.tcl`` and
 B devices are interleaved ABBA with their cascodes alike, the two strings
 alternate unit by unit between a dummy at each end, and both input pairs are
 placed BAAB about one axis. In run CI the core has no DRC error in the kit's
-deck and matches its schematic in LVS (90 devices, ``signoff/core.toml``). The plot is
+deck and matches its schematic in LVS (99 devices, ``signoff/core.toml``). The plot is
 drawn by ``layout/oma_core_image.py`` (run plots).
 
 .. image:: oma_core_layout.png
@@ -813,29 +1022,32 @@ Runs
      - Command
      - Commit
    * - CI
-     - ``.ci/run`` (``make test``) in a fresh clone with an empty HOME, 13 min on 8 cores, repeated on commit ea9e41f with the same table
-     - f49165f
+     - ``.ci/run`` (``make test``) in a fresh clone with an empty HOME, 26 min on 8 cores while other sweeps shared the machine; on commit 2b2a6ea, alone, it took 23 min and gave the same figures but for the noise row, whose bench changed after it
+     - d5b78a1
    * - crossings
-     - ``make crossings``
-     - 66a9d93
+     - ``make crossings``, and ``make crossings JOBS=4`` with CROSSING_BENCHES set to the pixel, long_sleep, overload, powerdown, read, first_read and sequencing benches
+     - 66a9d93, ce41a3e
    * - light-sweep
-     - ``make light-sweep``
-     - 66a9d93
+     - ``make light-sweep JOBS=5``
+     - ce41a3e
    * - mismatch-cold
      - ``make mismatch-cold``
      - 66a9d93
    * - noise-split
      - ``make noise-split``
-     - 84aacf9
+     - d5b78a1
    * - sequencer-current
      - ``make sequencer-current``
      - f49e260
    * - plots
      - ``make plots``
-     - 84aacf9
+     - ce41a3e
    * - model-plots
      - ``make ptc linearity``
-     - 84aacf9
+     - ce41a3e
    * - pixel-attempts
      - ``signoff sim signoff/channel.toml first_read --corner tt`` at five lights on scratch copies with a changed pixel, kept as the pixel attempts record in doc/
      - d615833
+   * - pixel-reset
+     - ``signoff sim signoff/channel.toml pixel supply_step --corner slow_cold,fast_hot`` on scratch copies without the slow row edges, and the pixel, long_sleep and supply_step benches on a scratch copy with the former soft reset (design notes, section Pixel reset kept a history)
+     - 2b2a6ea

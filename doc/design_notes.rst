@@ -621,3 +621,19 @@ With ngspice's rshunt at 1 Tohm, as on the block fixture, the 1.8 pA that it
 draws from FD and the photodiode added 0.65 mV to the dark swing at tt, so
 the pixel fixture uses 10 Tohm, which still gives slow_cold an operating
 point.
+
+Noise bench held FD at VCLAMP
+-----------------------------
+
+The noise bench kept RST high so that FD had an operating point. With the
+soft reset that left FD on a device near cut-off, close to the floating FD
+of a read. With the hard reset it held FD at VCLAMP through a device in
+strong inversion, so the follower's gate no longer followed its source, the
+column current's noise met the follower's bare 1/gm, and the figure fell from
+236.1 to 189.5 uV at 27 C (noise bench, extracted core, CI runs on commits
+f49165f and 2b2a6ea). The model's noise run, which holds FD through a 1e12 H
+inductor, gave 213.3 uV. The bench now holds RST low, as a read does, and FD
+at its dark level through the same kind of inductor, which is noiseless and
+resonates with FD near 1 Hz, where the CDS weighting removes it. It then
+gave 210.1 uV at 27 C and 232.3 uV at 85 C (noise bench at tt, extracted
+core, CI run on commit d5b78a1).

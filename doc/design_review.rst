@@ -340,7 +340,13 @@ marked open has no fix yet and stands in ``signoff/pending``.
        the gates' channel charge returns to the reset drain and the
        photodiode's reset level does not follow VDD. New rows judge the
        pixel against light.
-     - {{C1_COVER}}
+     - Rows pixel_swing (0.609 V at slow_cold), dark_level_g4 (7.01 mV
+       worst, fast_hot), conversion_gain (3.75 to 3.99 uV/e-),
+       first_read_long_sleep and first_read_long_sleep_g1 (0.0084 and
+       0.0048 % worst) and supply_step (0.125 % worst), all on the pixel and
+       column source alone, and the stretch row cds_nonlinearity_g1 (0.255
+       to 0.294 %, model), all in the CI run on commit d5b78a1. The soft
+       reset on a scratch copy fails all of them (design notes).
    * - C2
      - At fast_hot the output cascode leaves saturation inside the output
        range (-16.9 mV of margin at OUTB 0.698 V, -58.8 mV at 0.652 V),
@@ -397,8 +403,15 @@ marked open has no fix yet and stands in ``signoff/pending``.
        the channel added nothing, and its range moved with the corner on
        five uneven points.
      - Medium
-     - {{M3_FIX}}
-     - {{M3_COVER}}
+     - The model scales its lights at each corner to each gain's full
+       scale, sweeps eleven evenly spaced lights from dark, and takes each
+       light's column levels through the channel's transfer from ramp runs
+       of the clamp, core, strings and hold pair.
+     - Stretch row cds_nonlinearity_g1 and row cds_nonlinearity_g4, which
+       print the top output of each sweep (499.99 to 500.09 mV and 1000.2
+       to 1000.6 mV) and the channel's own share (0.005 % at most), CI run
+       on commit d5b78a1. ``make light-sweep`` runs the same lights through
+       the whole channel as transistors.
    * - M4
      - The model's settling and wake-up leave out slewing (settling 22 to
        26 % short of the step bench, wake-up 7 to 18 % long), and nothing
@@ -419,5 +432,8 @@ marked open has no fix yet and stands in ``signoff/pending``.
        corner, the noise benches refer by a typed gain of 4, and the flow
        times both corners with one RC model.
      - Low
-     - {{SMALL_FIX}}
-     - {{SMALL_COVER}}
+     - The photon-transfer curve is drawn at the simulated lights with the
+       reset noise in its floor. The README and the datasheet give 99
+       devices. The rest is open (``signoff/pending``, review_small).
+     - ``make ptc linearity`` (run model-plots in the datasheet) and the LVS
+       report of the CI run on commit d5b78a1.

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from measure import MeasureError, settling_time
+from measure import MeasureError, matched_points, settling_time
 
 ELECTRON_CHARGE = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
@@ -115,13 +115,10 @@ def held_output(tracked, pedestals):
 
 def cds_output(curve_step, curve_output, step):
     """CDS output for a column step, on the channel's transfer curve."""
-    curve_step = np.asarray(curve_step, dtype=float)
-    curve_output = np.asarray(curve_output, dtype=float)
+    curve_step, curve_output = matched_points(curve_step, curve_output, 2, "the transfer curve")
     step = np.asarray(step, dtype=float)
-    if len(curve_step) < 2 or len(curve_step) != len(curve_output):
-        raise MeasureError("transfer curve has no matched points")
-    if not (np.all(np.isfinite(curve_output)) and np.all(np.isfinite(step))):
-        raise MeasureError("transfer curve or column step is not finite")
+    if not np.all(np.isfinite(step)):
+        raise MeasureError("column step is not finite")
     if np.any(np.diff(curve_step) <= 0):
         raise MeasureError("transfer curve steps do not increase")
     if np.any(step < curve_step[0]) or np.any(step > curve_step[-1]):

@@ -141,12 +141,7 @@ def ramp_transfer(falling, rising, low, high, points=561):
     grid = np.linspace(low, high, points)
     legs = []
     for step, output in (falling, rising):
-        step = np.asarray(step, dtype=float)
-        output = np.asarray(output, dtype=float)
-        if len(step) < 3 or len(step) != len(output):
-            raise MeasureError("a ramp leg needs three or more matched points")
-        if not (np.all(np.isfinite(step)) and np.all(np.isfinite(output))):
-            raise MeasureError("a ramp leg holds a value that is not finite")
+        step, output = matched_points(step, output, 3, "a ramp leg")
         order = np.argsort(step)
         step, output = step[order], output[order]
         if np.any(np.diff(step) <= 0):
@@ -246,13 +241,19 @@ def cds_noise(frequency, density, interval):
 
 
 # Nonlinearity and agreement
+def matched_points(first, second, minimum, what):
+    """Two equally long arrays of finite numbers, at least minimum long."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if len(first) < minimum or len(first) != len(second):
+        raise MeasureError(f"{what} needs {minimum} or more matched points")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise MeasureError(f"{what} holds a value that is not finite")
+    return first, second
+
+
 def _line_points(signal, output, full_scale):
-    signal = np.asarray(signal, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if len(signal) < 3 or len(signal) != len(output):
-        raise MeasureError("nonlinearity needs three or more matched points")
-    if not (np.all(np.isfinite(signal)) and np.all(np.isfinite(output))):
-        raise MeasureError("a nonlinearity point is not finite")
+    signal, output = matched_points(signal, output, 3, "nonlinearity")
     if full_scale <= 0:
         raise MeasureError("full scale must be positive")
     return signal, output

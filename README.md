@@ -1,13 +1,13 @@
 # regent-column
 
-regent-column is a duty-cycled column readout channel for a CMOS image sensor on IHP SG13G2. It reads one pixel column: a 4T pixel drives a 2 pF column line, a capacitive clamp stores the reset level, and an operational mirrored amplifier (OMA) amplifies the change by 1 or 4. The OMA has two identical current outputs. Output A closes the loop through an rppd string that returns to the clamp reference, and output B drives a matched replica string whose top node is sampled, so the kickback of the sample-and-hold lands outside the loop. Two cap_cmim hold capacitors keep the reset and signal levels for the column ADC. A read sequencer in sg13g2 standard cells wakes the analog part for each read, takes one correlated double sampling (CDS) pair and puts it back to sleep.
+regent-column is a duty-cycled column readout channel for a CMOS image sensor on IHP SG13G2. It reads one pixel column: a 4T pixel drives a 2 pF column line, a capacitive clamp stores the reset level, and an operational mirrored amplifier (OMA) amplifies the change by 1 or 4. The pixel resets hard to VCLAMP, and its transfer shares charge between the photodiode and the floating diffusion, so the CDS output is linear in light and forgets what the pixel held before. The OMA has two identical current outputs. Output A closes the loop through an rppd string that returns to the clamp reference, and output B drives a matched replica string whose top node is sampled, so the kickback of the sample-and-hold lands outside the loop. Two cap_cmim hold capacitors keep the reset and signal levels for the column ADC. A read sequencer in sg13g2 standard cells wakes the analog part for each read, takes one correlated double sampling (CDS) pair and puts it back to sleep.
 
 ```
                 VDD 3.3 V                                           VCLAMP 1.8 V
                    |                                                     |
 PHOTO --[pixel_4t]-+-- COL ---+--||--------- INP ----+---------+   +-----+----------+
  photodiode  RST TX SEL  2 pF |  C_CLAMP 4 pF        |         |   |                |
- (bench)                 wire |               [input_clamp]    |   loop string      replica string
+ (bench) VRD = VCLAMP    wire |               [input_clamp]    |   loop string      replica string
                               |                                |   4 x R_U          4 x R_U
                        [column_source]                         |   tap at 1 or 4    dummy taps
                         VBN from the core                 +----+----+  |             |
@@ -21,9 +21,9 @@ CLK, PD, GAIN (VDDL) --[read_sequencer]-- 8 x [level_shifter] -- EN SEL RST TX C
 
 ## Results
 
-The figures below were made by one CI run of `make test` on commit f49165f, in a fresh clone with an empty HOME, which took 13 minutes on 8 cores. A second run on commit ea9e41f, after changes to the documents, the testbench's include file and the pending list, gave the same table. Each is the worst over tt, slow_cold and fast_hot unless the row names a corner. The View column says what was simulated. "Extracted core" means that the amplifier core (oma_core, with both strings and their switches) is the netlist that Magic extracts from its layout, while the other blocks are schematics with the kit's junction areas and estimated wire loads. "Model" rows come from the Python model of the channel, whose parameters come from block runs at each corner. The Run column names a run in the datasheet's table of runs. The datasheet (regent-column readout channel, section Performance) gives every row, the supply currents, the crossings, the mismatch spread, the noise contributors and the plots.
+The figures below were made by one CI run of `make test` on commit d5b78a1, in a fresh clone with an empty HOME, which took 26 minutes on 8 cores while other sweeps shared the machine. The same run on commit 2b2a6ea, alone on the machine, took 23 minutes and gave the same figures but for the noise row, whose bench was changed after it. Each is the worst over tt, slow_cold and fast_hot unless the row names a corner. The View column says what was simulated. "Extracted core" means that the amplifier core (oma_core, with both strings and their switches) is the netlist that Magic extracts from its layout, while the other blocks are schematics with the kit's junction areas and estimated wire loads. "Pixel and column source" rows run those two blocks alone with the read sequence's edges, and take a gain-G output as G times the column swing. "Model" rows come from the Python model of the channel, whose parameters come from block runs at each corner. The Run column names a run in the datasheet's table of runs. The datasheet (regent-column readout channel, section Performance) gives every row, the supply currents, the crossings, the mismatch spread, the noise with the pixel's reset noise, the light sweep and the plots.
 
-`signoff run signoff/channel.toml` and `signoff run signoff/core.toml` both end in SIGNOFF PASS, and every binding row is met. The stretch row for the CDS nonlinearity at gain 1 is printed and missed. It gates nothing, and `signoff/pending` lists it with its cause, which is the pixel's compression above the gain-4 full-scale charge. The pending list also records that the specification's request for project scripts of two layout rules is left to the kit's DRC deck, which the sign-off runs.
+`signoff run signoff/channel.toml` and `signoff run signoff/core.toml` both end in SIGNOFF PASS, and every row is met, the stretch row for the CDS nonlinearity at gain 1 among them. `signoff/pending` lists the findings of the review of the built channel that are not fixed yet (the output stage's headroom at fast_hot, the drawn core's matching and coupling, the shared VCLAMP of an array, the core's size, and the model's composition and tests), and records that the specification's request for project scripts of two layout rules is left to the kit's DRC deck, which the sign-off runs.
 
 | Figure | Limit | Result | Where | View | Run |
 |---|---|---|---|---|---|
@@ -31,16 +31,22 @@ The figures below were made by one CI run of `make test` on commit f49165f, in a
 | Settling of a 1 V output step to 0.1 %, gain 4 | at most 1.5 us | 0.840 us | slow_cold | extracted core | CI |
 | Gain error, gain 1 | at most 1 % | 0.217 % | fast_hot | extracted core | CI |
 | Gain error, gain 4 | at most 1 % | 0.344 % | fast_hot | extracted core | CI |
-| Gain mismatch at gain 4, sigma/mean of 30 seeded samples | at most 0.005 | 0.0040 | tt | extracted core | CI |
-| CDS noise at gain 4, input-referred, estimate from .noise | at most 400 uV | 258.7 uV (236.1 uV at 27 C) | tt, 85 C | extracted core | CI |
-| Mean VDD current over a full-scale read | at most 300 uA | 130.2 uA | tt | extracted core | CI |
-| Power-down current, both supplies, clock stopped | at most 1 uA | 0.696 uA | fast_hot | extracted core | CI |
+| Gain mismatch at gain 4, sigma/mean of 30 seeded samples | at most 0.005 | 0.0039 | tt | extracted core | CI |
+| CDS noise at gain 4, input-referred, estimate from .noise | at most 400 uV | 232.3 uV (210.1 uV at 27 C) | tt, 85 C | extracted core | CI |
+| Mean VDD current over a full-scale read | at most 300 uA | 130.4 uA | tt | extracted core | CI |
+| Power-down current, both supplies, clock stopped | at most 1 uA | 0.695 uA | fast_hot | extracted core | CI |
 | Full read at full-scale light, gain 4, CDS error | at most 1 % | 0.278 % | tt | extracted core | CI |
 | Full read at every corner, CDS error | at most 1 % | 0.339 % | fast_hot | extracted core | CI |
 | Phase margin, gain 1 / gain 4 | at least 50 deg | 55.6 / 81.0 deg | fast_hot | extracted core | CI |
 | Bias start-up to 1 % (EN release and 100 us supply ramp) | at most 1 us | 0.502 us | slow_cold | extracted core | CI |
-| Model against transistors, settled mid-scale CDS output | at most 0.2 % of full scale | 0.036 % | slow_cold | model and extracted core | CI |
-| CDS nonlinearity at gain 1 (stretch) | at most 0.5 % of 0.5 V | 8.49 %, not met | tt | model | CI |
+| Model against transistors, settled mid-scale CDS output | at most 0.2 % of full scale | 0.0061 % | fast_hot | model and extracted core | CI |
+| CDS nonlinearity at gain 1 (stretch) | at most 0.5 % of 0.5 V | 0.294 % | fast_hot | model | CI |
+| CDS nonlinearity at gain 4 | at most 0.5 % of 1 V | 0.111 % | fast_hot | model | CI |
+| Pixel's linear column swing, within 0.5 % of 0.5 V of its line | at least 0.5 V | 0.609 V | slow_cold | pixel and column source | CI |
+| Dark level at gain 4 | at most 20 mV | 7.01 mV | fast_hot | pixel and column source | CI |
+| Conversion gain at the column | 3.4 to 4.6 uV/e- | 3.75 to 3.99 uV/e- | every corner | pixel and column source | CI |
+| First read after 1 ms of power-down against the second, gain 4 / gain 1 | at most 0.5 % | 0.0084 / 0.0048 % | slow_cold | pixel and column source | CI |
+| Read after VDD stepped from 3.0 to 3.6 V against a steady 3.6 V, gain 4 | at most 1 % | 0.125 % | fast_hot | pixel and column source | CI |
 | Sequencer testbench, failed checks | 0 | 0 | no corner | RTL and synthesised netlist | CI |
 | Sequencer reset test, unknown outputs | 0 | 0 | no corner | synthesised netlist | CI |
 | Sequencer setup slack, 5 % derate | at least 0 ns | 38.39 ns | slow | routed sequencer | CI |
@@ -57,17 +63,25 @@ The figures below were made by one CI run of `make test` on commit f49165f, in a
 | CLK | input | VDDL | 20 MHz clock, may stop while PD is high |
 | PD | input | VDDL | power-down, high is off, asynchronous |
 | GAIN | input | VDDL | 0 for gain 1, 1 for gain 4, taken at each wake |
-| VCLAMP | input | 1.8 V | clamp reference and string return, 5 ohm source or less, never above VDD + 0.3 V |
+| VCLAMP | input | 1.8 V | clamp reference, string return and the pixel's reset drain, 5 ohm source or less, never above VDD + 0.3 V |
 | PHOTO | analog | | photodiode node |
 | COL | analog | | column line (2 pF of wire) |
 | HOLD_R, HOLD_S | output | 0.65 to 1.8 V | held reset and signal levels, each loaded by a 0.5 pF ADC |
 | VALID | output | VDDL | high from the end of a complete read's SHS until the next SHR or PD |
 
-VCLAMP must never rise above VDD + 0.3 V, which is an absolute maximum rating. With VDD held at 0 V and VCLAMP at 1.8 V, VCLAMP delivers 214 to 276 uA into the VDD rail (sequencing bench at slow_cold and fast_hot, extracted core, CI run on commit f49165f), so a VCLAMP source that comes up first back-powers VDD. The channel reads normally once VDD is up, and the sequencing row holds that first read within 1 %.
+VCLAMP must never rise above VDD + 0.3 V, which is an absolute maximum rating. With VDD held at 0 V and VCLAMP at 1.8 V, VCLAMP delivers 214 to 276 uA into the VDD rail (sequencing bench at slow_cold and fast_hot, extracted core, CI run on commit d5b78a1), so a VCLAMP source that comes up first back-powers VDD. The channel reads normally once VDD is up, and the sequencing row holds that first read within 1 %.
 
 ## Read sequence
 
-A read lasts 112 cycles of 50 ns, and reads repeat every 200 cycles while PD is low. EN and SEL rise at cycle 0, RST falls at 30, CLAMP falls at 40, SHR is high from 41 to 57, TX from 58 to 68 and SHS from 59 to 98. VALID and RST rise at 99, TX resets the photodiode from 100 to 110, and the channel sleeps again at 112. PD resets the sequencer at once into power-down, with RST and TX high, so the photodiode is held in reset. SHR and SHS are high in power-down as well, so the hold pair tracks OUTB, which the replica string holds at VCLAMP while the amplifier is off. Its release passes a two-stage synchroniser, and the sequencer then starts at cycle 100 and opens SHR and SHS on its first edge, so the first read has a full integration, its reset sample starts from VCLAMP like any later one, and VALID stays low until a complete read. Only the synchroniser sees the clock in power-down, because a latch-based clock gate (sg13g2_lgcp_1) opens on the release.
+A read lasts 112 cycles of 50 ns, and reads repeat every 200 cycles while PD is low. EN and SEL rise at cycle 0, RST falls at 30, CLAMP falls at 40, SHR is high from 41 to 57, TX from 58 to 68 and SHS from 59 to 98. VALID and RST rise at 99, TX resets the photodiode from 100 to 110, and the channel sleeps again at 112. PD resets the sequencer at once into power-down, with RST and TX high, so the photodiode and FD are held at VCLAMP. SHR and SHS are high in power-down as well, so the hold pair tracks OUTB, which the replica string holds at VCLAMP while the amplifier is off. Its release passes a two-stage synchroniser, and the sequencer then starts at cycle 100 and opens SHR and SHS on its first edge, so the first read has a full integration, its reset sample starts from VCLAMP like any later one, and VALID stays low until a complete read. Only the synchroniser sees the clock in power-down, because a latch-based clock gate (sg13g2_lgcp_1) opens on the release.
+
+## Pixel
+
+The pixel's reset device M1 has its drain on VCLAMP (the pixel's port VRD) and its gate on RST, which is at VDD when high, so M1 stays in strong inversion and FD resets to 1.8 V exactly at every corner. TX, in strong inversion as well, resets the photodiode together with FD from cycle 100 to 110, and the integration starts at its fall. A capacitor photodiode cannot empty into FD, so the transfer at cycle 58 shares the photodiode's charge with FD, and the column swing is linear in that charge. A read therefore depends neither on how long the pixel sat in reset, nor on what it read before, nor on VDD between the photodiode's reset and the transfer. RST and TX rise and fall with a 20 ns time constant (100 kohm of rppd and 0.2 pF of cap_cmim after each level shifter), so the gates' channel charge drains to VCLAMP while they turn off and the reset levels do not follow VDD.
+
+Charge sharing costs conversion gain, 3.75 to 3.99 uV per electron at the column (pixel bench, CI run), and leaves reset noise that CDS cannot cancel: the kT/C of FD, of the photodiode and of the charge split when TX opens. From the pixel's capacitances (13.3 fF on FD and 33.3 fF in all while TX is high, tt) the model gives 505 uV at the column, or 127 electrons, at tt, and with the channel's 213 uV the read noise is 548 uV, or 138 electrons (model, CI run). The locked noise row stays the `.noise` estimate of the channel, and the datasheet gives both.
+
+Six rows judge the pixel against light rather than against its own column swing: pixel_swing, dark_level_g4, conversion_gain, first_read_long_sleep, first_read_long_sleep_g1 and supply_step. Their benches run the pixel and column source alone, driven by the read sequence's edges through the channel's level shifters and switch drivers, and take a gain-G output as G times the column swing, because a whole channel through 1 ms of sleep or at thirteen lights would not fit CI. The stretch row cds_nonlinearity_g1 and the row cds_nonlinearity_g4 judge the model's CDS output against its least-squares line over electrons, at eleven evenly spaced lights from dark to each gain's full scale, scaled at each corner, with the channel's transfer from a ramp run of the clamp, core and hold pair, as a share of that gain's full scale. The read, first_read, sequencing and overload rows keep judging the whole channel's CDS output against the gain times its column swing, which is what they are for. `make light-sweep` runs the whole channel against light outside CI.
 
 ## Amplifier core layout
 
@@ -75,7 +89,7 @@ The amplifier, its loop string and the replica string form one cell, oma_core, w
 
 ![oma_core layout](doc/oma_core_layout.png)
 
-The subcell oma_input holds the bias, the complementary input pairs, the folded stage and the two Miller capacitors, which sit at its lower edge next to the outputs. Both input pairs are laid out BAAB about one axis with their tails mirrored, so INP reaches the four gates on a short riser and has 7.0 fF of wiring to nets other than INM (extracted layout, Magic extraction during development). The top cell holds the output stage, whose A and B devices of each polarity are interleaved ABBA in one group with their cascodes alike, and the two strings, whose units alternate (loop, replica) in one array between a dummy unit at each end. The tap switches of both strings have the same shape and orientation. INM and FB are separate ports, joined at the channel top, so that the loop bench can break the loop between them. In the CI run on commit f49165f the core signs off with no DRC error in the kit's deck, an LVS match of 90 devices, and its settling row met on the extracted netlist at the three corners, and a planted fault (a tap switch wired to the wrong string) is caught by LVS.
+The subcell oma_input holds the bias, the complementary input pairs, the folded stage and the two Miller capacitors, which sit at its lower edge next to the outputs. Both input pairs are laid out BAAB about one axis with their tails mirrored, so INP reaches the four gates on a short riser and has 7.0 fF of wiring to nets other than INM (extracted layout, Magic extraction during development). The top cell holds the output stage, whose A and B devices of each polarity are interleaved ABBA in one group with their cascodes alike, and the two strings, whose units alternate (loop, replica) in one array between a dummy unit at each end. The tap switches of both strings have the same shape and orientation. INM and FB are separate ports, joined at the channel top, so that the loop bench can break the loop between them. In the CI run on commit d5b78a1 the core signs off with no DRC error in the kit's deck, an LVS match of 99 devices, and its settling row met on the extracted netlist at the three corners, and a planted fault (a tap switch wired to the wrong string) is caught by LVS.
 
 ## Quick start
 
