@@ -1,4 +1,5 @@
 * Anti-eclipse clamp loop: return ratio at the sense port, Tian's method
+.include $ROOT/benches/photodiode.inc
 
 * Supplies and column bias
 vdd VDD 0 {vdd}
@@ -20,7 +21,7 @@ renb enb_s ENB 1k
 rcla cla_s CLAMP 1k
 
 * Pixel, column source and line, with the loop broken between COL and SENSE
-cpd  PHOTO 0 20f
+xpd  PHOTO 0 photodiode
 xpix VDD 0 VCL PHOTO RST TX SEL COL pixel_4t
 xcol VDD 0 COL VBN EN ENB RST TX CLAMP SENSE column_source
 ccol COL 0 2p

@@ -6,7 +6,7 @@
 
 * A tenth of full-scale light, gain 1, power-down release at 1 us
 .param cpd = 20f
-.param iphoto = 0.129n
+.param iphoto = 52.5p
 .param tsupply = 0
 .param clock = 1
 .param tpd = 1.0u

@@ -1,4 +1,5 @@
 * Noise fixture
+.include $ROOT/benches/photodiode.inc
 
 * Supplies and clamp reference
 vdd  VDD  0 {vdd}
@@ -7,7 +8,7 @@ vcl  vcl_src 0 dc 1.8 ac 1
 rcl  vcl_src VCLAMP 5
 
 * Photodiode without light, column wire and ADC loads
-cpd  PHOTO 0 20f
+xpd  PHOTO 0 photodiode
 ccol COL 0 2p
 chr  HOLD_R 0 0.5p
 chs  HOLD_S 0 0.5p
@@ -40,7 +41,8 @@ xana VDD 0 VCLAMP COL HOLD_R HOLD_S VBN
 * the hard reset held FD at VCLAMP and the column current's noise read about
 * a third low.
 lfd  xpix.FD fd_hold 1e12
-vfd  fd_hold 0 1.77
+.param fd_dark = 1.77
+vfd  fd_hold 0 {fd_dark}
 
 * Hold INP at VCLAMP through 1 Gohm
 * With the clamp open INP has no DC path of its own, and rshunt alone would

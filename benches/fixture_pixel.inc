@@ -1,4 +1,5 @@
 * Pixel fixture
+.include $ROOT/benches/photodiode.inc
 
 * Supplies and clamp reference
 * The deck sets vdd_pixel and t_release before it includes this file.
@@ -70,6 +71,6 @@ xbias VBN VBN 0 0 sg13_hv_nmos w=20u l=2u ng=2
 xpix VDD 0 VCLAMP PHOTO RST TX SEL COL pixel_4t
 xcol VDD 0 COL VBN EN ENB RST TX CLAMP COL column_source
 ccol COL 0 2p
-cpd PHOTO 0 20f
+xpd PHOTO 0 photodiode
 iph PHOTO 0 {light}
 .ends pixel_column

@@ -1,4 +1,5 @@
 * Read fixture
+.include $ROOT/benches/photodiode.inc
 
 * Supplies and clamp reference
 * VDD and VDDL ramp from tsupply, VCLAMP from 0, each over 0.5 us.
@@ -16,7 +17,7 @@ rpd  pd_s  PD 1k
 rgn  gn_s  GAIN 1k
 
 * Photodiode, column wire and ADC loads
-cpd  PHOTO 0 {cpd}
+xpd  PHOTO 0 photodiode cpd={cpd}
 iph  PHOTO 0 pwl(0 0 {tsupply} 0 {tsupply+0.5u} {iphoto})
 ccol COL 0 2p
 chr  HOLD_R 0 0.5p

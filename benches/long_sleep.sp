@@ -8,8 +8,8 @@
 .include $ROOT/benches/fixture_pixel.inc
 
 * Tenth and full light of each gain's full scale, tt scale
-.param light_g4_full = 1.29n
-.param light_g1_full = 2.58n
+.param light_g4_full = 0.525n
+.param light_g1_full = 1.055n
 .csparam t_release = {t_release}
 xg4_tenth VDD VCLAMP EN ENB SEL RST TX CLAMP COL_G4_TENTH pixel_column light={light_g4_full/10}
 xg4_full  VDD VCLAMP EN ENB SEL RST TX CLAMP COL_G4_FULL  pixel_column light={light_g4_full}

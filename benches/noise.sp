@@ -2,6 +2,7 @@
 .include $ROOT/spice/readout_channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/fixture_noise.inc
+.include $ROOT/benches/fixture_capacitance.inc
 
 .control
 set num_threads=1
@@ -16,6 +17,7 @@ meas dc outa_v find v(xana.OUTA) at=1.8
 meas dc outb_v find v(xana.OUTB) at=1.8
 meas dc fd_v find v(xpix.FD) at=1.8
 meas dc col_v find v(COL) at=1.8
+meas dc temperature_c find v(temper_c) at=1.8
 let outb_offset_mv = (outb_v - vclamp_v) * 1e3
 let inp_offset_mv = (inp_v - vclamp_v) * 1e3
 let gain_offset_mv = outb_offset_mv - 4 * inp_offset_mv
@@ -78,5 +80,39 @@ let bench_resistors_uv = sqrt(contribution[last]) * 1e6 / 4
 let listed = follower_uv^2 + reset_device_uv^2 + column_source_uv^2 + hold_clamp_switches_uv^2 + bench_resistors_uv^2
 let amplifier_core_uv = sqrt(abs(cds_input_uv^2 - listed))
 print follower_uv reset_device_uv column_source_uv hold_clamp_switches_uv bench_resistors_uv amplifier_core_uv
+
+* Measure the pixel's capacitances at the transfer
+* An AC current of 1 A into FD or PHOTO gives each capacitance from its
+* voltage at 100 kHz, and the follower's gain from the column over FD.
+ac lin 3 50k 150k
+let fd_ac = mag(v(xcap_fd.FD))
+let photo_ac = mag(v(PHOTO_CP))
+let column_ac = mag(v(COL_CF))
+let c_fd_ff = 1e15 / (2 * pi * 100e3 * fd_ac[1])
+let c_photo_ff = 1e15 / (2 * pi * 100e3 * photo_ac[1])
+let follower_gain = column_ac[1] / fd_ac[1]
+print c_fd_ff c_photo_ff follower_gain
+
+* Void the read noise unless the capacitances are physical
+* FD lies between 2 and 100 fF, the photodiode side between 0 and 100 fF,
+* and the follower's gain between 0.5 and 1.
+let physical = (c_fd_ff gt 2) and (c_fd_ff lt 100) and (c_photo_ff ge 0) and (c_photo_ff lt 100)
+let physical = physical and (follower_gain gt 0.5) and (follower_gain lt 1)
+let probe_hz = 100e3 + 1e12 * (1 - physical)
+meas ac capacitance_check find vm(xcap_fd.FD) at=$&probe_hz
+
+* Add the reset noise that CDS leaves, referred to the column
+* TX's opening and closing leave 2 kT C_PHOTO / (C_FD (C_FD + C_PHOTO)) at FD
+* (the kT/C on the photodiode side when TX cuts off at the photodiode reset,
+* which the transfer moves into FD after the reset sample, and the split when
+* TX cuts off after the transfer). FD's own kT/C from RST cancels in CDS.
+let temperature_k = dc1.temperature_c + 273.15
+let kt = 1.380649e-23 * temperature_k
+let c_fd = c_fd_ff * 1e-15
+let c_photo = c_photo_ff * 1e-15
+let reset_fd_uv = sqrt(2 * kt * c_photo / (c_fd * (c_fd + c_photo))) * 1e6
+let reset_column_uv = reset_fd_uv * follower_gain + 0 * capacitance_check
+let read_noise_uv = sqrt(noise1.cds_input_uv^2 + reset_column_uv^2)
+print temperature_k reset_fd_uv reset_column_uv read_noise_uv
 .endc
 .end

@@ -7,10 +7,10 @@
 .param t_release = 1u
 .include $ROOT/benches/fixture_pixel.inc
 
-* Thirteen lights from dark to 3.6 nA
+* Thirteen lights from dark to 1.44 nA
 * The top light is about 1.4 times the tt light for the 0.5 V gain-1 full
 * scale, so the fit sees where the column starts to compress.
-.param light_step = 0.3n
+.param light_step = 0.12n
 .csparam light_step = {light_step}
 .csparam t_reset_end = {read2(30)}
 xlit0  VDD VCLAMP EN ENB SEL RST TX CLAMP COL0  pixel_column light={0*light_step}

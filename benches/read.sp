@@ -6,7 +6,7 @@
 
 * Full-scale light at tt, gain 4, power-down release at 1 us
 .param cpd = 20f
-.param iphoto = 1.29n
+.param iphoto = 0.525n
 .param tsupply = 0
 .param clock = 1
 .param tpd = 1.0u

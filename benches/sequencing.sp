@@ -7,7 +7,7 @@
 * VCLAMP reaches 1.8 V at 0.5 us, VDD and VDDL ramp from 10.5 us
 * Full-scale light at tt, gain 4, power-down release 1 us after the ramp starts
 .param cpd = 20f
-.param iphoto = 1.29n
+.param iphoto = 0.525n
 .param tsupply = 10.5u
 .param clock = 1
 .param tpd = 11.5u

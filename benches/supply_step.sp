@@ -19,7 +19,7 @@ xctl_step VDD_STEP 0 VDDL EN_L SEL_L RST_L TX_L CLAMP_L SHR_L SHS_L G4_L
 + SHR_STEP SHRB_STEP SHS_STEP SHSB_STEP G4_STEP G4B_STEP channel_controls
 
 * Dark, tenth, half and full light of gain-4 full scale, tt scale, in each group
-.param light_g4_full = 1.29n
+.param light_g4_full = 0.525n
 xstep_dark  VDD_STEP VCLAMP EN_STEP ENB_STEP SEL_STEP RST_STEP TX_STEP CLAMP_STEP COLA_DARK  pixel_column light=0
 xstep_tenth VDD_STEP VCLAMP EN_STEP ENB_STEP SEL_STEP RST_STEP TX_STEP CLAMP_STEP COLA_TENTH pixel_column light={light_g4_full/10}
 xstep_half  VDD_STEP VCLAMP EN_STEP ENB_STEP SEL_STEP RST_STEP TX_STEP CLAMP_STEP COLA_HALF  pixel_column light={light_g4_full/2}

@@ -68,19 +68,24 @@ def total_capacitance(charge_electrons, fd_swing):
     return ELECTRON_CHARGE * charge_electrons / fd_swing
 
 
-def reset_noise_variance(c_pd, c_fd, temperature_c):
-    """Variance at FD of the reset noise that charge sharing leaves after CDS.
+def reset_noise_variance(c_photo, c_fd, temperature_c):
+    """Variance at FD of the reset noise that CDS leaves.
 
-    The photodiode's reset (TX falls with FD held) and FD's reset (RST falls)
-    reach FD through the share C_PD / Ct. When TX opens at the end of the
-    transfer, the split of the shared charge adds kT C_PD / (C_FD Ct).
+    C_PHOTO is the photodiode side's capacitance when TX cuts off, with
+    PHOTO at FD's level: the pinned well is empty there, so only the
+    junctions and overlaps on PHOTO hold charge. The kT/C that TX leaves on
+    that side at the photodiode reset reaches FD after the reset sample, and
+    with FD's own kT/C, which CDS cancels only in part, gives
+    kT C_PHOTO / (C_FD Ct). When TX cuts off after the transfer, the split
+    adds as much again.
     """
-    if c_pd <= 0 or c_fd <= 0:
-        raise MeasureError(f"pixel capacitances C_PD {c_pd:.3g} F and C_FD {c_fd:.3g} F must be positive")
+    if c_photo < 0 or c_fd <= 0:
+        raise MeasureError(f"pixel capacitances C_PHOTO {c_photo:.3g} F and C_FD {c_fd:.3g} F must be "
+                           "positive")
     kt = BOLTZMANN * (temperature_c + 273.15)
-    c_total = c_pd + c_fd
-    resets = (c_pd / c_total) ** 2 * (kt / c_fd + kt / c_pd)
-    split = kt * c_pd / (c_fd * c_total)
+    c_total = c_photo + c_fd
+    resets = (c_photo / c_total) ** 2 * (kt / c_fd) + kt * c_photo / c_total ** 2
+    split = kt * c_photo / (c_fd * c_total)
     return resets + split
 
 

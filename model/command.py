@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -22,6 +23,7 @@ DECKS = ROOT / "model" / "decks"
 READ_BENCH = ROOT / "benches" / "read.sp"
 READ_FIXTURE = ROOT / "benches" / "fixture_read.inc"
 COSIM = ROOT / "spice" / "read_sequencer_cosim.spice"
+SEQUENCER = ROOT / "build" / "read_sequencer.vvp"
 
 # Full scale of the CDS output at each gain and the clamp level, from the
 # specification
@@ -85,6 +87,19 @@ class Runs:
             text = text.replace(token, path)
         return text
 
+    def sequencer_files(self):
+        """Wrapper and design of the co-simulated sequencer, for the run folder."""
+        if not SEQUENCER.is_file():
+            raise MeasureError(f"{SEQUENCER} is missing, build it with make")
+        # Name the design relative to the run folder
+        # ngspice lowercases d_cosim's sim_args, so an absolute path with a capital letter fails.
+        wrapper = COSIM.read_text()
+        design = f'sim_args=["$ROOT/build/{SEQUENCER.name}"]'
+        if wrapper.count(design) != 1:
+            raise MeasureError(f"{COSIM} has no single {design}")
+        wrapper = wrapper.replace(design, f'sim_args=["{SEQUENCER.name}"]')
+        return {COSIM.name: self.fill(wrapper), SEQUENCER.name: SEQUENCER}
+
     def start(self, name, deck, params=None, control=None, files=None):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
@@ -94,14 +109,21 @@ class Runs:
         for key, value in (control or {}).items():
             lines.append(f".csparam {key} = {value:.9g}")
         (folder / "inputs.inc").write_text("\n".join(lines) + "\n")
-        for file_name, text in (files or {}).items():
-            (folder / file_name).write_text(text)
+        # Copy the files given as paths, write the others
+        for file_name, content in (files or {}).items():
+            if isinstance(content, Path):
+                shutil.copyfile(content, folder / file_name)
+            else:
+                (folder / file_name).write_text(content)
         (folder / "deck.sp").write_text(self.fill((DECKS / deck).read_text()))
         say(f"{name} run in {folder}")
         # Keep stderr apart, because its lines can land inside printed values
         log = open(folder / "ngspice.log", "w")
         errors = open(folder / "ngspice.err", "w")
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=errors)
+        # Give ngspice ROOT for the fixtures' own includes, which the filled deck does not reach
+        environment = {**os.environ, "ROOT": str(ROOT)}
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=errors,
+                                   env=environment)
         self.running.append(process)
         return {"name": name, "folder": folder, "process": process, "log": [log, errors],
                 "started": time.monotonic()}
@@ -224,8 +246,8 @@ def pixel_run(runs, conditions, vbn):
     light = MID_LIGHT * conditions["iphoto"]
     params = {**conditions, "iphoto": light, "vbn": vbn}
     values, folder = runs.run("pixel", "pixel.sp", params=params, control={"tpd": conditions["tpd"]}, files={
-        "fixture_pixel.inc": fixture,
-        "read_sequencer_cosim.spice": runs.fill(COSIM.read_text()),
+        "fixture_pixel.inc": runs.fill(fixture),
+        **runs.sequencer_files(),
     })
     edges = measure.require(values, ["tshr", "tshs", "ttx_reset", "ttx_transfer", "tclamp", "trst"], "pixel run")
     if not edges["ttx_reset"] < edges["trst"] < edges["tclamp"] < edges["tshr"] < edges["ttx_transfer"] < edges["tshs"]:
@@ -280,7 +302,7 @@ def lights_job(name, conditions, replay, edges, lights):
     for index, light in enumerate(lights):
         lines += [f"xlight{index} VDD 0 VCLAMP VBN EN ENB SEL RST TX CLAMP CLAMPB COL{index} PHOTO{index} pixel_column",
                   f"ccol{index} COL{index} 0 2p",
-                  f"cpd{index} PHOTO{index} 0 {{cpd}}",
+                  f"xpd{index} PHOTO{index} 0 photodiode cpd={{cpd}}",
                   f"iph{index} PHOTO{index} 0 pwl(0 0 {{tsupply}} 0 {{tsupply+0.5u}} {light:.9g})"]
         for quantity, node in (("col", f"COL{index}"), ("fd", f"xlight{index}.xpix.FD")):
             samples.append(f"meas tran {quantity}_r_{index} find v({node}) at={edges['tshr']:.9g}")
@@ -472,7 +494,7 @@ def noise_terms(values, folder, vdd, interval, model_chain):
 def start_read(runs, conditions, light):
     params = {**conditions, "iphoto": light}
     return runs.start("read", "read.sp", params=params,
-                      files={"read_sequencer_cosim.spice": runs.fill(COSIM.read_text())})
+                      files=runs.sequencer_files())
 
 
 def finish_read(runs, handle):
@@ -619,13 +641,18 @@ def main(runs):
     figure("model_cds_mv", model_cds * 1e3)
     figure("cds_diff_pct_fs", measure.agreement_pct(model_cds, read_cds, FULL_SCALE[4]))
 
-    # Reset noise that charge sharing leaves
+    # Reset noise that CDS leaves
+    # FD and the photodiode side come from an AC run at FD's reset level, and
+    # the charge over FD's swing gives their sum in the transient as a check.
     c_total = channel.total_capacitance(mid["electrons"], mid["fd_swing"])
-    c_fd = c_total - conditions["cpd"]
-    reset_fd = math.sqrt(channel.reset_noise_variance(conditions["cpd"], c_fd, float(setting("SIGNOFF_TEMP"))))
+    capacitance, _ = runs.run("capacitance", "capacitance.sp", params={"fd_dark": mid["fd_reset"]})
+    capacitance = measure.require(capacitance, ["c_fd_ff", "c_photo_ff"], "capacitance run")
+    c_fd, c_photo = capacitance["c_fd_ff"] * 1e-15, capacitance["c_photo_ff"] * 1e-15
+    reset_fd = math.sqrt(channel.reset_noise_variance(c_photo, c_fd, float(setting("SIGNOFF_TEMP"))))
     reset_uv = 1e6 * reset_fd * follower_gain
     figure("c_total_ff", c_total * 1e15)
     figure("c_fd_ff", c_fd * 1e15)
+    figure("c_photo_ff", c_photo * 1e15)
     figure("reset_noise_col_uv", reset_uv)
     figure("reset_noise_e", reset_uv / channel.conversion_gain_uv(mid["swing"], mid["electrons"]))
 

@@ -143,7 +143,7 @@ def test_reset_noise_of_equal_capacitances_is_kt_over_c():
 
 
 def test_reset_noise_of_the_pixel_in_both_orders():
-    # Photodiode 20 fF and FD 12 fF give 2 kT C_PD / (C_FD Ct), 657 uV at FD
+    # A capacitor photodiode of 20 fF and FD of 12 fF give 2 kT C_PD / (C_FD Ct), 657 uV at FD
     pixel = channel.reset_noise_variance(20e-15, 12e-15, 27.0)
     assert math.sqrt(pixel) == pytest.approx(657.01e-6, rel=1e-4)
     assert pixel == pytest.approx(2 * KT_27 * 20e-15 / (12e-15 * 32e-15), rel=1e-12)
@@ -157,10 +157,17 @@ def test_reset_noise_follows_temperature():
     assert hot / cold == pytest.approx(358.15 / 233.15, rel=1e-12)
 
 
-@pytest.mark.parametrize("c_pd, c_fd", [(20e-15, -2e-15), (20e-15, 0.0), (0.0, 12e-15)])
-def test_reset_noise_refuses_a_capacitance_that_is_not_positive(c_pd, c_fd):
+def test_reset_noise_of_a_pinned_photodiode():
+    # 0.3 fF left on PHOTO above pinning against 13.3 fF of FD: 117 uV at FD
+    pinned = channel.reset_noise_variance(0.3e-15, 13.3e-15, 27.0)
+    assert math.sqrt(pinned) == pytest.approx(117.24e-6, rel=1e-4)
+    assert channel.reset_noise_variance(0.0, 13.3e-15, 27.0) == 0.0
+
+
+@pytest.mark.parametrize("c_photo, c_fd", [(20e-15, -2e-15), (20e-15, 0.0), (-0.1e-15, 12e-15)])
+def test_reset_noise_refuses_an_unphysical_capacitance(c_photo, c_fd):
     with pytest.raises(MeasureError):
-        channel.reset_noise_variance(c_pd, c_fd, 27.0)
+        channel.reset_noise_variance(c_photo, c_fd, 27.0)
 
 
 # Large-signal transfer

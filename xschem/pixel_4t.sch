@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {Hard reset: M1's drain is the reset drain VRD (VCLAMP), far enough below
-RST's high level that M1 stays in strong inversion, so FD and, through TX,
-the photodiode reset to VRD exactly, whatever they held before.
+RST's high level that M1 stays in strong inversion, so FD resets to VRD
+exactly, and the pinned photodiode, lifted above its pinning voltage
+through TX, empties, whatever either held before.
 Reset and transfer at minimum size for the least channel charge.
 The kit computes the FD junction areas from w with as/ad left at 0.} 40 -520 0 0 0.25 0.25 {}
 T {Follower and select at 4u so that the reset level holds
@@ -68,10 +69,10 @@ C {lab_pin.sym} 520 -130 0 1 {name=l13 lab=FOLLOWER}
 C {lab_pin.sym} 480 -100 0 0 {name=l14 lab=SEL}
 C {lab_pin.sym} 520 -70 0 1 {name=l15 lab=COL}
 C {lab_pin.sym} 520 -100 0 1 {name=l16 lab=VSS}
-T {The transfer shares charge between the photodiode and FD, since a
-capacitor photodiode cannot empty. C1 brings FD to about 13 fF against
-the photodiode's 20 fF, which holds the reset noise that the sharing
-leaves uncancelled near 130 electrons at about 4 uV/e- on the column.} 40 -20 0 0 0.25 0.25 {}
+T {The pinned photodiode empties into FD, so FD alone (C1, the junctions
+and the follower's gate, about 13.5 fF) sets the conversion gain, near
+9.6 uV/e- on the column, and 0.6 V of FD swing holds the 50,000 electrons
+of the gain-1 full scale. CDS cancels FD's kT/C from RST.} 40 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -300 0 0 {name=C1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -330 0 1 {name=l17 lab=FD}
 C {lab_pin.sym} 700 -270 0 1 {name=l18 lab=VSS}

@@ -1,6 +1,7 @@
 * Follower run: column level against the floating diffusion, SHS state
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/benches/photodiode.inc
 .include inputs.inc
 .options method=gear reltol=1e-4
 
@@ -10,7 +11,7 @@ vhi  HI 0 {vdd}
 vlo  LO 0 0
 vbn  VBN 0 {vbn}
 vcl  VCL 0 1.8
-cpd  PHOTO 0 {cpd}
+xpd  PHOTO 0 photodiode cpd={cpd}
 rpd  PHOTO 0 1e12
 
 * FD driven directly, reset and transfer devices off

@@ -1,6 +1,7 @@
 * Light sweep: pixel columns driven by the pixel run's controls
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/benches/photodiode.inc
 .include $ROOT/model/decks/pixel_channel.inc
 .include inputs.inc
 .include replay.inc

@@ -1,6 +1,7 @@
 * Noise run: column noise of the pixel and the amplifier's noise at the hold node
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/benches/photodiode.inc
 .include inputs.inc
 .options method=gear reltol=1e-4
 
@@ -20,7 +21,7 @@ vlo  LO 0 0
 * it. A resistor large enough to leave the CDS band let the leakage at FD
 * move it by volts.
 xpix  VDD 0 VCLAMP PHOTO LO LO HI COLP pixel_4t
-cpd   PHOTO 0 {cpd}
+xpd   PHOTO 0 photodiode cpd={cpd}
 lfd   xpix.FD fd_src 1e12
 vfd   fd_src 0 dc {fd_signal} ac 1
 xcol  VDD 0 COLP VBNP HI LO LO LO LO COLP column_source
