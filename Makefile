@@ -91,7 +91,7 @@ layout-image: layout
 # Sweeps outside CI
 # Each records what signoff sim printed, failures too, under doc/, with the
 # commit it ran on.
-.PHONY: light-sweep mismatch-cold crossings noise-split plots sequencer-current
+.PHONY: light-sweep mismatch-cold crossings noise-split vclamp-dip plots sequencer-current
 
 # Parallel simulations of a sweep, one ngspice thread each
 JOBS ?= 3
@@ -156,6 +156,16 @@ noise-split: setup netlists sequencer
 	  signoff sim benches/extra.toml noise_core --corner tt --at temp=27,85 --schematic \
 	    --out build/noise_split -j 2 2>&1 || status=1; \
 	exit $$status; } | tee doc/noise_split.txt
+
+# Second read's column swing after a 4 mV dip of VCLAMP, pixel alone
+vclamp-dip: setup netlists
+	@{ status=0; \
+	  echo "VCLAMP dip bench at tt, slow_cold and fast_hot, second read after a 4 mV dip over the first read's cycles 59 to 112"; \
+	  $(call RUN_NAME,from the schematic); \
+	  echo; \
+	  signoff sim benches/extra.toml vclamp_dip --corner tt,slow_cold,fast_hot \
+	    --out build/vclamp_dip -j 2 2>&1 || status=1; \
+	exit $$status; } | tee doc/vclamp_dip.txt
 
 # Datasheet plots: read, wake-up and the 1 V step at tt, and the layout
 plots: setup all

@@ -47,23 +47,68 @@ def light_points(values):
     return lights, swings
 
 
-def linear_range(lights, swings, tolerance=LINE_TOLERANCE_V):
-    """Top point, slope and offset of the longest run from dark that stays on its own line.
+def checked_points(lights, swings):
+    lights, swings = np.asarray(lights, dtype=float), np.asarray(swings, dtype=float)
+    if lights.shape != swings.shape or lights.ndim != 1 or len(lights) < 2:
+        raise MeasureError("lights and swings are not two lists of the same length, two or more")
+    if not (np.all(np.isfinite(lights)) and np.all(np.isfinite(swings))):
+        raise MeasureError("a light or a swing is not finite")
+    if np.any(np.diff(lights) <= 0):
+        raise MeasureError("lights do not rise from one copy to the next")
+    return lights, swings
 
-    Each candidate top point gets a fresh least-squares line through the points
-    from dark up to it. The range ends at the last point before the first that
-    misses, with no interpolation towards the miss.
+
+def fitted_range(lights, swings, full_scale=FULL_SCALE_G1_V, tolerance=LINE_TOLERANCE_V):
+    """Top point, slope, offset and first miss of the run from dark that stays on one fitted line.
+
+    The least-squares line is fitted once, from dark to the first light whose
+    swing reaches full scale, the range over which the nonlinearity rows take
+    their line. Every light, beyond full scale too, is judged against it, and
+    the range ends at the last light before the first that lies off it by
+    more than the tolerance, with no interpolation towards the miss.
     """
-    top, line, miss = 1, np.polyfit(lights[:2], swings[:2], 1), None
+    lights, swings = checked_points(lights, swings)
+    reaching = np.flatnonzero(swings >= full_scale)
+    if len(reaching) == 0:
+        raise MeasureError(f"no light reaches {full_scale:g} V of swing, so the line has no range")
+    end = int(reaching[0])
+    if end < 1:
+        raise MeasureError("the dark swing already reaches full scale")
+    slope, offset = np.polyfit(lights[: end + 1], swings[: end + 1], 1)
+    if slope <= 0:
+        raise MeasureError(f"column swing falls with light ({slope:g} V/nA)")
+
+    # Judge every light against the one line
+    residual = np.abs(swings - (offset + slope * lights))
+    off = np.flatnonzero(residual > tolerance)
+    if len(off) == 0:
+        return len(lights) - 1, slope, offset, None
+    first = int(off[0])
+    return max(first - 1, 0), slope, offset, (first, float(residual[first]))
+
+
+def endpoint_range(lights, swings, tolerance=LINE_TOLERANCE_V):
+    """Top point, slope, offset and first miss of the run from dark that stays on its endpoint line.
+
+    Each candidate top point is judged against the line through dark and
+    itself. The range ends at the last point before the first candidate whose
+    range has a point off that line by more than the tolerance, with no
+    interpolation towards the miss. The slope and offset are the least-squares
+    line over the range.
+    """
+    lights, swings = checked_points(lights, swings)
+    top, miss = 1, None
     for candidate in range(2, len(lights)):
-        fit = np.polyfit(lights[: candidate + 1], swings[: candidate + 1], 1)
-        residual = swings[: candidate + 1] - np.polyval(fit, lights[: candidate + 1])
-        worst = float(np.max(np.abs(residual)))
-        if worst > tolerance:
-            miss = (candidate, worst)
+        # Draw the endpoint line through dark and the candidate
+        rise = (swings[candidate] - swings[0]) / (lights[candidate] - lights[0])
+        line = swings[0] + rise * (lights[: candidate + 1] - lights[0])
+        residual = np.abs(swings[: candidate + 1] - line)
+        worst = int(np.argmax(residual))
+        if residual[worst] > tolerance:
+            miss = (candidate, float(residual[worst]), worst)
             break
-        top, line = candidate, fit
-    slope, offset = line
+        top = candidate
+    slope, offset = np.polyfit(lights[: top + 1], swings[: top + 1], 1)
     if slope <= 0:
         raise MeasureError(f"column swing falls with light ({slope:g} V/nA)")
     return top, slope, offset, miss
@@ -79,13 +124,23 @@ def figures(values):
         )
 
     lights, swings = light_points(values)
-    top, slope, offset, miss = linear_range(lights, swings)
+    top, slope, offset, miss = fitted_range(lights, swings)
     if miss is None:
-        print("pixel_light: every light stays on the line, so the range is at least the top light's")
+        print("pixel_light: every light stays on the fitted line, so the range is at least the top light's")
     else:
-        candidate, worst = miss
-        print(f"pixel_light: light {lights[candidate]:g} nA leaves the line by {worst * 1e3:.2f} mV")
-    print(f"pixel_light: line holds from dark to {lights[top]:g} nA at {slope:.5g} V/nA")
+        light, worst = miss
+        print(f"pixel_light: light {lights[light]:g} nA lies {worst * 1e3:.2f} mV off the fitted line")
+    print(f"pixel_light: fitted line holds from dark to {lights[top]:g} nA at {slope:.5g} V/nA")
+
+    # Report the range against the endpoint line as well
+    end_top, _, _, end_miss = endpoint_range(lights, swings)
+    if end_miss is not None:
+        candidate, worst, point = end_miss
+        print(
+            f"pixel_light: on the endpoint line from dark to {lights[candidate]:g} nA, "
+            f"light {lights[point]:g} nA lies {worst * 1e3:.2f} mV off"
+        )
+    print(f"pixel_light: endpoint line holds from dark to {lights[end_top]:g} nA")
 
     integration = operating["integration_us"] * 1e-6
     if integration <= 0:
@@ -94,6 +149,7 @@ def figures(values):
 
     return {
         "swing_v": swings[top],
+        "swing_endpoint_v": swings[end_top],
         "conversion_gain_uv_per_e": 1e6 * slope / electrons_per_na,
         "dark_g4_mv": 4 * abs(swings[0]) * 1e3,
         "fs_light_g4_na": (FULL_SCALE_G4_V - offset) / slope,

@@ -78,37 +78,84 @@ def test_range_ends_before_the_first_point_off_the_line(sign):
     swings = straight_swings_mv()
     swings[9:] += sign * 10.0
     lights, points = pixel_light.light_points(values_of(log_text(swings)))
-    top, slope, offset, miss = pixel_light.linear_range(lights, points)
+    top, slope, offset, miss = pixel_light.endpoint_range(lights, points)
     assert top == 8
     assert miss[0] == 9
+    # The line to the stepped light 9 passes light 8 by 10 * 8 / 9 mV
+    assert miss[1] == pytest.approx(80.0 / 9 * 1e-3, rel=1e-6)
+    assert miss[2] == 8
     assert slope == pytest.approx(SLOPE_MV_PER_NA * 1e-3, rel=1e-6)
     result = pixel_light.figures(values_of(log_text(swings)))
-    assert result["swing_v"] == pytest.approx(swings[8] * 1e-3, rel=1e-9)
+    assert result["swing_endpoint_v"] == pytest.approx(swings[8] * 1e-3, rel=1e-9)
 
 
-def test_each_top_point_gets_its_own_line():
+def refitted_top(lights, points, tolerance=pixel_light.LINE_TOLERANCE_V):
+    """Top point under a least-squares line refitted at each candidate."""
+    top = 1
+    for candidate in range(2, len(lights)):
+        fit = np.polyfit(lights[: candidate + 1], points[: candidate + 1], 1)
+        if np.max(np.abs(points[: candidate + 1] - np.polyval(fit, lights[: candidate + 1]))) > tolerance:
+            break
+        top = candidate
+    return top
+
+
+def test_bend_that_a_refitted_line_passes_misses_the_endpoint_line():
     print("checking a bend of 2 mV per nA squared")
-    # A line fitted to -c x^2 on points 0..k, spaced h, misses the end points
-    # by c h^2 k (k - 1) / 6, here 0.03 k (k - 1) mV: 2.16 mV at k = 9 and
-    # 2.70 mV at k = 10.
+    # The endpoint line to point k passes point j of -c x^2, spaced h, by
+    # c h^2 j (k - j), here 0.18 j (k - j) mV: 2.16 mV at k = 7 (j = 3 or 4)
+    # and 2.88 mV at k = 8 (j = 4). A refitted line misses by 0.03 k (k - 1)
+    # mV and holds to k = 9.
     swings = straight_swings_mv() - 2.0 * LIGHTS_NA**2
     lights, points = pixel_light.light_points(values_of(log_text(swings)))
-    top, _, _, miss = pixel_light.linear_range(lights, points)
-    assert top == 9
-    assert miss[0] == 10
-    assert miss[1] == pytest.approx(2.70e-3, rel=1e-3)
+    top, _, _, miss = pixel_light.endpoint_range(lights, points)
+    assert refitted_top(lights, points) == 9
+    assert top == 7
+    assert miss[0] == 8
+    assert miss[1] == pytest.approx(2.88e-3, rel=1e-6)
+    assert miss[2] == 4
+    result = pixel_light.figures(values_of(log_text(swings)))
+    assert result["swing_endpoint_v"] == pytest.approx(swings[7] * 1e-3, rel=1e-9)
+
+
+def test_last_light_that_a_refitted_line_passes_misses_the_endpoint_line():
+    print("checking the last light 3.0 mV below the line")
+    # The endpoint line to the lowered point 12 passes point 11 by 3.0 * 11 / 12
+    # = 2.75 mV, while a refitted line leaves 0.7253 * 3.0 = 2.18 mV.
+    swings = straight_swings_mv()
+    swings[12] -= 3.0
+    lights, points = pixel_light.light_points(values_of(log_text(swings)))
+    top, _, _, miss = pixel_light.endpoint_range(lights, points)
+    assert refitted_top(lights, points) == 12
+    assert top == 11
+    assert miss == (12, pytest.approx(2.75e-3, rel=1e-6), 11)
 
 
 def test_tolerance_is_half_a_percent_of_the_gain_one_scale():
-    # With only the last of 13 evenly spaced points off the line by d, the
-    # refitted line leaves d (1 - 1/13 - 36/182) = 0.7253 d at that point,
-    # so 3.30 mV stays inside 2.5 mV and 3.60 mV falls outside.
-    for offset_mv, top in [(3.30, 12), (3.60, 11)]:
+    # With only the last of 13 points off the line by d, the endpoint line
+    # passes point 11 by 11 d / 12, so 2.70 mV (2.475) stays inside 2.5 mV and
+    # 2.80 mV (2.567) falls outside.
+    for offset_mv, top in [(2.70, 12), (2.80, 11)]:
         print(f"checking the last light {offset_mv} mV off the line")
         swings = straight_swings_mv()
         swings[12] -= offset_mv
         lights, points = pixel_light.light_points(values_of(log_text(swings)))
-        assert pixel_light.linear_range(lights, points)[0] == top
+        assert pixel_light.endpoint_range(lights, points)[0] == top
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+@pytest.mark.parametrize("bumps, worst", [((2.9, 2.7), 5), ((2.7, 2.9), 6)], ids=["first_worse", "second_worse"])
+def test_miss_names_the_worst_point_in_either_order(sign, bumps, worst):
+    print(f"checking lights 5 and 6 off by {bumps} mV, sign {sign:+d}")
+    # Candidates 5 and 6 pass, as their lines run through the bumps. The line
+    # to point 7 is the straight one, off both bumps by their full size.
+    swings = straight_swings_mv()
+    swings[5] += sign * bumps[0]
+    swings[6] += sign * bumps[1]
+    lights, points = pixel_light.light_points(values_of(log_text(swings)))
+    top, _, _, miss = pixel_light.endpoint_range(lights, points)
+    assert top == 6
+    assert miss == (7, pytest.approx(2.9e-3, rel=1e-6), worst)
 
 
 # Operating point and input faults
@@ -142,6 +189,39 @@ def test_first_light_must_be_dark():
     print("checking a light list that starts above dark")
     with pytest.raises(MeasureError, match="not dark"):
         pixel_light.figures(values_of(log_text(straight_swings_mv(), LIGHTS_NA + 0.1)))
+
+
+def test_unreadable_swing_fails():
+    print("checking a swing that is not a number")
+    text = log_text(straight_swings_mv()).replace("swing_mv_4 = ", "swing_mv_4 = 1.0.3e+01 # ")
+    with pytest.raises(MeasureError, match="4"):
+        pixel_light.figures(values_of(text))
+
+
+def test_falling_lights_fail():
+    print("checking lights out of order")
+    lights = LIGHTS_NA.copy()
+    lights[[6, 7]] = lights[[7, 6]]
+    with pytest.raises(MeasureError, match="do not rise"):
+        pixel_light.figures(values_of(log_text(straight_swings_mv(), lights)))
+
+
+@pytest.mark.parametrize(
+    "lights, swings",
+    [
+        ([0.0, 0.3, 0.6], [1e-3, 2e-3]),
+        ([0.0, 0.3, 0.6], [1e-3, float("nan"), 3e-3]),
+        ([0.0, 0.6, 0.3], [1e-3, 2e-3, 3e-3]),
+        ([0.0], [1e-3]),
+    ],
+    ids=["lengths", "nan", "order", "one_point"],
+)
+def test_linear_range_refuses_garbled_points(lights, swings):
+    print(f"checking endpoint_range and fitted_range on {lights} and {swings}")
+    with pytest.raises(MeasureError):
+        pixel_light.endpoint_range(np.array(lights), np.array(swings))
+    with pytest.raises(MeasureError):
+        pixel_light.fitted_range(np.array(lights), np.array(swings))
 
 
 @pytest.mark.parametrize("name", ["vbn_v", "integration_us"])
@@ -186,3 +266,43 @@ def test_script_fails_on_a_bad_log(tmp_path, text):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+# Line fitted once
+def test_fitted_line_ends_where_the_swing_leaves_it_beyond_full_scale():
+    print("checking a straight line that drops 10 mV beyond light 10")
+    # The lights reach 0.5 V first at light 9 (514.5 mV), so the line is
+    # fitted on the straight lights 0 to 9 and lights 11 and 12 lie 10 mV off.
+    swings = straight_swings_mv()
+    swings[11:] -= 10.0
+    lights, points = pixel_light.light_points(values_of(log_text(swings)))
+    top, slope, offset, miss = pixel_light.fitted_range(lights, points)
+    assert top == 10
+    assert miss == (11, pytest.approx(10e-3, rel=1e-6))
+    assert slope == pytest.approx(SLOPE_MV_PER_NA * 1e-3, rel=1e-9)
+    assert offset == pytest.approx(DARK_MV * 1e-3, rel=1e-9)
+    result = pixel_light.figures(values_of(log_text(swings)))
+    assert result["swing_v"] == pytest.approx(swings[10] * 1e-3, rel=1e-9)
+
+
+def test_fitted_line_is_fitted_once_not_per_light():
+    print("checking a dark point 6 mV above a straight line")
+    # Fitted once on lights 0 to 9, the line follows a raised dark point by
+    # its leverage h = 1/10 + 4.5^2 / 82.5 = 0.3455, so 6 (1 - h) = 3.93 mV
+    # stays at dark and the range ends there. A line refitted at each light
+    # would have started with two points on it.
+    swings = straight_swings_mv()
+    swings[0] += 6.0
+    lights, points = pixel_light.light_points(values_of(log_text(swings)))
+    top, _, _, miss = pixel_light.fitted_range(lights, points)
+    assert top == 0
+    assert miss == (0, pytest.approx(6.0 * (1 - 0.1 - 4.5**2 / 82.5) * 1e-3, rel=1e-6))
+
+
+@pytest.mark.parametrize("scale", [0.5, 1.0])
+def test_fitted_line_needs_full_scale(scale):
+    print(f"checking swings scaled by {scale}")
+    swings = straight_swings_mv() * scale * 0.7
+    lights, points = pixel_light.light_points(values_of(log_text(swings)))
+    with pytest.raises(MeasureError, match="reaches"):
+        pixel_light.fitted_range(lights, points)
