@@ -15,11 +15,11 @@ correlated double sampling (CDS) pair at gain 1 or 4 and puts the channel
 back to sleep. The CDS output is HOLD_R - HOLD_S. Full scale is 0.5 V at
 gain 1 and 1 V at gain 4, which is 250 mV of column swing at gain 4.
 
-The pixel resets hard to VCLAMP, and its transfer shares charge between the
-photodiode and the floating diffusion (FD), so the CDS output is linear in
-light and does not depend on how long the pixel slept, on what it read before
-or on VDD between its reset and its read. The conversion gain at the column
-is about 3.9 uV per electron.
+The pixel resets hard to VCLAMP, and its pinned photodiode empties completely
+into the floating diffusion (FD) at the transfer, so the CDS output is linear
+in light, cancels FD's reset noise, and does not depend on how long the pixel
+slept, on what it read before or on VDD between its reset and its read. The
+conversion gain at the column is about 9.6 uV per electron.
 
 .. code-block:: text
 
@@ -58,6 +58,22 @@ Operating conditions
      - 0.5 pF each (the column ADC)
    * - Column line
      - 2 pF of wire
+
+VCLAMP between the photodiode's reset and the read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The photodiode and FD reset to VCLAMP. A dip of VCLAMP after the photodiode's
+reset (cycles 59 to 112 of one read) reaches the next read only through the
+small capacitance on TX's photodiode side, because the pinned well empties
+whatever VCLAMP is, and FD's reset level cancels in CDS. A 4 mV dip moved the
+next read's column swing by 0.008 to 0.016 mV, a weight of 0.0021 to 0.0040
+of the dip, or at most 0.0016 % of gain 4's full scale per millivolt (VCLAMP
+dip bench, dark and full-scale light at tt, slow_cold and fast_hot, run
+vclamp-dip). Noise or ripple on VCLAMP in that interval therefore needs to
+stay below about 60 mV to hold a read within 0.1 % of full scale. Changes of
+VCLAMP between the reset and signal samples enter through the strings
+instead, at about three times the change at gain 4 (design review of the
+built specification, C4), and set the limit on VCLAMP's noise within a read.
 
 Absolute maximum ratings
 ------------------------
@@ -179,12 +195,15 @@ Pixel
 The reset device's drain is the pixel's port VRD, which the channel ties to
 VCLAMP. RST is at VDD when high, so the reset device stays in strong
 inversion and FD resets to 1.8 V exactly, at every corner and whatever FD
-held. TX, in strong inversion as well, resets the photodiode with FD. A
-photodiode that is a capacitor cannot empty into FD, so the transfer shares
-the photodiode's charge with FD, which holds about 13 fF against the
-photodiode's 20 fF. The column swing is then linear in the photodiode's
-charge, at about 3.9 uV per electron, and the CDS cancels FD's reset level
-but not its reset noise, which the section Noise gives.
+held. The photodiode is the bench's model of a pinned photodiode, a well that
+holds 20 fF per volt below its pinning voltage of 0.9 V and is empty above
+it, beside a photocurrent. TX, in strong inversion, lifts the photodiode
+above its pinning voltage from cycle 100 to 110 while RST holds FD, which
+empties the well, and the transfer at cycle 58 moves every electron onto FD.
+FD stays above 1.1 V at gain 1's full scale, well clear of the pinning
+voltage, so the transfer is complete at every light up to full scale, and
+FD alone (13.5 fF) sets the conversion gain. The CDS cancels FD's reset
+level and its kT/C noise.
 
 .. list-table::
    :header-rows: 1
@@ -202,22 +221,77 @@ but not its reset noise, which the section Noise gives.
      - 0.791 V
      - 0.871 V
    * - Conversion gain at the column
-     - 3.87 uV/e-
-     - 3.75 uV/e-
-     - 3.99 uV/e-
+     - 9.59 uV/e-
+     - 8.93 uV/e-
+     - 10.30 uV/e-
    * - Light for gain 4's full scale (250 mV of column swing)
-     - 1.296 nA
-     - 1.344 nA
-     - 1.252 nA
-   * - Total capacitance on FD while TX is high / FD alone
-     - 33.3 / 13.3 fF
-     - 34.5 / 14.5 fF
-     - 32.2 / 12.2 fF
+     - 0.525 nA
+     - 0.564 nA
+     - 0.488 nA
+   * - Light for gain 1's full scale (0.5 V of column swing)
+     - 1.053 nA
+     - 1.132 nA
+     - 0.980 nA
+   * - FD's capacitance / the photodiode side's while TX is off
+     - 13.50 / 0.188 fF
+     - 14.46 / 0.193 fF
+     - 12.54 / 0.182 fF
+   * - Linear swing, one fitted line / endpoint line
+     - 0.511 / 0.455 V
+     - 0.528 / 0.477 V
+     - 0.549 / 0.429 V
 
-The column reset level comes from the read bench, the capacitances from the
-model and the other figures from the pixel bench, all in run CI. The light
-for full scale is 1.29 nA in every bench that reads at full scale, the tt
-figure.
+The column reset level comes from the read bench and the other figures from
+the pixel bench, in run CI, except the capacitances, which come from the
+noise bench's AC run (run CI at tt, and run noise-corners at 27 C for the
+slow_cold and fast_hot processes and supplies).
+The light for full scale is 0.525 nA in every bench that reads at gain 4's
+full scale, the tt figure.
+
+The linear swing is the largest column swing from dark whose lights all lie
+within 2.5 mV (0.5 % of 0.5 V) of one least-squares line, fitted once from
+dark to the first light that reaches 0.5 V, which is the line that the
+nonlinearity rows take. The row pixel_swing judges that figure at every
+corner. Against the line through dark and the range's top light, the
+stricter reading, the range ends at 0.43 to 0.48 V, because the response
+bows by about 2.7 mV at mid-range (section Linearity and photon transfer).
+Both come from the pixel bench's lights, 0.12 nA apart, so each figure is the
+swing of the last light within the line, not an interpolated edge.
+
+Strong light fills the well before the read. At ten times each gain's
+full-scale light the read still clips to full scale (rows overload_g4 and
+overload_g1), but the photodiode and FD fall below VSS and their junctions
+conduct, which in an array injects charge into the substrate. The lowest
+levels during the read at 100 times gain 4's full-scale light (52.5 nA) are
+given below (overload bench, extracted core, run CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lowest level at 100 times full scale
+     - tt
+     - slow_cold
+     - fast_hot
+   * - PHOTO
+     - -0.443 V
+     - -0.548 V
+     - -0.327 V
+   * - FD
+     - -0.420 V
+     - -0.521 V
+     - -0.306 V
+
+An overflow path through a raised TX low level keeps the photodiode above
+VSS only while RST holds FD, so it was not adopted (design notes, overflow
+through TX's low level).
+
+The photodiode is a model, because the kit has no photodiode. It is pinned
+because the photodiode of a 4T pixel is: a capacitor in its place cannot
+empty, so the transfer shares its charge with FD and leaves reset noise that
+CDS cannot cancel, about 505 uV at the column at tt, more than the 400 uV of
+the whole read (section Noise). Its charge, not its capacitance, is written as
+a function of PHOTO, so that a transfer across the pinning voltage keeps
+every electron in the solver.
 
 Performance
 -----------
@@ -288,7 +362,13 @@ the table of runs at the end.
      - CI
    * - CDS noise at gain 4, input-referred, estimate from .noise
      - at most 400 uV
-     - 232.3 uV (210.1 uV at 27 C)
+     - 232.1 uV (210.1 uV at 27 C)
+     - tt, 85 C
+     - extracted core
+     - CI
+   * - Read noise at gain 4, input-referred, .noise estimate and the pixel's reset noise in power
+     - at most 400 uV
+     - 246.3 uV (223.4 uV at 27 C)
      - tt, 85 C
      - extracted core
      - CI
@@ -336,19 +416,19 @@ the table of runs at the end.
      - CI
    * - Model against transistors, settled mid-scale CDS output
      - at most 0.2 % of full scale
-     - 0.0061 %
-     - fast_hot
+     - 0.045 %
+     - slow_cold
      - model and extracted core
      - CI
    * - CDS nonlinearity at gain 1 (stretch)
      - at most 0.5 % of 0.5 V
-     - 0.294 %
+     - 0.362 %
      - fast_hot
      - model
      - CI
    * - CDS nonlinearity at gain 4
      - at most 0.5 % of 1 V
-     - 0.111 %
+     - 0.137 %
      - fast_hot
      - model
      - CI
@@ -382,34 +462,34 @@ the table of runs at the end.
      - no corner
      - routed sequencer
      - CI
-   * - Pixel's linear column swing, within 0.5 % of 0.5 V of its line
+   * - Pixel's linear column swing, within 0.5 % of 0.5 V of one fitted line
      - at least 0.5 V
-     - 0.609 V
-     - slow_cold
+     - 0.511 V
+     - tt
      - pixel and column source
      - CI
    * - Dark level at gain 4
      - at most 20 mV
-     - 7.01 mV
+     - 1.71 mV
      - fast_hot
      - pixel and column source
      - CI
    * - Conversion gain at the column
-     - 3.4 to 4.6 uV/e-
-     - 3.75 to 3.99 uV/e-
+     - 8.16 to 11.04 uV/e-
+     - 8.93 to 10.30 uV/e-
      - every corner
      - pixel and column source
      - CI
    * - First read after 1 ms of power-down against the second, gain 4 / gain 1
      - at most 0.5 %
-     - 0.0084 / 0.0048 %
-     - slow_cold
+     - 0.0002 / 0.0005 %
+     - fast_hot
      - pixel and column source
      - CI
    * - Read after VDD stepped from 3.0 to 3.6 V against a steady 3.6 V, gain 4
      - at most 1 %
-     - 0.125 %
-     - fast_hot
+     - 0.254 %
+     - slow_cold
      - pixel and column source
      - CI
    * - Level shifter delay into 200 fF, VDD 3.0 and 3.6 V
@@ -426,8 +506,8 @@ the table of runs at the end.
      - CI
    * - CDS output at ten times full-scale light, gain 4 / gain 1
      - at least 1000 / 500 mV
-     - 1801 / 684 mV
-     - fast_hot / slow_cold
+     - 1728 / 684 mV
+     - slow_cold
      - extracted core
      - CI
    * - Output sink over its Vdsat at full scale, gain 4
@@ -450,7 +530,7 @@ the table of runs at the end.
      - CI
    * - First read after power-down, 10 % of full-scale light, gain 1, CDS error
      - at most 1 %
-     - 0.336 %
+     - 0.335 %
      - slow_cold
      - extracted core
      - CI
@@ -474,7 +554,7 @@ the table of runs at the end.
      - CI
    * - Read bench run time, one thread
      - at most 5 min
-     - 152 s
+     - 119 s
      - fast_hot
      - extracted core
      - CI
@@ -484,12 +564,12 @@ driven by the read sequence's edges through the channel's level shifters and
 switch drivers, and takes a gain-G output as G times the column swing. These
 rows judge the pixel against light, while the read rows judge the whole
 channel's CDS output against the gain times its column swing. The full read
-uses 1.29 nA on 20 fF, the light that gives 250 mV on COL at tt, and that
-light gives 250.5, 242.0 and 258.7 mV on COL at tt, slow_cold and fast_hot
-(read bench, extracted core, run CI). The noise figure is an estimate from
-``.noise`` with the 4 sin^2(pi f T) weighting of the CDS, because ngspice has
-no periodic noise analysis. It leaves out the reset noise that the charge
-sharing leaves uncancelled, which the section Noise adds.
+uses 0.525 nA on the pinned photodiode, the light that gives 250 mV on COL at
+tt, and that light gives 251.3, 234.3 and 269.8 mV on COL at tt, slow_cold and
+fast_hot (read bench, extracted core, run CI). The CDS noise figure is an
+estimate from ``.noise`` with the 4 sin^2(pi f T) weighting of the CDS,
+because ngspice has no periodic noise analysis. The read noise row adds the
+reset noise that the pixel leaves to it in power (section Noise).
 
 Light sweep
 -----------
@@ -600,23 +680,23 @@ CI).
      - fast_hot
      - Bench
    * - Mid-scale CDS output, model / transistor read
-     - 504.33 / 504.34 mV
-     - 484.93 / 484.94 mV
-     - 522.88 / 522.94 mV
+     - 505.94 / 505.96 mV
+     - 471.24 / 471.69 mV
+     - 543.78 / 543.93 mV
      - read
    * - Agreement, share of the 1 V full scale
-     - 0.0007 %
-     - 0.0016 %
-     - 0.0061 %
+     - 0.0019 %
+     - 0.0454 %
+     - 0.0150 %
      - 
    * - Gain error, gain 4
-     - 0.262 % (0.286 %)
-     - 0.266 % (0.265 %)
-     - 0.356 % (0.344 %)
+     - 0.261 % (0.286 %)
+     - 0.267 % (0.265 %)
+     - 0.357 % (0.344 %)
      - gain
    * - Gain error, gain 1
-     - 0.193 % (0.187 %)
-     - 0.228 % (0.187 %)
+     - 0.192 % (0.187 %)
+     - 0.229 % (0.187 %)
      - 0.222 % (0.217 %)
      - gain
    * - Phase margin, gain 1 / gain 4
@@ -635,14 +715,19 @@ CI).
      - 0.802 us (0.679 us)
      - wake
    * - CDS noise at gain 4, input-referred
-     - 213.3 uV (210.1 uV)
-     - 187.2 uV
-     - 246.6 uV
+     - 213.2 uV (210.1 uV)
+     - 187.3 uV
+     - 246.2 uV
+     - noise (tt only)
+   * - Reset noise that CDS leaves, at the column
+     - 75.7 uV (75.9 uV)
+     - 65.7 uV
+     - 87.7 uV
      - noise (tt only)
    * - Conversion gain at the column / at FD
-     - 3.97 / 4.81 uV/e-
-     - 3.82 / 4.64 uV/e-
-     - 4.12 / 4.98 uV/e-
+     - 9.80 / 11.86 uV/e-
+     - 9.13 / 11.09 uV/e-
+     - 10.54 / 12.73 uV/e-
      - 
    * - Source follower gain
      - 0.825
@@ -650,29 +735,29 @@ CI).
      - 0.826
      - 
    * - Light for full scale, gain 4 / gain 1
-     - 1.292 / 2.610 nA
-     - 1.337 / 2.694 nA
-     - 1.251 / 2.534 nA
+     - 0.524 / 1.061 nA
+     - 0.562 / 1.137 nA
+     - 0.488 / 0.989 nA
      - 
    * - CDS nonlinearity, gain 1 / gain 4
-     - 0.269 / 0.105 %
-     - 0.255 / 0.099 %
-     - 0.294 / 0.111 %
+     - 0.325 / 0.125 %
+     - 0.304 / 0.117 %
+     - 0.362 / 0.137 %
      - 
    * - The channel's part of it, gain 1 / gain 4
      - 0.0003 / 0.0011 %
-     - 0.0011 / 0.0036 %
+     - 0.0011 / 0.0035 %
      - 0.0004 / 0.0047 %
      - 
    * - Dark level at gain 4
-     - 5.9 mV
-     - 1.2 mV
-     - 11.0 mV
+     - 5.2 mV
+     - 4.3 mV
+     - 6.6 mV
      - 
 
 The model's conversion gain is the mid-scale light's column swing over its
 electrons, while the pixel bench takes the slope of its line, so the two
-differ by the dark level and the line's bow (3.87 against 3.97 uV/e- at tt).
+differ by the dark level and the line's bow (9.59 against 9.80 uV/e- at tt).
 The model settles faster than the step bench, because its loop is linear and
 does not slew. The nonlinearity is taken against the least-squares line of
 the CDS output over electrons, from dark to full scale at eleven evenly
@@ -680,8 +765,10 @@ spaced lights, as a share of that gain's full scale. Nearly all of it is the
 pixel's, and the row for the channel alone is the same output against the
 column swing. The second planted circuit fault (the floating diffusion
 capacitor at a tenth of its area) raises the pixel bench's conversion gain
-to 5.13 to 5.18 uV/e- over the three corners, and the conversion_gain row
-catches it (faults check of run CI).
+to 25.0 to 26.1 uV/e- over the three corners, and the conversion_gain row
+catches it (faults check of run CI). The model takes the reset noise from an
+AC run of the pixel at FD's reset level, as the noise bench does, at each
+corner's temperature.
 
 Supply currents
 ---------------
@@ -696,7 +783,7 @@ Supply currents
      - 130.4 uA at tt (100.9 uA at slow_cold, 176.1 uA at fast_hot)
      - 0.10 nA at tt, 4.6 nA at fast_hot
    * - VCLAMP (delivered)
-     - 12.3 uA at tt (10.0 uA, 14.3 uA)
+     - 12.2 uA at tt (9.6 uA, 14.6 uA)
      - 5.7 pA at tt, 0.24 nA at fast_hot
    * - VDDL
      - about 10.3 uA at tt, of which 10.2 uA is the sequencer
@@ -886,43 +973,58 @@ its source, and the reset device adds only its off-state noise.
 Read noise with the pixel's reset noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The noise row is the ``.noise`` estimate of the channel. The charge sharing
-of the pixel adds reset noise that the CDS cannot cancel: the photodiode's
-kT/C when TX falls at the end of its reset, FD's kT/C when RST falls before
-the reset sample, and the kT/C of the charge split when TX opens after the
-transfer. With C_PD the photodiode's capacitance, C_FD FD's and C_T their sum,
-its variance at FD is
+The noise row is the ``.noise`` estimate of the channel, which cannot hold
+sampled noise. The pixel adds reset noise that the CDS cannot cancel. The
+pinned photodiode leaves none of its own, because the reset and the transfer
+empty it, and FD's kT/C from RST is in both samples. What remains is the
+kT/C of the small capacitance on TX's photodiode side (its junction and
+overlap, C_PHOTO) when TX cuts off at the photodiode reset, which the
+transfer moves into FD after the reset sample, and the split when TX cuts
+off after the transfer. With C_FD FD's capacitance, its variance at FD is
 
-    (C_PD / C_T)^2 (kT / C_FD + kT / C_PD) + kT C_PD / (C_FD C_T)
+    2 kT C_PHOTO / (C_FD (C_FD + C_PHOTO))
 
-which the model evaluates from the pixel's capacitances at each corner and
-refers to the column through the follower's gain. The table gives both parts
-at the column and their sum in power, in uV and in electrons (model, run CI,
-at each corner's temperature).
+The project row read_noise_g4 makes the whole figure in one bench: the noise
+bench measures C_FD, C_PHOTO and the follower's gain by an AC run of a copy
+of the pixel in the same deck, with TX off and both nodes at FD's dark level,
+refers the reset noise to the column, and adds it in power to the ``.noise``
+estimate. It voids the figure unless C_FD lies between 2 and 100 fF, C_PHOTO
+between 0 and 100 fF and the follower's gain between 0.5 and 1. The table
+gives both parts at the column, in uV and in electrons at the corner's
+conversion gain (noise bench, run CI at tt and run noise-corners for the
+slow and fast processes, which the row's temperatures set).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - slow_cold
-     - fast_hot
+     - tt, 27 C
+     - tt, 85 C
+     - ss 3.0 V, 27 C / 85 C
+     - ff 3.6 V, 27 C / 85 C
    * - Channel noise, .noise estimate, at the column
-     - 213.3 uV (53.7 e-)
-     - 187.2 uV (49.0 e-)
-     - 246.6 uV (59.8 e-)
-   * - Uncancelled reset noise at the column
-     - 504.9 uV (127.0 e-)
-     - 434.9 uV (113.8 e-)
-     - 587.3 uV (142.4 e-)
-   * - Read noise, both in power
-     - 548.1 uV (137.9 e-)
-     - 473.5 uV (123.9 e-)
-     - 637.0 uV (154.4 e-)
+     - 210.1 uV (21.9 e-)
+     - 232.1 uV
+     - 199.9 / 220.8 uV
+     - 219.8 / 242.8 uV
+   * - Reset noise that CDS leaves, at the column
+     - 75.9 uV (7.9 e-)
+     - 82.4 uV
+     - 71.3 / 77.4 uV
+     - 81.1 / 88.1 uV
+   * - Read noise, both in power (row read_noise_g4, at most 400 uV)
+     - 223.4 uV (23.3 e-)
+     - 246.3 uV
+     - 212.2 / 234.0 uV
+     - 234.3 / 258.3 uV
 
-At gain 4 the read noise is 0.22 % of the 250 mV full-scale column swing at
-tt, and gain 1's full scale holds about 126,000 electrons, a dynamic range of
-about 59 dB.
+At gain 4 the read noise is 0.09 % of the 250 mV full-scale column swing at
+tt, and gain 1's full scale holds about 52,000 electrons at 9.6 uV/e-, a
+dynamic range of about 67 dB.
+
+With the capacitor photodiode that the pixel had before, the same formula
+with the photodiode's 20 fF in place of C_PHOTO gave 505 uV at the column,
+and the read noise was 548 uV at tt (design notes, read noise over the limit).
 
 Linearity and photon transfer
 -----------------------------
@@ -930,18 +1032,19 @@ Linearity and photon transfer
 The model's light sweep gives the CDS output against the signal charge at both
 gains, at eleven lights from dark to each gain's full scale (run model-plots
 at tt, script ``model/plots.py``). The nonlinearity against the least-squares
-line is 0.269 % of the 0.5 V full scale at gain 1 and 0.105 % of 1 V at
-gain 4 at tt, and at most 0.294 and 0.111 % over the three corners (run CI),
-so the stretch row of 0.5 % is met. Against the line through dark and full
-scale the figures are 0.42 to 0.46 % at gain 1 and 0.16 to 0.18 % at gain 4.
-The curve bows slightly downwards at the bright end, from the follower's body
-effect and FD's junctions, and the channel from the column to the hold pair
-adds at most 0.005 %.
+line is 0.325 % of the 0.5 V full scale at gain 1 and 0.125 % of 1 V at
+gain 4 at tt, and at most 0.362 and 0.137 % over the three corners, both at
+fast_hot (run CI), so the stretch row of 0.5 % is met. Against the line
+through dark and full scale the figures are 0.48 to 0.57 % at gain 1 and 0.19
+to 0.22 % at gain 4. The curve bows slightly downwards at the bright end, from
+the follower's body effect and FD's junctions, which now hold the whole signal
+charge, and the channel from the column to the hold pair adds at most
+0.005 %.
 
 The photon-transfer curve is drawn at the sweep's simulated lights. Its floor
-is the channel's read noise from ``.noise`` and the reset noise that charge
-sharing leaves uncancelled (section Noise), and the photodiode's shot noise
-adds to it through each gain's conversion gain.
+is the channel's read noise from ``.noise`` and the reset noise that the
+pinned photodiode leaves (section Noise), 226 uV or 23 electrons at tt, and
+the photodiode's shot noise adds to it through each gain's conversion gain.
 
 .. image:: linearity.png
    :alt: CDS output and its deviation from a straight line at gains 1 and 4
@@ -1022,14 +1125,20 @@ Runs
      - Command
      - Commit
    * - CI
-     - ``.ci/run`` (``make test``) in a fresh clone with an empty HOME, 26 min on 8 cores while other sweeps shared the machine; on commit 2b2a6ea, alone, it took 23 min and gave the same figures but for the noise row, whose bench changed after it
-     - d5b78a1
+     - ``.ci/run`` (``make test``) in a fresh clone with an empty HOME, 20 min on 8 cores while a light sweep shared the machine
+     - 3f1e20a
    * - crossings
-     - ``make crossings``, and ``make crossings JOBS=4`` with CROSSING_BENCHES set to the pixel, long_sleep, overload, powerdown, read, first_read and sequencing benches
-     - 66a9d93, ce41a3e
+     - ``make crossings JOBS=4`` with CROSSING_BENCHES set to the pixel, long_sleep, overload, powerdown, read, first_read and sequencing benches, after the photodiode became pinned, and the whole ``make crossings`` for the amplifier's and the level shifter's benches
+     - 3f1e20a, 66a9d93
    * - light-sweep
-     - ``make light-sweep JOBS=5``
-     - ce41a3e
+     - ``make light-sweep JOBS=2``
+     - 7851c33
+   * - noise-corners
+     - ``signoff sim signoff/channel.toml noise --corner slow_cold,fast_hot``, which the read noise row's temperatures run at 27 and 85 C
+     - 7851c33
+   * - vclamp-dip
+     - ``make vclamp-dip``
+     - 3f1e20a
    * - mismatch-cold
      - ``make mismatch-cold``
      - 66a9d93
@@ -1044,10 +1153,13 @@ Runs
      - ce41a3e
    * - model-plots
      - ``make ptc linearity``
-     - ce41a3e
+     - 7851c33
    * - pixel-attempts
      - ``signoff sim signoff/channel.toml first_read --corner tt`` at five lights on scratch copies with a changed pixel, kept as the pixel attempts record in doc/
      - d615833
    * - pixel-reset
      - ``signoff sim signoff/channel.toml pixel supply_step --corner slow_cold,fast_hot`` on scratch copies without the slow row edges, and the pixel, long_sleep and supply_step benches on a scratch copy with the former soft reset (design notes, section Pixel reset kept a history)
      - 2b2a6ea
+   * - pixel-noise
+     - the pixel, long_sleep, supply_step and noise benches at tt, slow_cold and fast_hot, and the read bench at tt, on scratch copies with FD enlarged or TX held high through the signal sample (design notes, section Read noise over the limit once the reset noise was counted)
+     - ec8cbb5

@@ -637,3 +637,168 @@ at its dark level through the same kind of inductor, which is noiseless and
 resonates with FD near 1 Hz, where the CDS weighting removes it. It then
 gave 210.1 uV at 27 C and 232.3 uV at 85 C (noise bench at tt, extracted
 core, CI run on commit d5b78a1).
+
+Read noise over the limit once the reset noise was counted
+----------------------------------------------------------
+
+With the hard reset and a capacitor photodiode, the transfer shared the
+photodiode's charge with FD, and CDS could not cancel the reset noise that
+the sharing left: the photodiode's kT/C when TX cut off at its reset, FD's
+kT/C when RST fell, and the split when TX cut off after the transfer. Its
+variance at FD is 2 kT C_PD / (C_FD (C_FD + C_PD)), 505 uV at the column at
+tt, so the read held more noise than the 400 uV of the noise row in its reset
+alone (548 uV with the channel's 213 uV, model bench in the CI run on commit
+d5b78a1). The noise row, a ``.noise`` estimate, cannot hold sampled noise and
+read 210 uV. The project row read_noise_g4 now adds the reset noise that the
+pixel leaves to the ``.noise`` estimate in the noise bench itself, with FD's
+and the photodiode side's capacitances from an AC run in the same deck.
+
+Three pixels were judged by the same pixel, long_sleep, supply_step and
+noise benches at tt, slow_cold and fast_hot (read noise at tt, 27 and 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Run
+   * - 1: FD enlarged to about 30 fF (C1 4.15 by 4.15 um), charge sharing and
+       sequence kept
+     - Read noise 334.9 uV at 27 C and 367.2 uV at 85 C (reset noise 270.8
+       and 295.8 uV, 105 electrons). Linear swing 0.599 V at slow_cold, dark
+       level at gain 4 at most 1.66 mV, first reads after 1 ms of power-down
+       within 0.004 %, VDD step 0.064 and 0.074 %, whole read at tt 0.280 %.
+       Conversion gain 2.46 to 2.74 uV/e-, so gain 1's full scale needs
+       190,000 electrons.
+     - Benches on a scratch copy of commit ec8cbb5, lights scaled to the
+       variant's full scale
+   * - 2: TX held high from the transfer through the signal sample (58 to
+       110) with FD near 20 fF (C1 3.26 by 3.26 um)
+     - Read noise 309.5 uV at 27 C and 339.7 uV at 85 C, but TX's rising
+       edge, no longer cancelled by its fall, left a dark level of 54 to
+       109 mV at gain 4 (limit 20 mV), and the photocurrent moved FD by
+       64 mV during SHS, which the hold pair lagged: the whole read at tt
+       gave 1.46 % against 1 %.
+     - Benches and the read bench with the sequencer patched, scratch copy
+       of commit ec8cbb5
+   * - 3: a pinned photodiode, sequence and pixel kept, adopted
+     - Read noise 223.4 uV at 27 C and 246.3 uV at 85 C, reset noise 75.9
+       and 82.4 uV at the column from 0.19 fF on the photodiode side of TX.
+       Conversion gain 8.9 to 10.3 uV/e-, linear swing 0.511 V or more
+       against one fitted line, dark level at gain 4 at most 1.7 mV, first
+       reads after 1 ms of power-down within 0.0005 %, VDD step 0.254 %
+       at most, whole read 0.339 % at most.
+     - Noise and pixel benches during development, then the CI run on
+       commit 3f1e20a
+
+A 4T pixel's photodiode is pinned, which is what lets its transfer end: the
+well is fully depleted at its pinning voltage, so TX moves every electron
+onto FD, the reset empties it without kT/C, and CDS cancels FD's kT/C from
+RST. The bench's photodiode is now such a well, 20 fF per volt below a
+pinning voltage of 0.9 V and empty above it (subcircuit ``photodiode``),
+beside the same photocurrent. FD stays above 1.1 V at gain 1's full scale at
+every corner, well clear of the pinning voltage, so the transfer completes,
+and the pixel, its sequence and the hard reset are unchanged. The conversion
+gain becomes FD's own, about 9.6 uV/e- at the column, and every bench's
+light was scaled to it (0.525 nA for gain 4's full scale at tt). What the
+reset leaves is the kT/C of the 0.19 fF of junction and overlap on TX's
+photodiode side, which the same formula takes with C_PHOTO in place of C_PD.
+
+The read noise row takes the reset noise for the sequence's order of edges.
+Let C_FD be FD's capacitance and C_PHOTO the capacitance on TX's photodiode
+side when TX cuts off, with PHOTO at FD's level, and C_T their sum. TX cuts
+off at cycle 110 with RST high, and leaves a charge of variance kT C_PHOTO on
+the photodiode side. RST falls at cycle 30 and leaves kT C_FD on FD, which
+the reset sample holds. The transfer at cycle 58 joins the two sides and
+moves the well's electrons onto them, so the signal sample differs from the
+reset sample by (C_PHOTO q_FD / C_FD - q_PHOTO + Q) / C_T, where Q is the
+signal charge, and its variance is kT C_PHOTO / (C_FD C_T). When TX cuts
+off again at cycle 68, the split leaves kT C_PHOTO C_FD / C_T of charge on
+FD, a further kT C_PHOTO / (C_FD C_T). The sum, 2 kT C_PHOTO / (C_FD C_T),
+is the capacitor photodiode's formula with C_PHOTO in place of C_PD, because
+a pinned well that the transfer empties adds no charge of its own. The noise
+bench measures C_FD and C_PHOTO by an AC current into FD or PHOTO of a pixel
+copy in the same deck, and multiplies by the follower's gain, which the same
+run gives.
+
+The first pinned well was written as a capacitance that depends on PHOTO,
+ngspice's behavioural capacitor. It lost charge: a light of 0.1 nA moved FD
+by 47 mV where four times that light moved it 4.43 times as far, and with a
+sharper pinning edge the ratio rose to 6.4. When TX lifts PHOTO across the
+pinning voltage within one time step, the solver takes the capacitance at
+the new voltage, which is nearly zero, and up to half of a small signal's
+charge vanishes. The well is now written by its charge, kept as a voltage on
+1 fF whose current is the well's, and the same light ratio gives 3.994
+(scratch decks of the pixel bench at tt with three lights, not kept).
+
+Linear swing against one named line
+-----------------------------------
+
+The pixel bench took its linear swing against a least-squares line refitted
+at each candidate top light, which lets the line follow a slow bend, and the
+row ran at slow_cold only. Against the line through dark and the range's top
+light the pinned photodiode's range ends at 0.455, 0.477 and 0.429 V at tt,
+slow_cold and fast_hot, below the row's 0.5 V, because the response bows by
+2.75 mV at mid-range between dark and 1.08 nA (pixel bench, development runs
+on the tree of commit 3f1e20a). The bow is FD's junctions and the follower's
+body effect, as before. A larger FD would dilute the junctions but not the
+follower, and the capacitor photodiode's 33 fF bowed alike (0.27 % from the
+least-squares line against 0.32 % now, model bench at tt).
+
+The row now takes one least-squares line, fitted once from dark to the first
+light that reaches 0.5 V, the range and kind of line that the nonlinearity
+rows use, and judges every light against it at every corner: 0.511, 0.528 and
+0.549 V. The bench prints the endpoint figure beside it as swing_endpoint_v,
+and the datasheet gives both.
+
+Overflow through TX's low level
+-------------------------------
+
+At 100 times gain 4's full-scale light the pinned well fills and PHOTO and FD
+fall to about -0.4 V at tt, so their junctions conduct. A TX low level above
+VSS lets the overflow pass into FD instead, and was tried on a scratch copy
+of the pixel bench at tt with a 14th copy at 52.5 nA and TX's low level
+remapped by an ideal source (scratch decks, not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - TX low level
+     - Dark level at gain 4
+     - PHOTO's lowest level while RST holds FD
+     - FD at the reset sample
+   * - 0 V (as built)
+     - 1.02 mV
+     - -0.40 V
+     - -0.40 V
+   * - 0.5 V
+     - 0.98 mV
+     - -0.05 V
+     - -0.40 V
+   * - 0.7 V
+     - 0.95 mV
+     - +0.11 V
+     - -0.40 V
+   * - 0.85 V
+     - 0.90 mV
+     - +0.23 V
+     - -0.40 V
+
+While RST holds FD, a low level of 0.7 V keeps PHOTO above 0 V without cost
+in dark level or linearity, and from 0.85 V the top light starts to
+compress. Once RST falls at cycle 30, though, FD floats, and the overflow
+pulls it below 0 V before the reset sample at every low level, so both
+junctions still conduct during the read. Keeping them off needs a drain that
+holds through the read, such as a separate overflow gate to a supply, which
+is a change of the pixel rather than of TX's level. The TX low level was not
+adopted, and the datasheet states the junctions' levels at 100 times full
+scale.
+
+The overload bench's CDS figures at ten times full scale moved with how its
+light source was written: with the added light as one behavioural current
+whose expression held the whole switching, read 1 gave 1712.7 mV at gain 4,
+and with the switching on a separate node that drives the current, 1831.3 mV
+(tt, development runs), mostly through read 1's held reset level, which the
+anti-eclipse clamp sets while the column is driven far past full scale. Both
+runs repeated exactly and moved little with a 1 ns step. The cause was not
+found. Both are far above the row's 1000 mV.

@@ -437,3 +437,74 @@ marked open has no fix yet and stands in ``signoff/pending``.
        devices. The rest is open (``signoff/pending``, review_small).
      - ``make ptc linearity`` (run model-plots in the datasheet) and the LVS
        report of the CI run on commit d5b78a1.
+
+Review of the hard-reset pixel
+------------------------------
+
+A review of the hard-reset pixel derived its reset noise for the read
+sequence's order of edges, and ran the pixel, noise and overload benches at
+slow_cold and tt. The rows below give each finding, the fix and the run that
+now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Charge sharing with a capacitor photodiode left reset noise that CDS
+       could not cancel, 505 / 435 / 587 uV at the column at tt / slow_cold
+       / fast_hot, so the read held 548 uV against the 400 uV of the noise
+       row, which as a ``.noise`` estimate read 212 uV.
+     - High
+     - The photodiode is modelled as pinned, so the reset and the transfer
+       empty it and CDS cancels FD's kT/C. What remains is the kT/C of the
+       0.19 fF on TX's photodiode side. A project row adds that reset noise
+       to the ``.noise`` estimate, with the pixel's capacitances from an AC
+       run in the same deck. Two capacitor-photodiode pixels (FD enlarged,
+       and TX held high through the signal sample) were run and not adopted
+       (design notes).
+     - Row read_noise_g4, 223.4 uV at 27 C and 246.3 uV at 85 C, tt (run
+       CI); the other processes in run noise-corners.
+   * - P2
+     - ``pixel_swing`` refitted its least-squares line at each candidate top
+       light and was judged at slow_cold only, while tt was the narrowest
+       corner.
+     - Low
+     - The row runs at every corner against one least-squares line, fitted
+       once from dark to the first light that reaches 0.5 V, the line of the
+       nonlinearity rows. The pixel bench prints the range against the line
+       through dark and the top light as well, which is 0.43 to 0.48 V with
+       the pinned photodiode, below 0.5 V.
+     - Row pixel_swing, 0.511 V at tt, 0.528 V at slow_cold and 0.549 V at
+       fast_hot (run CI), and the pixel bench's swing_endpoint_v.
+   * - P3
+     - The overload read took gain 1 at five times its full scale, not ten.
+     - Low
+     - Gain 4 reads at 5.25 nA and gain 1 at 10.55 nA, ten times each
+       gain's full-scale light at tt.
+     - Rows overload_g4 and overload_g1 (run CI).
+   * - P4
+     - At 10 to 100 times full-scale light the photodiode and FD fall to
+       about -0.4 to -0.6 V, and their junctions conduct, which in an array
+       injects into the substrate.
+     - Low
+     - Stated in the datasheet with the overload bench's lowest photodiode
+       and FD levels at 100 times gain 4's full scale. A raised TX low level
+       keeps the photodiode above 0 V only while RST holds FD; once RST falls
+       before the reset sample, the overflow pulls FD below 0 V at any TX
+       low level, so it was not adopted (design notes).
+     - Overload bench figures photo_min_100x_v and fd_min_100x_v (run CI).
+   * - P5
+     - A dip of VCLAMP between the photodiode's reset and the read moved the
+       next read by about half the dip, and nothing stated what this asks of
+       VCLAMP.
+     - Low
+     - The pinned photodiode forgets VCLAMP at its reset, and FD's reset
+       level cancels in CDS. The VCLAMP dip bench measures what is left,
+       and the datasheet's VCLAMP section gives it as noise and ripple limits.
+     - VCLAMP dip bench (run vclamp-dip).

@@ -1,6 +1,6 @@
 # regent-column
 
-regent-column is a duty-cycled column readout channel for a CMOS image sensor on IHP SG13G2. It reads one pixel column: a 4T pixel drives a 2 pF column line, a capacitive clamp stores the reset level, and an operational mirrored amplifier (OMA) amplifies the change by 1 or 4. The pixel resets hard to VCLAMP, and its transfer shares charge between the photodiode and the floating diffusion, so the CDS output is linear in light and forgets what the pixel held before. The OMA has two identical current outputs. Output A closes the loop through an rppd string that returns to the clamp reference, and output B drives a matched replica string whose top node is sampled, so the kickback of the sample-and-hold lands outside the loop. Two cap_cmim hold capacitors keep the reset and signal levels for the column ADC. A read sequencer in sg13g2 standard cells wakes the analog part for each read, takes one correlated double sampling (CDS) pair and puts it back to sleep.
+regent-column is a duty-cycled column readout channel for a CMOS image sensor on IHP SG13G2. It reads one pixel column: a 4T pixel drives a 2 pF column line, a capacitive clamp stores the reset level, and an operational mirrored amplifier (OMA) amplifies the change by 1 or 4. The pixel resets hard to VCLAMP, and its pinned photodiode empties completely into the floating diffusion, so the CDS output is linear in light, cancels the floating diffusion's reset noise and forgets what the pixel held before. The OMA has two identical current outputs. Output A closes the loop through an rppd string that returns to the clamp reference, and output B drives a matched replica string whose top node is sampled, so the kickback of the sample-and-hold lands outside the loop. Two cap_cmim hold capacitors keep the reset and signal levels for the column ADC. A read sequencer in sg13g2 standard cells wakes the analog part for each read, takes one correlated double sampling (CDS) pair and puts it back to sleep.
 
 ```
                 VDD 3.3 V                                           VCLAMP 1.8 V
@@ -21,7 +21,7 @@ CLK, PD, GAIN (VDDL) --[read_sequencer]-- 8 x [level_shifter] -- EN SEL RST TX C
 
 ## Results
 
-The figures below were made by one CI run of `make test` on commit d5b78a1, in a fresh clone with an empty HOME, which took 26 minutes on 8 cores while other sweeps shared the machine. The same run on commit 2b2a6ea, alone on the machine, took 23 minutes and gave the same figures but for the noise row, whose bench was changed after it. Each is the worst over tt, slow_cold and fast_hot unless the row names a corner. The View column says what was simulated. "Extracted core" means that the amplifier core (oma_core, with both strings and their switches) is the netlist that Magic extracts from its layout, while the other blocks are schematics with the kit's junction areas and estimated wire loads. "Pixel and column source" rows run those two blocks alone with the read sequence's edges, and take a gain-G output as G times the column swing. "Model" rows come from the Python model of the channel, whose parameters come from block runs at each corner. The Run column names a run in the datasheet's table of runs. The datasheet (regent-column readout channel, section Performance) gives every row, the supply currents, the crossings, the mismatch spread, the noise with the pixel's reset noise, the light sweep and the plots.
+The figures below were made by one CI run of `make test` on commit 3f1e20a, in a fresh clone with an empty HOME, which took 20 minutes on 8 cores while a light sweep shared the machine. Each is the worst over tt, slow_cold and fast_hot unless the row names a corner. The View column says what was simulated. "Extracted core" means that the amplifier core (oma_core, with both strings and their switches) is the netlist that Magic extracts from its layout, while the other blocks are schematics with the kit's junction areas and estimated wire loads. "Pixel and column source" rows run those two blocks alone with the read sequence's edges, and take a gain-G output as G times the column swing. "Model" rows come from the Python model of the channel, whose parameters come from block runs at each corner. The Run column names a run in the datasheet's table of runs. The datasheet (regent-column readout channel, section Performance) gives every row, the supply currents, the crossings, the mismatch spread, the read noise with the pixel's reset noise, the light sweep and the plots.
 
 `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` both end in SIGNOFF PASS, and every row is met, the stretch row for the CDS nonlinearity at gain 1 among them. `signoff/pending` lists the findings of the review of the built channel that are not fixed yet (the output stage's headroom at fast_hot, the drawn core's matching and coupling, the shared VCLAMP of an array, the core's size, and the model's composition and tests), and records that the specification's request for project scripts of two layout rules is left to the kit's DRC deck, which the sign-off runs.
 
@@ -32,21 +32,22 @@ The figures below were made by one CI run of `make test` on commit d5b78a1, in a
 | Gain error, gain 1 | at most 1 % | 0.217 % | fast_hot | extracted core | CI |
 | Gain error, gain 4 | at most 1 % | 0.344 % | fast_hot | extracted core | CI |
 | Gain mismatch at gain 4, sigma/mean of 30 seeded samples | at most 0.005 | 0.0039 | tt | extracted core | CI |
-| CDS noise at gain 4, input-referred, estimate from .noise | at most 400 uV | 232.3 uV (210.1 uV at 27 C) | tt, 85 C | extracted core | CI |
+| CDS noise at gain 4, input-referred, estimate from .noise | at most 400 uV | 232.1 uV (210.1 uV at 27 C) | tt, 85 C | extracted core | CI |
+| Read noise at gain 4, input-referred, .noise estimate and the pixel's reset noise in power | at most 400 uV | 246.3 uV (223.4 uV at 27 C) | tt, 85 C | extracted core | CI |
 | Mean VDD current over a full-scale read | at most 300 uA | 130.4 uA | tt | extracted core | CI |
 | Power-down current, both supplies, clock stopped | at most 1 uA | 0.695 uA | fast_hot | extracted core | CI |
 | Full read at full-scale light, gain 4, CDS error | at most 1 % | 0.278 % | tt | extracted core | CI |
 | Full read at every corner, CDS error | at most 1 % | 0.339 % | fast_hot | extracted core | CI |
 | Phase margin, gain 1 / gain 4 | at least 50 deg | 55.6 / 81.0 deg | fast_hot | extracted core | CI |
 | Bias start-up to 1 % (EN release and 100 us supply ramp) | at most 1 us | 0.502 us | slow_cold | extracted core | CI |
-| Model against transistors, settled mid-scale CDS output | at most 0.2 % of full scale | 0.0061 % | fast_hot | model and extracted core | CI |
-| CDS nonlinearity at gain 1 (stretch) | at most 0.5 % of 0.5 V | 0.294 % | fast_hot | model | CI |
-| CDS nonlinearity at gain 4 | at most 0.5 % of 1 V | 0.111 % | fast_hot | model | CI |
-| Pixel's linear column swing, within 0.5 % of 0.5 V of its line | at least 0.5 V | 0.609 V | slow_cold | pixel and column source | CI |
-| Dark level at gain 4 | at most 20 mV | 7.01 mV | fast_hot | pixel and column source | CI |
-| Conversion gain at the column | 3.4 to 4.6 uV/e- | 3.75 to 3.99 uV/e- | every corner | pixel and column source | CI |
-| First read after 1 ms of power-down against the second, gain 4 / gain 1 | at most 0.5 % | 0.0084 / 0.0048 % | slow_cold | pixel and column source | CI |
-| Read after VDD stepped from 3.0 to 3.6 V against a steady 3.6 V, gain 4 | at most 1 % | 0.125 % | fast_hot | pixel and column source | CI |
+| Model against transistors, settled mid-scale CDS output | at most 0.2 % of full scale | 0.045 % | slow_cold | model and extracted core | CI |
+| CDS nonlinearity at gain 1 (stretch) | at most 0.5 % of 0.5 V | 0.362 % | fast_hot | model | CI |
+| CDS nonlinearity at gain 4 | at most 0.5 % of 1 V | 0.137 % | fast_hot | model | CI |
+| Pixel's linear column swing, within 0.5 % of 0.5 V of one fitted line | at least 0.5 V | 0.511 V | tt | pixel and column source | CI |
+| Dark level at gain 4 | at most 20 mV | 1.71 mV | fast_hot | pixel and column source | CI |
+| Conversion gain at the column | 8.16 to 11.04 uV/e- | 8.93 to 10.30 uV/e- | every corner | pixel and column source | CI |
+| First read after 1 ms of power-down against the second, gain 4 / gain 1 | at most 0.5 % | 0.0002 / 0.0005 % | fast_hot | pixel and column source | CI |
+| Read after VDD stepped from 3.0 to 3.6 V against a steady 3.6 V, gain 4 | at most 1 % | 0.254 % | slow_cold | pixel and column source | CI |
 | Sequencer testbench, failed checks | 0 | 0 | no corner | RTL and synthesised netlist | CI |
 | Sequencer reset test, unknown outputs | 0 | 0 | no corner | synthesised netlist | CI |
 | Sequencer setup slack, 5 % derate | at least 0 ns | 38.39 ns | slow | routed sequencer | CI |
@@ -69,7 +70,7 @@ The figures below were made by one CI run of `make test` on commit d5b78a1, in a
 | HOLD_R, HOLD_S | output | 0.65 to 1.8 V | held reset and signal levels, each loaded by a 0.5 pF ADC |
 | VALID | output | VDDL | high from the end of a complete read's SHS until the next SHR or PD |
 
-VCLAMP must never rise above VDD + 0.3 V, which is an absolute maximum rating. With VDD held at 0 V and VCLAMP at 1.8 V, VCLAMP delivers 214 to 276 uA into the VDD rail (sequencing bench at slow_cold and fast_hot, extracted core, CI run on commit d5b78a1), so a VCLAMP source that comes up first back-powers VDD. The channel reads normally once VDD is up, and the sequencing row holds that first read within 1 %.
+VCLAMP must never rise above VDD + 0.3 V, which is an absolute maximum rating. With VDD held at 0 V and VCLAMP at 1.8 V, VCLAMP delivers 214 to 276 uA into the VDD rail (sequencing bench at slow_cold and fast_hot, extracted core, CI run on commit 3f1e20a), so a VCLAMP source that comes up first back-powers VDD. The channel reads normally once VDD is up, and the sequencing row holds that first read within 1 %.
 
 ## Read sequence
 
@@ -77,11 +78,13 @@ A read lasts 112 cycles of 50 ns, and reads repeat every 200 cycles while PD is 
 
 ## Pixel
 
-The pixel's reset device M1 has its drain on VCLAMP (the pixel's port VRD) and its gate on RST, which is at VDD when high, so M1 stays in strong inversion and FD resets to 1.8 V exactly at every corner. TX, in strong inversion as well, resets the photodiode together with FD from cycle 100 to 110, and the integration starts at its fall. A capacitor photodiode cannot empty into FD, so the transfer at cycle 58 shares the photodiode's charge with FD, and the column swing is linear in that charge. A read therefore depends neither on how long the pixel sat in reset, nor on what it read before, nor on VDD between the photodiode's reset and the transfer. RST and TX rise and fall with a 20 ns time constant (100 kohm of rppd and 0.2 pF of cap_cmim after each level shifter), so the gates' channel charge drains to VCLAMP while they turn off and the reset levels do not follow VDD.
+The pixel's reset device M1 has its drain on VCLAMP (the pixel's port VRD) and its gate on RST, which is at VDD when high, so M1 stays in strong inversion and FD resets to 1.8 V exactly at every corner. The photodiode is the bench's model of a pinned photodiode (subcircuit `photodiode` in `benches/photodiode.inc`): a well that holds 20 fF per volt below its pinning voltage of 0.9 V and is empty above it, beside a photocurrent. TX, in strong inversion, lifts the photodiode above its pinning voltage while RST is high from cycle 100 to 110, which empties it, and the transfer at cycle 58 moves all of its charge onto FD, which stays above 1.1 V at gain 1's full scale. A read therefore depends neither on how long the pixel sat in reset, nor on what it read before, nor on VDD between the photodiode's reset and the transfer, and a change of VCLAMP there reaches the read at 0.4 % of its size or less (VCLAMP dip bench, run vclamp-dip in the datasheet). RST and TX rise and fall with a 20 ns time constant (100 kohm of rppd and 0.2 pF of cap_cmim after each level shifter), so the gates' channel charge drains to VCLAMP while they turn off and the reset levels do not follow VDD.
 
-Charge sharing costs conversion gain, 3.75 to 3.99 uV per electron at the column (pixel bench, CI run), and leaves reset noise that CDS cannot cancel: the kT/C of FD, of the photodiode and of the charge split when TX opens. From the pixel's capacitances (13.3 fF on FD and 33.3 fF in all while TX is high, tt) the model gives 505 uV at the column, or 127 electrons, at tt, and with the channel's 213 uV the read noise is 548 uV, or 138 electrons (model, CI run). The locked noise row stays the `.noise` estimate of the channel, and the datasheet gives both.
+The photodiode is modelled as pinned because the photodiode of a 4T pixel is. A capacitor in its place cannot empty, so the transfer shares its charge with FD, and the reset noise that CDS cannot cancel then reaches 505 uV at the column at tt, more than the 400 uV of the whole read. The well's charge, not its capacitance, is written as a function of PHOTO, because a capacitance that drops to zero at the pinning voltage lost up to half of a small signal's charge in the solver (design notes).
 
-Six rows judge the pixel against light rather than against its own column swing: pixel_swing, dark_level_g4, conversion_gain, first_read_long_sleep, first_read_long_sleep_g1 and supply_step. Their benches run the pixel and column source alone, driven by the read sequence's edges through the channel's level shifters and switch drivers, and take a gain-G output as G times the column swing, because a whole channel through 1 ms of sleep or at thirteen lights would not fit CI. The stretch row cds_nonlinearity_g1 and the row cds_nonlinearity_g4 judge the model's CDS output against its least-squares line over electrons, at eleven evenly spaced lights from dark to each gain's full scale, scaled at each corner, with the channel's transfer from a ramp run of the clamp, core and hold pair, as a share of that gain's full scale. The read, first_read, sequencing and overload rows keep judging the whole channel's CDS output against the gain times its column swing, which is what they are for. `make light-sweep` runs the whole channel against light outside CI.
+FD alone, 13.5 fF, sets the conversion gain, 8.9 to 10.3 uV per electron at the column (pixel bench, CI run). CDS cancels FD's kT/C from RST. What it leaves is the kT/C of the 0.19 fF on TX's photodiode side, 2 kT C_PHOTO / (C_FD (C_FD + C_PHOTO)) at FD, which is 75.9 uV at the column at tt. The project row read_noise_g4 adds it in power to the channel's `.noise` estimate in the noise bench, with both capacitances from an AC run in the same deck: 223.4 uV at 27 C and 246.3 uV at 85 C, or 23 electrons at 27 C (CI run). The locked noise row stays the `.noise` estimate of the channel.
+
+Six rows judge the pixel against light rather than against its own column swing: pixel_swing, dark_level_g4, conversion_gain, first_read_long_sleep, first_read_long_sleep_g1 and supply_step. Their benches run the pixel and column source alone, driven by the read sequence's edges through the channel's level shifters and switch drivers, and take a gain-G output as G times the column swing, because a whole channel through 1 ms of sleep or at thirteen lights would not fit CI. pixel_swing takes the largest swing whose lights all lie within 2.5 mV of one least-squares line, fitted once from dark to the first light that reaches 0.5 V, at every corner, and the pixel bench prints the stricter range against the line through dark and the top light beside it (0.43 to 0.48 V, below 0.5 V). The stretch row cds_nonlinearity_g1 and the row cds_nonlinearity_g4 judge the model's CDS output against its least-squares line over electrons, at eleven evenly spaced lights from dark to each gain's full scale, scaled at each corner, with the channel's transfer from a ramp run of the clamp, core and hold pair, as a share of that gain's full scale. The read, first_read, sequencing and overload rows keep judging the whole channel's CDS output against the gain times its column swing, which is what they are for. `make light-sweep` runs the whole channel against light outside CI.
 
 ## Amplifier core layout
 
@@ -89,7 +92,7 @@ The amplifier, its loop string and the replica string form one cell, oma_core, w
 
 ![oma_core layout](doc/oma_core_layout.png)
 
-The subcell oma_input holds the bias, the complementary input pairs, the folded stage and the two Miller capacitors, which sit at its lower edge next to the outputs. Both input pairs are laid out BAAB about one axis with their tails mirrored, so INP reaches the four gates on a short riser and has 7.0 fF of wiring to nets other than INM (extracted layout, Magic extraction during development). The top cell holds the output stage, whose A and B devices of each polarity are interleaved ABBA in one group with their cascodes alike, and the two strings, whose units alternate (loop, replica) in one array between a dummy unit at each end. The tap switches of both strings have the same shape and orientation. INM and FB are separate ports, joined at the channel top, so that the loop bench can break the loop between them. In the CI run on commit d5b78a1 the core signs off with no DRC error in the kit's deck, an LVS match of 99 devices, and its settling row met on the extracted netlist at the three corners, and a planted fault (a tap switch wired to the wrong string) is caught by LVS.
+The subcell oma_input holds the bias, the complementary input pairs, the folded stage and the two Miller capacitors, which sit at its lower edge next to the outputs. Both input pairs are laid out BAAB about one axis with their tails mirrored, so INP reaches the four gates on a short riser and has 7.0 fF of wiring to nets other than INM (extracted layout, Magic extraction during development). The top cell holds the output stage, whose A and B devices of each polarity are interleaved ABBA in one group with their cascodes alike, and the two strings, whose units alternate (loop, replica) in one array between a dummy unit at each end. The tap switches of both strings have the same shape and orientation. INM and FB are separate ports, joined at the channel top, so that the loop bench can break the loop between them. In the CI run on commit 3f1e20a the core signs off with no DRC error in the kit's deck, an LVS match of 99 devices, and its settling row met on the extracted netlist at the three corners, and a planted fault (a tap switch wired to the wrong string) is caught by LVS.
 
 ## Quick start
 
@@ -115,6 +118,7 @@ Longer runs stay outside CI, and each writes what it printed, failures too, with
 | `make mismatch-cold` | `doc/mismatch_slow_cold.txt` | the mismatch bench at slow_cold |
 | `make crossings` | `doc/crossings.txt` | each block's shortest bench at the crossings of the supply, temperature and process ranges |
 | `make noise-split` | `doc/noise_split.txt` | the contributors to the CDS noise, on the schematic |
+| `make vclamp-dip` | `doc/vclamp_dip.txt` | the pixel's second read after a 4 mV dip of VCLAMP over the first read's photodiode reset, at tt, slow_cold and fast_hot |
 | `make sequencer-current` | `doc/sequencer_current.txt` | the VDDL current of the clocked sequencer as kit transistors |
 | `make plots` | `doc/plots.txt` | the read, wake-up and step plots at tt and the layout plot |
 | `make ptc linearity` | `doc/model_tt.txt` | the model at tt, then the photon-transfer curve and the linearity plots |
