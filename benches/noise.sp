@@ -96,7 +96,9 @@ meas ac capacitance_check find vm(xcap_fd.FD) at=$&probe_hz
 * TX's opening and closing leave 2 kT C_PHOTO / (C_FD (C_FD + C_PHOTO)) at FD
 * (the kT/C on the photodiode side when TX cuts off at the photodiode reset,
 * which the transfer moves into FD after the reset sample, and the split when
-* TX cuts off after the transfer). FD's own kT/C from RST cancels in CDS.
+* TX cuts off after the transfer). FD's kT/C from RST cancels in CDS but for
+* the share that the transfer spreads onto the photodiode side, which the
+* formula holds.
 let temperature_k = dc1.temperature_c + 273.15
 let kt = 1.380649e-23 * temperature_k
 let c_fd = c_fd_ff * 1e-15

@@ -608,7 +608,10 @@ gain 4, which the output stage still carries linearly, so read_corners met
 its limit at all three corners on the patched copy (0.26 to 0.34 %, read
 bench, development runs). The fault is now aimed at a row that judges the
 pixel against light, conversion_gain, which holds the conversion gain at the
-column within 15 % of its 4.0 uV/e- design value.
+column within 15 % of its 4.0 uV/e- design value. With the pinned photodiode
+FD alone holds the charge, the design value is 9.6 uV/e-, and the fault
+raises the conversion gain to 25.0 to 26.1 uV/e- (faults check of the CI run
+on commit 3f1e20a).
 
 Pixel benches on one column bias
 --------------------------------
