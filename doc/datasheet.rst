@@ -596,56 +596,59 @@ them is the pixel's.
      - Top light's output
    * - tt
      - 4
-     - 1.296 nA
+     - 0.525 nA
      - 0.005 / 0.008 %
-     - 0.112 / 0.182 %
-     - 6.01 mV
-     - 1003.9 mV
+     - 0.132 / 0.211 %
+     - 5.23 mV
+     - 1002.8 mV
    * - tt
      - 1
-     - 2.605 nA
-     - 0.003 / 0.003 %
-     - 0.282 / 0.445 %
-     - 1.50 mV
-     - 498.7 mV
-   * - slow_cold
-     - 4
-     - 1.344 nA
-     - 0.004 / 0.006 %
-     - 0.103 / 0.160 %
-     - 1.41 mV
-     - 1005.7 mV
-   * - slow_cold
-     - 1
-     - 2.696 nA
-     - 0.010 / 0.014 %
-     - 0.242 / 0.388 %
-     - 0.34 mV
-     - 500.2 mV
-   * - fast_hot
-     - 4
-     - 1.252 nA
+     - 1.055 nA
      - 0.002 / 0.003 %
-     - 0.117 / 0.189 %
-     - 10.62 mV
-     - 1001.5 mV
+     - 0.391 / 0.599 %
+     - 1.30 mV
+     - 496.8 mV
+   * - slow_cold
+     - 4
+     - 0.564 nA
+     - 0.003 / 0.005 %
+     - 0.125 / 0.221 %
+     - 4.72 mV
+     - 1003.7 mV
+   * - slow_cold
+     - 1
+     - 1.133 nA
+     - 0.010 / 0.014 %
+     - 0.281 / 0.473 %
+     - 1.16 mV
+     - 498.2 mV
+   * - fast_hot
+     - 4
+     - 0.488 nA
+     - 0.003 / 0.004 %
+     - 0.154 / 0.243 %
+     - 6.63 mV
+     - 1000.4 mV
    * - fast_hot
      - 1
-     - 2.522 nA
-     - 0.002 / 0.002 %
-     - 0.297 / 0.460 %
-     - 2.65 mV
-     - 497.7 mV
+     - 0.980 nA
+     - 0.001 / 0.002 %
+     - 0.372 / 0.593 %
+     - 1.66 mV
+     - 495.5 mV
 
 The channel from the column to the hold pair is straight within 0.01 % of
 full scale, and the whole channel's bow is the pixel's, as in the model. The
-whole channel's dark level at gain 4 (6.0 and 10.6 mV at tt and fast_hot)
-lies above the pixel bench's four times the dark column swing (2.8 and
-7.0 mV, dark_level_g4 row), and both stay below 20 mV. The difference was
-not traced. The channel alone adds less than 0.1 mV at dark (mismatch
-bench, section Mismatch and column offset), so it lies between the pixel's
-first read in the read bench and its second read in the pixel bench, or in
-the amplifier's VBN, which the pixel bench replaces by a diode.
+whole channel's nonlinearity at gain 1 lies between 0.28 and 0.39 % from the
+least-squares line, against the model's 0.30 to 0.36 % and the stretch row's
+0.5 %. Against the line through dark and full scale it reaches 0.60 % at tt.
+The whole channel's dark level at gain 4 (4.7 to 6.6 mV) lies above the pixel
+bench's four times the dark column swing (0.65 to 1.71 mV, dark_level_g4
+row), and the model, which replays the read's own controls, gives 4.3 to
+6.6 mV like the whole channel. All stay below 20 mV. The difference was not
+traced. It lies between the pixel's first read in the read bench and its
+second read in the pixel bench, or in the pixel bench's PWL control drive,
+which the read and the model take from the sequencer.
 
 Channel model
 -------------
@@ -809,10 +812,10 @@ and -20 C, ff at 3.0 V and 85 C, tt with wcs and with bcs passives, and the
 level shifter's VDD 3.6 V and VDDL 1.08 V at -20 C in ss, sf and fs). Every
 row held at every crossing. The table gives each figure's worst crossing
 (run crossings, extracted core). The benches of the pixel, the reads and
-power-down ran again after the pixel's reset changed (commit ce41a3e, the
-record under doc/). The amplifier's and the level shifter's benches come from
-the record of commit 66a9d93, which that one replaced and git keeps, because
-neither block has changed since.
+power-down ran again after the photodiode became pinned (commit 3f1e20a, the
+record under doc/). The amplifier's benches and the level shifter's delay at
+ss, 3.0 V and 85 C come from the record of commit 66a9d93, which git keeps,
+because neither block has changed since.
 
 .. list-table::
    :header-rows: 1
@@ -841,21 +844,21 @@ neither block has changed since.
    * - Level shifter delay, VDD 3.6 V, VDDL 1.08 V, -20 C
      - 3.40 / 3.07 / 2.87 ns
      - ss / sf / fs
-   * - Pixel's linear column swing
-     - 0.548 V
+   * - Pixel's linear column swing, one fitted line
+     - 0.520 V
      - ss, 3.0 V, 85 C
    * - Dark level at gain 4
-     - 6.69 mV
+     - 1.55 mV
      - ff, 3.6 V, -20 C
    * - Conversion gain at the column
-     - 3.71 to 4.04 uV/e-
+     - 8.79 to 10.44 uV/e-
      - ss, 3.0 V, 85 C to ff, 3.6 V, -20 C
    * - First read after 1 ms of power-down, gain 4 / gain 1
-     - 0.0097 / 0.0059 %
-     - ss, 3.0 V, 85 C
+     - 0.0002 / 0.0005 %
+     - ff, 3.0 V, 85 C
    * - Overload CDS output, gain 4 / gain 1
-     - 1714 / 654 mV
-     - ff, 3.6 V, -20 C / ss, 3.0 V, 85 C
+     - 1536 / 654 mV
+     - ss, 3.0 V, 85 C
    * - Power-down current, clock stopped
      - 0.694 uA
      - ff, 3.0 V, 85 C
@@ -871,8 +874,10 @@ neither block has changed since.
 
 Three of these worst cases are rows on locked corners: wake-up and settling
 at slow_cold with 85 C, and the gain-1 phase margin at fast_hot with 3.0 V.
-The pixel's linear swing is narrowest at ss, 3.0 V and 85 C (0.548 V),
-where the row pixel_swing is not judged, and keeps 48 mV of margin there.
+The pixel's linear swing against one fitted line is 0.520 V at ss, 3.0 V and
+85 C, above the narrowest locked corner, tt (0.511 V). The level shifter's
+crossing at VDD 3.6 V and VDDL 1.08 V ran again with these benches and gave
+the same delays.
 
 Mismatch and column offset
 --------------------------
