@@ -95,7 +95,7 @@ def ptc(record, data, image):
         axis.set_major_formatter(ScalarFormatter())
         axis.set_minor_formatter(NullFormatter())
     axes.set_xlim(0.8 * signal_mv[0], 1.25 * signal_mv[-1])
-    axes.set_ylim(0.8 * min(read_uv, shot_uv[0]), 1.25 * total_uv[-1])
+    axes.set_ylim(0.8 * min(read_uv, reset_uv, shot_uv[0]), 1.25 * total_uv[-1])
     axes.set_xlabel("column signal above dark (mV)")
     axes.set_ylabel("noise, column-referred (uV rms)")
     axes.set_title(f"Photon transfer at {record['corner']}, {gain_uv:.2f} uV/e- at mid-scale", fontsize=9)
