@@ -1158,7 +1158,7 @@ Runs
      - ce41a3e
    * - model-plots
      - ``make ptc linearity``
-     - 7851c33
+     - c64572e
    * - pixel-attempts
      - ``signoff sim signoff/channel.toml first_read --corner tt`` at five lights on scratch copies with a changed pixel, kept as the pixel attempts record in doc/
      - d615833
