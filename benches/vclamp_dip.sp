@@ -28,7 +28,7 @@ xdarkd  VDD VCLAMP_DIP EN ENB SEL RST TX CLAMP COL_DARK_D  pixel_column light=0
 
 .control
 set num_threads=1
-save v(VDD) v(VCLAMP) v(VCLAMP_DIP) v(SHR) v(SHS)
+save v(VDD) v(VCLAMP) v(VCLAMP_DIP) v(SHR) v(SHS) v(xlit.xpix.FD) v(xlitd.xpix.FD)
 save v(COL_LIT) v(COL_DARK) v(COL_LIT_D) v(COL_DARK_D)
 tran 2n 21.7u
 
@@ -52,6 +52,13 @@ foreach copy col_lit col_dark col_lit_d col_dark_d
   print swing_mv_$copy
 end
 
+* Print the operating point
+* FD is read at the reset sample of the second read, after the hard reset.
+meas tran fd_reset_v find v(xlit.xpix.FD) at=$&t_reset_sample
+meas tran fd_reset_dip_v find v(xlitd.xpix.FD) at=$&t_reset_sample
+meas tran col_reset_v find v(col_lit) at=$&t_reset_sample
+print fd_reset_v fd_reset_dip_v col_reset_v
+
 * Print the change, its weight and its share of gain 4's full scale
 * Gain 4's full scale is 250 mV of column swing, 1 V at the output.
 let change_lit_mv = swing_mv_col_lit_d - swing_mv_col_lit
@@ -62,9 +69,22 @@ let weight_lit_pct_fs_per_mv = 100 * change_lit_mv / 250 / dip_mv
 let weight_dark_pct_fs_per_mv = 100 * change_dark_mv / 250 / dip_mv
 print change_lit_mv
 print change_dark_mv
-print weight_lit
-print weight_dark
-print weight_lit_pct_fs_per_mv
-print weight_dark_pct_fs_per_mv
+
+* Void the weights unless the pixel is where they assume
+* The dip must be 4 mV within 0.5 mV, both FDs must sit within 60 mV below
+* VCLAMP at the reset sample (a hard reset less RST's feedthrough), and the
+* lit copy must swing at least half of gain 4's 250 mV full scale.
+let dip_ok = abs(dip_mv - 4) lt 0.5
+let reset_ok = (vclamp_v - fd_reset_v lt 0.06) * (vclamp_v - fd_reset_v gt -0.01)
+let reset_ok = reset_ok * (vclamp_v - fd_reset_dip_v lt 0.06) * (vclamp_v - fd_reset_dip_v gt -0.01)
+let light_ok = swing_mv_col_lit gt 125
+if dip_ok * reset_ok * light_ok
+  print weight_lit
+  print weight_dark
+  print weight_lit_pct_fs_per_mv
+  print weight_dark_pct_fs_per_mv
+else
+  echo "vclamp_dip: dip, FD reset or light off their intended levels, weights void"
+end
 .endc
 .end

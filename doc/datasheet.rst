@@ -68,8 +68,8 @@ small capacitance on TX's photodiode side, because the pinned well empties
 whatever VCLAMP is, and FD's reset level cancels in CDS. A 4 mV dip moved the
 next read's column swing by 0.008 to 0.016 mV, a weight of 0.0021 to 0.0040
 of the dip, or at most 0.0016 % of gain 4's full scale per millivolt (VCLAMP
-dip bench, dark and full-scale light at tt, slow_cold and fast_hot, run
-vclamp-dip). Noise or ripple on VCLAMP in that interval therefore needs to
+dip bench on the pixel and column source schematics, dark and full-scale
+light at tt, slow_cold and fast_hot, run vclamp-dip). Noise or ripple on VCLAMP in that interval therefore needs to
 stay below about 60 mV to hold a read within 0.1 % of full scale. Changes of
 VCLAMP between the reset and signal samples enter through the strings
 instead, at about three times the change at gain 4 (design review of the
@@ -241,9 +241,10 @@ level and its kT/C noise.
      - 0.528 / 0.477 V
      - 0.549 / 0.429 V
 
-The column reset level comes from the read bench and the other figures from
-the pixel bench, in run CI, except the capacitances, which come from the
-noise bench's AC run (run CI at tt, and run noise-corners at 27 C for the
+The column reset level comes from the read bench (extracted core) and the
+other figures from the pixel bench (pixel and column source schematics), in
+run CI, except the capacitances, which come from the noise bench's AC run of
+the pixel schematic (run CI at tt, and run noise-corners at 27 C for the
 slow_cold and fast_hot processes and supplies).
 The light for full scale is 0.525 nA in every bench that reads at gain 4's
 full scale, the tt figure.
@@ -263,7 +264,8 @@ full-scale light the read still clips to full scale (rows overload_g4 and
 overload_g1), but the photodiode and FD fall below VSS and their junctions
 conduct, which in an array injects charge into the substrate. The lowest
 levels during the read at 100 times gain 4's full-scale light (52.5 nA) are
-given below (overload bench, extracted core, run CI).
+given below (overload bench, extracted core with the other blocks as
+schematics, run CI).
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +291,7 @@ The photodiode is a model, because the kit has no photodiode. It is pinned
 because the photodiode of a 4T pixel is: a capacitor in its place cannot
 empty, so the transfer shares its charge with FD and leaves reset noise that
 CDS cannot cancel, about 505 uV at the column at tt, more than the 400 uV of
-the whole read (section Noise). Its charge, not its capacitance, is written as
+the whole read (model with the extracted core, CI run on commit d5b78a1). Its charge, not its capacitance, is written as
 a function of PHOTO, so that a transfer across the pinning voltage keeps
 every electron in the solver.
 
@@ -996,7 +998,7 @@ refers the reset noise to the column, and adds it in power to the ``.noise``
 estimate. It voids the figure unless C_FD lies between 2 and 100 fF, C_PHOTO
 between 0 and 100 fF and the follower's gain between 0.5 and 1. The table
 gives both parts at the column, in uV and in electrons at the corner's
-conversion gain (noise bench, run CI at tt and run noise-corners for the
+conversion gain (noise bench with the extracted core, run CI at tt and run noise-corners for the
 slow and fast processes, which the row's temperatures set).
 
 .. list-table::
@@ -1029,7 +1031,10 @@ dynamic range of about 67 dB.
 
 With the capacitor photodiode that the pixel had before, the same formula
 with the photodiode's 20 fF in place of C_PHOTO gave 505 uV at the column,
-and the read noise was 548 uV at tt (design notes, read noise over the limit).
+and the read noise was 548 uV at tt (model with the extracted core, CI run on
+commit d5b78a1). A scratch copy with that capacitor put back into the
+``photodiode`` subcircuit makes the row read 543.9 and 591.8 uV at 27 and
+85 C (design notes).
 
 Linearity and photon transfer
 -----------------------------
@@ -1048,7 +1053,8 @@ charge, and the channel from the column to the hold pair adds at most
 
 The photon-transfer curve is drawn at the sweep's simulated lights. Its floor
 is the channel's read noise from ``.noise`` and the reset noise that the
-pinned photodiode leaves (section Noise), 226 uV or 23 electrons at tt, and
+pinned photodiode leaves (section Noise), 226 uV or 23 electrons at tt (model
+with the extracted core, run model-plots), and
 the photodiode's shot noise adds to it through each gain's conversion gain.
 
 .. image:: linearity.png

@@ -724,6 +724,13 @@ bench measures C_FD and C_PHOTO by an AC current into FD or PHOTO of a pixel
 copy in the same deck, and multiplies by the follower's gain, which the same
 run gives.
 
+A scratch copy whose ``photodiode`` subcircuit held a plain 20 fF capacitor
+in place of the pinned well, the old capacitor photodiode, made the row fail:
+C_PHOTO read 20.19 fF, and the read noise 543.9 uV at 27 C and 591.8 uV at
+85 C, while the locked noise row stayed at 210.1 and 232.3 uV (noise bench
+at tt on a scratch clone of commit aeef8e4, schematic with the extracted
+core).
+
 The first pinned well was written as a capacitance that depends on PHOTO,
 ngspice's behavioural capacitor. It lost charge: a light of 0.1 nA moved FD
 by 47 mV where four times that light moved it 4.43 times as far, and with a
@@ -805,3 +812,20 @@ and with the switching on a separate node that drives the current, 1831.3 mV
 anti-eclipse clamp sets while the column is driven far past full scale. Both
 runs repeated exactly and moved little with a 1 ns step. The cause was not
 found. Both are far above the row's 1000 mV.
+
+Model runs failed from a folder with capitals
+---------------------------------------------
+
+The model writes its decks into run folders of its own. It named the
+sequencer's design in d_cosim's ``sim_args`` by its absolute path, which
+ngspice lowercases, so from a clone such as ``Sensor_Projects/RegentColumn``
+Icarus could not open the design, the sequencer never moved, and every
+measure of its edges failed. The model now copies the design into each
+co-simulated run folder and names it relative to it, as signoff does for its
+own benches, and ``tests/test_model_cosim.py`` runs a co-simulated deck from
+such a folder. With the pinned photodiode, the read fixture includes
+``benches/photodiode.inc`` through ``$ROOT``, which the model fills in its own
+decks but not in the files that they include, and its read run stopped on
+"Cannot read environmental variable ROOT". The model now gives ngspice
+``ROOT`` in its environment. The whole model then ran at tt from
+``/tmp/Caps_Check/RegentColumn`` (commit 3f1e20a) with its rows met.

@@ -165,10 +165,20 @@ def test_soft_reset_voids_the_figures():
         pixel_light.figures(values_of(log_text(straight_swings_mv(), fd_reset=1.84)))
 
 
-def test_missing_swing_fails():
-    print("checking a copy without its swing")
-    text = log_text(straight_swings_mv()).replace("swing_mv_5 =", "swung_5 =")
-    with pytest.raises(MeasureError, match="5"):
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("swing_mv_5 =", "swung_5 =", "5"),
+        ("swing_mv_3 = 1.", "swing_mv_3 = nan # 1.", "nan"),
+        ("swing_mv_4 = ", "swing_mv_4 = 1.0.3e+01 # ", "4"),
+    ],
+    ids=["missing", "nan", "unreadable"],
+)
+def test_garbled_swing_fails(old, new, message):
+    print(f"checking a log with {new!r} for {old!r}")
+    text = log_text(straight_swings_mv()).replace(old, new)
+    assert text != log_text(straight_swings_mv())
+    with pytest.raises(MeasureError, match=message):
         pixel_light.figures(values_of(text))
 
 
@@ -178,24 +188,10 @@ def test_too_few_lights_fail():
         pixel_light.figures(values_of(log_text(straight_swings_mv()[:11], LIGHTS_NA[:11])))
 
 
-def test_nan_swing_fails():
-    print("checking a swing of nan")
-    text = log_text(straight_swings_mv()).replace("swing_mv_3 = 1.", "swing_mv_3 = nan # 1.")
-    with pytest.raises(MeasureError, match="nan"):
-        pixel_light.figures(values_of(text))
-
-
 def test_first_light_must_be_dark():
     print("checking a light list that starts above dark")
     with pytest.raises(MeasureError, match="not dark"):
         pixel_light.figures(values_of(log_text(straight_swings_mv(), LIGHTS_NA + 0.1)))
-
-
-def test_unreadable_swing_fails():
-    print("checking a swing that is not a number")
-    text = log_text(straight_swings_mv()).replace("swing_mv_4 = ", "swing_mv_4 = 1.0.3e+01 # ")
-    with pytest.raises(MeasureError, match="4"):
-        pixel_light.figures(values_of(text))
 
 
 def test_falling_lights_fail():
