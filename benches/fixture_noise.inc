@@ -7,6 +7,11 @@ vddl VDDL 0 {vddl}
 vcl  vcl_src 0 dc 1.8 ac 1
 rcl  vcl_src VCLAMP 5
 
+* Column current for the gain run
+* It carries no DC and no noise, and only the AC run that measures the gain
+* turns it on.
+icol 0 COL dc 0 ac 0
+
 * Photodiode without light, column wire and ADC loads
 xpd  PHOTO 0 photodiode
 ccol COL 0 2p

@@ -27,6 +27,25 @@ meas dc linear_check find v(xana.OUTB) at=$&probe
 print inp_v outa_v outb_v fd_v col_v
 print outb_offset_mv inp_offset_mv gain_offset_mv
 
+* Measure the gain from the column to HOLD_S
+* An AC current into COL gives the transfer from the column, the node that
+* the noise is referred to, in the same SHS state. The vcl sweep above moves
+* the reference and INP together, so its slope is not this gain. 10 kHz lies
+* on the flat part of the transfer, far above the 40 Hz corner of the INP
+* resistor and far below the closed loop's bandwidth. The figures are voided
+* by a failed measure unless the gain lies between 3.8 and 4.1.
+alter vcl acmag = 0
+alter icol acmag = 1
+ac dec 10 1k 100k
+set gain_run = $curplot
+let transfer = mag(v(HOLD_S) / v(COL))
+meas ac noise_gain find transfer at=10k
+let in_range = (noise_gain gt 3.8) and (noise_gain lt 4.1)
+let probe_hz = 10e3 + 1e12 * (1 - in_range)
+meas ac gain_check find transfer at=$&probe_hz
+alter vcl acmag = 1
+alter icol acmag = 0
+
 * Noise of the held signal, per device
 noise v(HOLD_S) vcl dec 50 1 10g 1
 setplot noise1
@@ -44,7 +63,8 @@ let cds = integ(density * weight)
 let last = length(cds) - 1
 let sample_output_uv = sqrt(single[last]) * 1e6
 let cds_output_uv = sqrt(cds[last]) * 1e6
-let cds_input_uv = cds_output_uv / 4 + 0 * dc1.linear_check
+let gain = {$gain_run}.noise_gain + 0 * {$gain_run}.gain_check
+let cds_input_uv = cds_output_uv / gain + 0 * dc1.linear_check
 print sample_output_uv
 print cds_output_uv
 print cds_input_uv
@@ -58,25 +78,25 @@ foreach device xpix.xm3.nsg13_hv_nmos xpix.xm4.nsg13_hv_nmos
   let group = group + onoise_n.$device^2
 end
 let contribution = integ(group * weight)
-let follower_uv = sqrt(contribution[last]) * 1e6 / 4
+let follower_uv = sqrt(contribution[last]) * 1e6 / gain
 let group = onoise_n.xpix.xm1.nsg13_hv_nmos^2
 let contribution = integ(group * weight)
-let reset_device_uv = sqrt(contribution[last]) * 1e6 / 4
+let reset_device_uv = sqrt(contribution[last]) * 1e6 / gain
 let group = zero
 foreach device xcol.xm1.nsg13_hv_nmos xcol.xm2.nsg13_hv_nmos xcol.xm3.nsg13_hv_nmos xcol.xm4.nsg13_hv_nmos xcol.xm5.nsg13_hv_nmos
   let group = group + onoise_n.$device^2
 end
 let contribution = integ(group * weight)
-let column_source_uv = sqrt(contribution[last]) * 1e6 / 4
+let column_source_uv = sqrt(contribution[last]) * 1e6 / gain
 let group = zero
 foreach device xsh.xm5.nsg13_hv_nmos xsh.xm6.nsg13_hv_pmos xclamp.xm1.nsg13_hv_nmos xclamp.xm2.nsg13_hv_pmos
   let group = group + onoise_n.xana.$device^2
 end
 let contribution = integ(group * weight)
-let hold_clamp_switches_uv = sqrt(contribution[last]) * 1e6 / 4
+let hold_clamp_switches_uv = sqrt(contribution[last]) * 1e6 / gain
 let group = onoise_rinp^2 + onoise_rcl^2
 let contribution = integ(group * weight)
-let bench_resistors_uv = sqrt(contribution[last]) * 1e6 / 4
+let bench_resistors_uv = sqrt(contribution[last]) * 1e6 / gain
 let listed = follower_uv^2 + reset_device_uv^2 + column_source_uv^2 + hold_clamp_switches_uv^2 + bench_resistors_uv^2
 let amplifier_core_uv = sqrt(abs(cds_input_uv^2 - listed))
 print follower_uv reset_device_uv column_source_uv hold_clamp_switches_uv bench_resistors_uv amplifier_core_uv

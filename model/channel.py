@@ -21,26 +21,40 @@ def conversion_gain_uv(swing, charge_electrons):
     return 1e6 * swing / charge_electrons
 
 
-def full_scale_light(lights, swings, chain_gain, full_scale):
-    """Light whose column swing, times the chain gain, reaches full scale.
+def _capacitance_curve(levels, capacitances):
+    levels, capacitances = matched_points(levels, capacitances, 2, "FD's capacitance curve")
+    order = np.argsort(levels)
+    levels, capacitances = levels[order], capacitances[order]
+    if np.any(np.diff(levels) <= 0) or np.any(capacitances <= 0):
+        raise MeasureError("FD's capacitance curve needs distinct levels and positive capacitances")
+    return levels, capacitances
 
-    A parabola through three (light, swing) points of the pixel gives its
-    swing between them and a little beyond.
+
+def fd_charge(levels, capacitances, start, level):
+    """Charge that takes FD from start down to level, the integral of C dV.
+
+    The capacitance is linear between the levels at which it was measured.
     """
-    lights = np.asarray(lights, dtype=float)
-    swings = np.asarray(swings, dtype=float)
-    if lights.shape != (3,) or swings.shape != (3,) or len(set(lights)) != 3:
-        raise MeasureError("full-scale light needs three distinct lights and their swings")
-    if not (np.all(np.isfinite(lights)) and np.all(np.isfinite(swings))) or chain_gain <= 0:
-        raise MeasureError("no finite swings or chain gain to scale to full scale")
-    curve = np.polyfit(lights, swings, 2)
-    curve[2] -= full_scale / chain_gain
-    slope = np.polyder(curve)
-    found = [root.real for root in np.roots(curve)
-             if abs(root.imag) < 1e-9 * abs(root) and root.real > 0 and np.polyval(slope, root.real) > 0]
-    if not found or min(found) > 1.5 * lights.max():
-        raise MeasureError("the pixel's swing does not reach full scale near the probed lights")
-    return min(found)
+    levels, capacitances = _capacitance_curve(levels, capacitances)
+    if not levels[0] <= level <= start <= levels[-1]:
+        raise MeasureError("FD's levels lie outside its capacitance curve")
+    grid = np.linspace(level, start, 501)
+    held = np.interp(grid, levels, capacitances)
+    return float(np.sum(0.5 * (held[1:] + held[:-1]) * np.diff(grid)))
+
+
+def fd_level(levels, capacitances, start, charge):
+    """FD's level once the charge has left it, from its capacitance curve."""
+    levels, capacitances = _capacitance_curve(levels, capacitances)
+    if not levels[0] <= start <= levels[-1]:
+        raise MeasureError("FD's start level lies outside its capacitance curve")
+    grid = np.linspace(levels[0], start, 2001)
+    held = np.interp(grid, levels, capacitances)
+    below = np.concatenate([[0.0], np.cumsum(0.5 * (held[1:] + held[:-1]) * np.diff(grid))])
+    taken = below[-1] - below
+    if not 0 <= charge <= taken[0]:
+        raise MeasureError("the charge takes FD outside its capacitance curve")
+    return float(np.interp(charge, taken[::-1], grid[::-1]))
 
 
 def follower_level(curve_gate, curve_column, gate):
@@ -58,6 +72,73 @@ def follower_gain(curve_gate, curve_column, gate):
     order = np.argsort(curve_gate)
     slope = np.gradient(np.asarray(curve_column)[order], np.asarray(curve_gate)[order])
     return float(np.interp(gate, np.asarray(curve_gate)[order], slope))
+
+
+def transfer_capacitances(pixel):
+    """FD's capacitance curve with the capacitance that shares the transferred charge.
+
+    While TX is on, the charge spreads over FD, TX's channel and the
+    photodiode side, and the share beside FD stays off FD when TX opens. That
+    share acts as a fixed capacitance beside FD's curve.
+    """
+    return np.asarray(pixel["capacitances"]) + pixel["c_share"]
+
+
+def fd_signal_level(pixel, light):
+    """FD's signal level: its dark signal level, less the light's charge."""
+    charge = ELECTRON_CHARGE * electrons(light, pixel["integration"])
+    start = pixel["fd_reset"] - pixel["fd_dark_step"]
+    return fd_level(pixel["levels"], transfer_capacitances(pixel), start, charge)
+
+
+def column_swing(pixel, light):
+    """Column swing of a read at this light, from FD's charge and the follower.
+
+    The follower's DC curve takes FD's reset and signal levels to the column.
+    The dark read's column swing beyond what the follower gives for FD's
+    dark step (the transfer gate's coupling onto the column) adds to it.
+    """
+    signal = fd_signal_level(pixel, light)
+    reset_column = follower_level(pixel["gate"], pixel["column"], pixel["fd_reset"])
+    dark_column = reset_column - follower_level(pixel["gate"], pixel["column"],
+                                                pixel["fd_reset"] - pixel["fd_dark_step"])
+    offset = pixel["col_dark_swing"] - dark_column
+    return float(offset + reset_column - follower_level(pixel["gate"], pixel["column"], signal))
+
+
+def shared_capacitance(pixel, light, fd_signal, low=-5e-15, high=5e-15):
+    """Capacitance beside FD's curve that gives FD's signal level at a probe light."""
+    def level(c_share):
+        return fd_signal_level({**pixel, "c_share": c_share}, light)
+
+    if not level(low) <= fd_signal <= level(high):
+        raise MeasureError("no shared capacitance within 5 fF gives the probe's FD level")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if level(middle) < fd_signal:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def light_for_swing(pixel, swing):
+    """Light whose column swing is the one given, by bisection.
+
+    The brightest light tried takes FD to the bottom of its capacitance curve.
+    """
+    start = pixel["fd_reset"] - pixel["fd_dark_step"]
+    charge = fd_charge(pixel["levels"], transfer_capacitances(pixel), start, float(np.min(pixel["levels"])))
+    low, high = 0.0, 0.999 * charge / pixel["integration"]
+    if column_swing(pixel, high) < swing:
+        raise MeasureError("the column swing is not reached within FD's capacitance curve")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if column_swing(pixel, middle) < swing:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 # Reset noise
@@ -90,9 +171,34 @@ def reset_noise_variance(c_photo, c_fd, temperature_c):
 
 
 # Chain gain
+def clamp_attenuation(c_clamp, c_input):
+    """INP over COL once the clamp opens: C_CLAMP over all the capacitance at INP.
+
+    c_input is the whole capacitance that INP drives, the clamp capacitor to
+    the column included.
+    """
+    if not 0 < c_clamp <= c_input:
+        raise MeasureError(f"clamp capacitance {c_clamp:.4g} and INP's {c_input:.4g} are not physical")
+    return c_clamp / c_input
+
+
+def string_ratio(tap_low, tap_high, output_low, output_high):
+    """Feedback fraction: the tap's step over OUTA's step through the string."""
+    if output_high - output_low <= 0:
+        raise MeasureError("the string's two output levels are equal")
+    return (tap_high - tap_low) / (output_high - output_low)
+
+
 def closed_loop_gain(ratio, loop_gain):
     """OUTA over INP for a string ratio and a loop gain at low frequency."""
     return 1 / ratio / (1 + 1 / loop_gain)
+
+
+def hold_gain(hold_reset, hold_signal, output_reset, output_signal):
+    """CDS output over the output's step, through both hold switches."""
+    if output_reset == output_signal:
+        raise MeasureError("the hold run's two output levels are equal")
+    return (hold_reset - hold_signal) / (output_reset - output_signal)
 
 
 def chain_gain(attenuation, ratio, loop_gain, match, hold):
@@ -132,24 +238,24 @@ def cds_output(curve_step, curve_output, step):
 
 
 # Dynamics
-def _polynomials(ratio, loop_gain, pole_hz, second_hz, tau_zero, tau_pole):
+def _loop_polynomials(ratio, loop_gain, pole_hz, second_hz, input_tau):
+    """OUTA over INP: a two-pole loop closed through the string, after an input pole."""
     first = 2 * math.pi * pole_hz
     second = 2 * math.pi * second_hz
     loop = np.array([1 / (first * second), 1 / first + 1 / second, 1 + loop_gain])
-    numerator = np.array([tau_zero, 1.0]) * loop_gain / ratio
-    return numerator, np.polymul(loop, [tau_pole, 1.0])
+    return np.array([loop_gain / ratio]), np.polymul(loop, [input_tau, 1.0])
 
 
-def response(frequency, ratio, loop_gain, pole_hz, second_hz, tau_zero, tau_pole):
-    """OUTB over INP: a two-pole loop, then OUTB over OUTA as (1 + s tz) / (1 + s tp)."""
+def response(frequency, ratio, loop_gain, pole_hz, second_hz, input_tau=0.0):
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
-    numerator, denominator = _polynomials(ratio, loop_gain, pole_hz, second_hz, tau_zero, tau_pole)
+    numerator, denominator = _loop_polynomials(ratio, loop_gain, pole_hz, second_hz, input_tau)
     return np.polyval(numerator, s) / np.polyval(denominator, s)
 
 
-def step_response(time, ratio, loop_gain, pole_hz, second_hz, tau_zero, tau_pole):
+def step_response(time, ratio, loop_gain, pole_hz, second_hz, input_tau=0.0):
     """Unit step response of response(), from its poles and residues."""
-    numerator, denominator = _polynomials(ratio, loop_gain, pole_hz, second_hz, tau_zero, tau_pole)
+    numerator, denominator = _loop_polynomials(ratio, loop_gain, pole_hz, second_hz, input_tau)
+    denominator = np.trim_zeros(denominator, "f")
     poles = np.roots(denominator)
     if np.any(poles.real >= 0):
         raise MeasureError("closed loop has a pole in the right half-plane")
@@ -163,17 +269,61 @@ def step_response(time, ratio, loop_gain, pole_hz, second_hz, tau_zero, tau_pole
     return value.real, poles
 
 
-def settling_us(ratio, loop_gain, pole_hz, second_hz, tau_zero, tau_pole, tolerance=1e-3):
-    """Settling of a step to within tolerance of its final value."""
-    _, poles = step_response(np.zeros(1), ratio, loop_gain, pole_hz, second_hz, tau_zero, tau_pole)
-    span = 40 / np.min(np.abs(poles.real))
+def ramp_response(time, edge, *loop):
+    """Response to a unit step whose edge is a ramp of this duration.
+
+    The ramp is the mean of steps spread evenly over the edge.
+    """
+    time = np.asarray(time, dtype=float)
+    if edge <= 0:
+        return step_response(time, *loop)
+    total = np.zeros_like(time)
+    moments = np.linspace(0.0, edge, 41)
+    for moment in moments:
+        part, poles = step_response(np.maximum(time - moment, 0.0), *loop)
+        total += part * (time >= moment)
+    return total / len(moments), poles
+
+
+def settling_us(loop, step_v, slew_rate, edge=0.0, tolerance=1e-3):
+    """Settling of an output step to within tolerance of its size, in us.
+
+    The output slews at slew_rate while the linear response would move it
+    faster, then settles as the linear loop from the remaining step, the
+    large-signal step at its linear peak slope. loop is (ratio, loop gain,
+    pole, second pole, input time constant), and the time counts from the
+    start of the input's edge.
+    """
+    _, poles = step_response(np.zeros(1), *loop)
+    span = 40 / np.min(np.abs(poles.real)) + edge
     time = np.linspace(0, span, 40001)
-    value, _ = step_response(time, ratio, loop_gain, pole_hz, second_hz, tau_zero, tau_pole)
-    final = value[-1]
-    return 1e6 * settling_time(time, value, 0.0, tolerance * abs(final), final)
+    unit, _ = ramp_response(time, edge, *loop)
+    unit = unit / unit[-1]
+    peak_slope = float(np.max(np.gradient(unit, time)))
+    linear_step = min(step_v, slew_rate / peak_slope)
+    slewing = (step_v - linear_step) / slew_rate
+    # Settle the linear part to the whole step's band
+    band = tolerance * step_v / linear_step
+    return 1e6 * (slewing + settling_time(time, unit, 0.0, band, 1.0))
+
+
+def slew_rate(peak_current, load_capacitance):
+    if peak_current <= 0 or load_capacitance <= 0:
+        raise MeasureError("no peak current or load for the slew rate")
+    return peak_current / load_capacitance
+
+
+def wake_us(bias_start_us, loop, step_v, slew_rate, tolerance=1e-3):
+    """Wake-up: the bias starts, then the output settles from its sleep level."""
+    return bias_start_us + settling_us(loop, step_v, slew_rate, 0.0, tolerance)
 
 
 # Noise
+def chain_response(frequency, attenuation, match, hold, loop):
+    """Hold node over the column: clamp, closed loop, output match and hold gain."""
+    return attenuation * match * hold * response(frequency, *loop)
+
+
 def output_density(column_density, amplifier_density, chain):
     """Density at the hold node from the column and amplifier densities."""
     return (np.asarray(column_density) + np.asarray(amplifier_density)) * np.abs(chain) ** 2

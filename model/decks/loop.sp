@@ -1,4 +1,4 @@
-* Loop run: loop gain, an output impedance or the OUTB to OUTA transfer, one case a run
+* Loop run: loop gain, an output impedance or the output transfer, one case a run
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .options method=gear reltol=1e-4
@@ -7,10 +7,12 @@
 .options rshunt=1e12
 .include inputs.inc
 
-* Supply and static controls
+* Supply and static controls, gain from g4
 vdd  VDD 0 {vdd}
 vhi  HI 0 {vdd}
 vlo  LO 0 0
+vga  GA 0 {g4*vdd}
+vgb  GB 0 {(1-g4)*vdd}
 
 * Column held at its reset level through the column wire
 vcol col_src 0 1.0
@@ -25,7 +27,8 @@ ccol COL 0 2p
 .subckt loop_stage VDD COL INM FB OUTA OUTB G4 G4B EN ENB HI LO params: drive=0
 vcl    vcl_src 0 1.8
 rcl    vcl_src VCLAMP 5
-vclr   VREF 0 dc 1.8 ac {drive}
+* INP sits vin from VCLAMP, which puts the outputs at the level of a read
+vclr   VREF 0 dc {1.8+vin} ac {drive}
 xclamp COL INP VREF HI LO VDD 0 input_clamp
 xcore  VDD 0 VCLAMP INP INM FB OUTA OUTB VBN EN ENB G4 G4B oma_core
 xsh    OUTB HOLD_R HOLD_S LO HI HI LO VDD 0 sample_hold
@@ -43,40 +46,36 @@ cw_vbn VBN 0 10f
 * The cases run one at a time, because with all stages in one circuit the
 * operating point needed a transient at fast_hot and took minutes.
 .if (kind == 1)
-* Loop gain at gain 4, -V(NUM)/V(DEN) with the test signal between INM and FB
-xs VDD COL DEN NUM OUTA OUTB HI LO HI LO HI LO loop_stage
-vt DEN NUM dc 0 ac 1
-.elseif (kind == 2)
-* Loop gain at gain 1
-xs VDD COL DEN NUM OUTA OUTB LO HI HI LO HI LO loop_stage
+* Loop gain, -V(NUM)/V(DEN) with the test signal between INM and FB
+xs VDD COL DEN NUM OUTA OUTB GA GB HI LO HI LO loop_stage
 vt DEN NUM dc 0 ac 1
 .elseif (kind == 3)
 * OUTA impedance in closed loop
-xs VDD COL INM INM OUTA OUTB HI LO HI LO HI LO loop_stage
+xs VDD COL INM INM OUTA OUTB GA GB HI LO HI LO loop_stage
 iz 0 OUTA dc 0 ac 1
 enum NUM 0 OUTA 0 1
 vden DEN 0 dc 0 ac 1
 .elseif (kind == 4)
 * OUTB impedance with the loop closed, as in a read
-xs VDD COL INM INM OUTA OUTB HI LO HI LO HI LO loop_stage
+xs VDD COL INM INM OUTA OUTB GA GB HI LO HI LO loop_stage
 iz 0 OUTB dc 0 ac 1
 enum NUM 0 OUTB 0 1
 vden DEN 0 dc 0 ac 1
 .elseif (kind == 5)
 * Loop string with the amplifier asleep
-xs VDD COL INM INM OUTA OUTB HI LO LO HI HI LO loop_stage
+xs VDD COL INM INM OUTA OUTB GA GB LO HI HI LO loop_stage
 iz 0 OUTA dc 0 ac 1
 enum NUM 0 OUTA 0 1
 vden DEN 0 dc 0 ac 1
 .elseif (kind == 6)
 * Replica string with the amplifier asleep
-xs VDD COL INM INM OUTA OUTB HI LO LO HI HI LO loop_stage
+xs VDD COL INM INM OUTA OUTB GA GB LO HI HI LO loop_stage
 iz 0 OUTB dc 0 ac 1
 enum NUM 0 OUTB 0 1
 vden DEN 0 dc 0 ac 1
 .else
 * OUTB against OUTA in closed loop, INP driven through the clamp
-xs VDD COL INM INM OUTA OUTB HI LO HI LO HI LO loop_stage drive=1
+xs VDD COL INM INM OUTA OUTB GA GB HI LO HI LO loop_stage drive=1
 enum NUM 0 OUTB 0 1
 eden DEN 0 OUTA 0 1
 .endif

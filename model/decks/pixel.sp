@@ -1,4 +1,4 @@
-* Pixel run: column swing at the read's timing and light
+* Pixel run: the read's timing, FD's dark step and the controls, in the dark
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -11,7 +11,8 @@
 
 .control
 set num_threads=1
-save v(VDD) v(VCLAMP) v(COL) v(xdut.xcolumn.xpix.FD) v(xdut.EN) v(xdut.ENB) v(xdut.SEL) v(xdut.RST) v(xdut.TX) v(xdut.CLAMP) v(xdut.CLAMPB) v(xdut.SHR) v(xdut.SHS)
+save v(VDD) v(COL) v(xdut.xcolumn.xpix.FD) v(xdut.EN) v(xdut.ENB) v(xdut.SEL) v(xdut.RST) v(xdut.TX)
+save v(xdut.CLAMP) v(xdut.CLAMPB) v(xdut.SHR) v(xdut.SHRB) v(xdut.SHS) v(xdut.SHSB) v(xdut.G4) v(xdut.G4B)
 tran 2n 11.9u
 
 * Edges of the first complete read
@@ -30,9 +31,9 @@ meas tran col_signal find v(COL) at=$&tshs
 meas tran fd_reset find v(xdut.xcolumn.xpix.FD) at=$&tshr
 meas tran fd_signal find v(xdut.xcolumn.xpix.FD) at=$&tshs
 
-* Controls and supplies for the light sweep
+* Controls and supply for the replayed read
 set wr_singlescale
 set wr_vecnames
-wrdata controls.txt v(VDD) v(VCLAMP) v(xdut.EN) v(xdut.ENB) v(xdut.SEL) v(xdut.RST) v(xdut.TX) v(xdut.CLAMP) v(xdut.CLAMPB)
+wrdata controls.txt v(VDD) v(xdut.EN) v(xdut.ENB) v(xdut.SEL) v(xdut.RST) v(xdut.TX) v(xdut.CLAMP) v(xdut.CLAMPB) v(xdut.SHR) v(xdut.SHRB) v(xdut.SHS) v(xdut.SHSB) v(xdut.G4) v(xdut.G4B)
 .endc
 .end
