@@ -411,8 +411,9 @@ Flow and the hand-placed clock gate
 
 The ihp-sg13g2 platform of the stock flow lists sg13g2_lgcp_1 as a cell not to
 use. The RTL instantiates it by hand, and the flow keeps it and times its
-enable (48.4 ns of setup slack at the slow corner, routed sequencer, in a
-development run of ``make flow-bench``). PD is
+enable (48.35 ns of setup slack at the slow corner on the routed sequencer of
+the CI run on commit 280d097, where the block's worst is 38.39 ns on its
+outputs). PD is
 asynchronous and clears only the two synchroniser stages, so the SDC gives it
 no hold check and bounds it to one clock period. The fast corner's hold slack
 of 0.12 ns (CI run on commit f49165f) sits just above the repair

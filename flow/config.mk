@@ -28,6 +28,9 @@ export FASTROUTE_TCL = $(SEQUENCER_FLOW)/fastroute.tcl
 # Timing at both corners
 # Hold is repaired with a margin, because the flow times both corners in one session and the
 # bench times each alone.
+# The platform has one RC model (setRC.tcl, rcx_patterns.rules), so both corners are timed with
+# nominal wires. The kit's Magic rules for min and max wires moved the slacks by less than
+# 0.04 ns from its Magic nominal rules, which differ from the platform's by up to 0.14 ns.
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
