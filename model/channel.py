@@ -9,6 +9,15 @@ from measure import MeasureError, matched_points, settling_time
 ELECTRON_CHARGE = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
 
+# Full scale of the CDS output at each gain, from the specification
+FULL_SCALE = {1: 0.5, 4: 1.0}
+
+# Mid-scale: half of a gain's full scale
+MID_SHARE = 0.5
+
+# Lights of the linearity sweep, evenly spaced from dark to full scale
+LIGHT_STEPS = 10
+
 
 # Pixel
 def electrons(current, integration_time):
@@ -139,6 +148,24 @@ def light_for_swing(pixel, swing):
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+def mid_scale_light(pixel, chain):
+    """Light for half of gain 4's full scale through a chain gain at gain 4."""
+    return light_for_swing(pixel, MID_SHARE * FULL_SCALE[4] / chain)
+
+
+def sweep_lights(pixel, gain, chain, steps=LIGHT_STEPS):
+    """Evenly spaced lights from dark to the light for this gain's full scale."""
+    if steps < 2:
+        raise MeasureError("a light sweep needs two or more steps")
+    top = light_for_swing(pixel, FULL_SCALE[gain] / chain)
+    return [top * index / steps for index in range(steps + 1)]
+
+
+def model_cds(pixel, chain, light):
+    """Mid-scale CDS output: the chain gain times the column swing."""
+    return chain * column_swing(pixel, light)
 
 
 # Reset noise
@@ -319,6 +346,21 @@ def wake_us(bias_start_us, loop, step_v, slew_rate, tolerance=1e-3):
 
 
 # Noise
+def cds_interval(edges):
+    """Time between the reset and signal samples, SHR's fall to SHS's."""
+    interval = edges["tshs"] - edges["tshr"]
+    if interval <= 0:
+        raise MeasureError("SHS falls before SHR")
+    return interval
+
+
+def input_noise(output_noise, chain):
+    """Noise referred to the column by the chain gain at the noise run's gain."""
+    if chain <= 0:
+        raise MeasureError("no chain gain to refer the noise by")
+    return output_noise / chain
+
+
 def chain_response(frequency, attenuation, match, hold, loop):
     """Hold node over the column: clamp, closed loop, output match and hold gain."""
     return attenuation * match * hold * response(frequency, *loop)

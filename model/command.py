@@ -16,14 +16,7 @@ import measure
 from measure import MeasureError
 from runs import Runs, say, setting
 
-# Full scale of the CDS output at each gain, from the specification
-FULL_SCALE = {1: 0.5, 4: 1.0}
-
-# Mid-scale: half of each gain's full scale, the agreement at gain 4's
-MID_SHARE = 0.5
-
-# Lights of the linearity sweep, evenly spaced from dark to full scale
-LIGHT_STEPS = 10
+FULL_SCALE = channel.FULL_SCALE
 
 # Overdrive of the slew run, twice gain 4's full-scale step at INP
 OVERDRIVE = 0.5
@@ -38,7 +31,7 @@ def figure(name, value):
 
 def mid_step(gain):
     """Output step of a mid-scale read at this gain."""
-    return MID_SHARE * FULL_SCALE[gain]
+    return channel.MID_SHARE * FULL_SCALE[gain]
 
 
 # Model
@@ -177,7 +170,7 @@ def main(runs):
     # Pixel from FD's charge and the follower
     model = pixel_model(dark, probe, conditions["iphoto"], curve, follower)
     edges = dark["edges"]
-    interval = edges["tshs"] - edges["tshr"]
+    interval = channel.cds_interval(edges)
     figure("integration_us", model["integration"] * 1e6)
     figure("cds_interval_us", interval * 1e6)
     figure("fd_reset_v", model["fd_reset"])
@@ -190,8 +183,8 @@ def main(runs):
     figure("probe_fd_swing_mv", (probe["fd_reset"] - probe["fd_signal"]) * 1e3)
 
     # Mid-scale light at this corner, for half of gain 4's full scale
-    mid_swing = mid_step(4) / gains[4]
-    light = channel.light_for_swing(model, mid_swing)
+    light = channel.mid_scale_light(model, gains[4])
+    mid_swing = channel.column_swing(model, light)
     mid_electrons = channel.electrons(light, model["integration"])
     fd_signal = channel.fd_signal_level(model, light)
     col_signal = float(channel.follower_level(follower["gate"], follower["column"], fd_signal))
@@ -245,11 +238,11 @@ def main(runs):
     noise = blocks.noise_terms(*noise_result, vdd, interval, model_chain)
     figure("noise_col_v", noise["op"]["colp_v"])
     figure("noise_outb_v", noise["op"]["outba_v"])
-    figure("noise_uv", noise["output"] / gains[4] * 1e6)
-    figure("noise_column_uv", noise["column_output"] / gains[4] * 1e6)
-    figure("noise_amplifier_uv", noise["amplifier_output"] / gains[4] * 1e6)
+    figure("noise_uv", channel.input_noise(noise["output"], gains[4]) * 1e6)
+    figure("noise_column_uv", channel.input_noise(noise["column_output"], gains[4]) * 1e6)
+    figure("noise_amplifier_uv", channel.input_noise(noise["amplifier_output"], gains[4]) * 1e6)
     figure("noise_output_uv", noise["output"] * 1e6)
-    figure("noise_hold_only_uv", noise["hold_output"] / gains[4] * 1e6)
+    figure("noise_hold_only_uv", channel.input_noise(noise["hold_output"], gains[4]) * 1e6)
 
     # Reset noise that CDS leaves
     # FD and the photodiode side come from an AC run at FD's reset level, as
@@ -277,8 +270,8 @@ def main(runs):
     # through its end points, as a share of full scale.
     linearity = {}
     for gain in (4, 1):
-        top = channel.light_for_swing(model, FULL_SCALE[gain] / gains[gain])
-        lights = [top * index / LIGHT_STEPS for index in range(LIGHT_STEPS + 1)]
+        lights = channel.sweep_lights(model, gain, gains[gain])
+        top = lights[-1]
         charge = np.array([channel.electrons(each, model["integration"]) for each in lights])
         swing = np.array([channel.column_swing(model, each) for each in lights])
         output = channel.cds_output(transfers[gain]["step"], transfers[gain]["output"], swing)
@@ -301,7 +294,7 @@ def main(runs):
     figure("dark_g4_mv", linearity[4]["cds"][0] * 1e3)
 
     # Mid-scale CDS output against the transistor read
-    model_cds = gains[4] * channel.column_swing(model, light)
+    model_cds = channel.model_cds(model, gains[4], light)
     read = blocks.read_terms(runs.finish(read)[0])
     read_cds = read["hold_r"] - read["hold_s"]
     read_swing = read["col_reset"] - read["col_signal"]
@@ -321,7 +314,7 @@ def main(runs):
     record = {
         "corner": corner, "folder": str(folder), "gains": gains,
         "terms": {gain: {key: value for key, value in term.items() if key != "loop"} for gain, term in terms.items()},
-        "conversion_gain_uv_per_e": conversion_gain, "noise_uv": noise["output"] / gains[4] * 1e6,
+        "conversion_gain_uv_per_e": conversion_gain, "noise_uv": channel.input_noise(noise["output"], gains[4]) * 1e6,
         "reset_noise_uv": reset_uv, "linearity": linearity, "full_scale": FULL_SCALE,
         "transfer": {gain: {"step": curve["step"].tolist(), "output": curve["output"].tolist()}
                      for gain, curve in transfers.items()},
