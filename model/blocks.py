@@ -195,7 +195,7 @@ def capacitance_job(fd_reset):
 def capacitance_terms(values):
     level = measure.require(values, ["c_fd_ff", "c_photo_ff"], "capacitance run")
     c_fd, c_photo = level["c_fd_ff"] * 1e-15, level["c_photo_ff"] * 1e-15
-    if not 2e-15 < c_fd < 200e-15 or not 0 <= c_photo < c_fd:
+    if not 0.5e-15 < c_fd < 200e-15 or not 0 <= c_photo < 100e-15:
         raise MeasureError("capacitance run: FD's or PHOTO's capacitance is not physical")
     return {"c_fd": c_fd, "c_photo": c_photo}
 
@@ -215,7 +215,7 @@ def fd_curve_terms(values):
     names = [f"c_fd_{index}" for index in range(len(FD_LEVELS))]
     level = measure.require(values, names, "FD curve run")
     c_fd = np.array([level[name] for name in names]) * 1e-15
-    if np.any(c_fd < 2e-15) or np.any(c_fd > 200e-15):
+    if np.any(c_fd < 0.5e-15) or np.any(c_fd > 200e-15):
         raise MeasureError("FD curve run: FD's capacitance is not physical")
     return {"levels": FD_LEVELS.copy(), "c_fd": c_fd}
 

@@ -115,13 +115,19 @@ def column_swing(pixel, light):
     return float(offset + reset_column - follower_level(pixel["gate"], pixel["column"], signal))
 
 
-def shared_capacitance(pixel, light, fd_signal, low=-5e-15, high=5e-15):
-    """Capacitance beside FD's curve that gives FD's signal level at a probe light."""
+def shared_capacitance(pixel, light, fd_signal):
+    """Capacitance beside FD's curve that gives FD's signal level at a probe light.
+
+    The search spans a third of FD's smallest capacitance either way.
+    """
+    low = -np.min(pixel["capacitances"]) / 3
+    high = -low
+
     def level(c_share):
         return fd_signal_level({**pixel, "c_share": c_share}, light)
 
     if not level(low) <= fd_signal <= level(high):
-        raise MeasureError("no shared capacitance within 5 fF gives the probe's FD level")
+        raise MeasureError("no shared capacitance within a third of FD's gives the probe's FD level")
     for _ in range(60):
         middle = 0.5 * (low + high)
         if level(middle) < fd_signal:
@@ -129,6 +135,11 @@ def shared_capacitance(pixel, light, fd_signal, low=-5e-15, high=5e-15):
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+def probe_light(levels, capacitances, start, fall, integration):
+    """Light whose charge takes FD down by fall from start on its curve."""
+    return fd_charge(levels, capacitances, start, start - fall) / integration
 
 
 def light_for_swing(pixel, swing):
@@ -312,6 +323,20 @@ def ramp_response(time, edge, *loop):
     return total / len(moments), poles
 
 
+def _unit_response(loop, edge):
+    _, poles = step_response(np.zeros(1), *loop)
+    span = 40 / np.min(np.abs(poles.real)) + edge
+    time = np.linspace(0, span, 40001)
+    unit, _ = ramp_response(time, edge, *loop)
+    return time, unit / unit[-1]
+
+
+def peak_slope(loop, step_v, edge=0.0):
+    """Steepest slope of the linear response to an output step of step_v."""
+    time, unit = _unit_response(loop, edge)
+    return step_v * float(np.max(np.gradient(unit, time)))
+
+
 def settling_us(loop, step_v, slew_rate, edge=0.0, tolerance=1e-3):
     """Settling of an output step to within tolerance of its size, in us.
 
@@ -321,13 +346,8 @@ def settling_us(loop, step_v, slew_rate, edge=0.0, tolerance=1e-3):
     pole, second pole, input time constant), and the time counts from the
     start of the input's edge.
     """
-    _, poles = step_response(np.zeros(1), *loop)
-    span = 40 / np.min(np.abs(poles.real)) + edge
-    time = np.linspace(0, span, 40001)
-    unit, _ = ramp_response(time, edge, *loop)
-    unit = unit / unit[-1]
-    peak_slope = float(np.max(np.gradient(unit, time)))
-    linear_step = min(step_v, slew_rate / peak_slope)
+    time, unit = _unit_response(loop, edge)
+    linear_step = min(step_v, step_v * slew_rate / peak_slope(loop, step_v, edge))
     slewing = (step_v - linear_step) / slew_rate
     # Settle the linear part to the whole step's band
     band = tolerance * step_v / linear_step

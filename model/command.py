@@ -21,6 +21,12 @@ FULL_SCALE = channel.FULL_SCALE
 # Overdrive of the slew run, twice gain 4's full-scale step at INP
 OVERDRIVE = 0.5
 
+# Probe of the pixel: a light for this fall of FD from VCLAMP, over the
+# read sequence's integration of 158 cycles of 50 ns. The pixel runs measure
+# the integration itself; this only aims the probe's light.
+PROBE_FALL = 0.3
+PROBE_INTEGRATION = 158 * 50e-9
+
 # Decks run at once
 WIDTH = 3
 
@@ -49,7 +55,7 @@ def gain_terms(runs, vdd):
                  blocks.loop_job(f"transfer_g{gain}", "transfer", gain, offsets[gain]),
                  blocks.clamp_job(gain, offsets[gain]),
                  blocks.string_job(gain, mid_step(gain))]
-    jobs.append(blocks.loop_job("outb", "outb", 4, 0.0))
+    jobs += [blocks.loop_job("outb", "outb", 4, 0.0), blocks.fd_curve_job()]
     results = runs.pool(jobs, WIDTH)
     terms = {}
     for index, gain in enumerate((4, 1)):
@@ -59,8 +65,9 @@ def gain_terms(runs, vdd):
                                          fit["crossover_hz"])
         terms[gain] = {"loop": fit, **transfer, **blocks.clamp_terms(clamp[0], gain, vdd),
                        **blocks.string_terms(string[0], gain, mid_step(gain))}
-    outb = blocks.impedance(blocks.loop_result(*results[-1], "outb", vdd))
-    return terms, outb
+    outb = blocks.impedance(blocks.loop_result(*results[-2], "outb", vdd))
+    curve = blocks.fd_curve_terms(results[-1][0])
+    return terms, outb, curve
 
 
 def pixel_model(dark, probe, light, curve, follower):
@@ -89,6 +96,7 @@ def removed_terms(pixel, gains, light):
         outputs[name] = channel.chain_gain(values["attenuation"], values["ratio"], values["loop"], values["match"],
                                            values["hold"]) * swing
     gain = channel.chain_gain(*product.values())
+    outputs["shared_capacitance"] = gain * channel.column_swing({**pixel, "c_share": 0.0}, light)
     outputs["dark_step"] = gain * channel.column_swing({**pixel, "fd_dark_step": 0.0, "col_dark_swing": 0.0}, light)
     flat = np.full_like(pixel["capacitances"], np.interp(pixel["fd_reset"], pixel["levels"], pixel["capacitances"]))
     outputs["capacitance_curve"] = gain * channel.column_swing({**pixel, "capacitances": flat}, light)
@@ -109,17 +117,17 @@ def main(runs):
     steps = blocks.bench_steps()
 
     # Chain gain terms, each from its own block
-    terms, outb = gain_terms(runs, vdd)
+    terms, outb, curve = gain_terms(runs, vdd)
     vbn = terms[4]["loop"]["op"]["vbn_v"]
     figure("vbn_v", vbn)
 
     # Pixel, dynamics and the transistor step and wake, the long runs first
+    probe = channel.probe_light(curve["levels"], curve["c_fd"], blocks.VCLAMP, PROBE_FALL, PROBE_INTEGRATION)
     final = {"step": -terms[4]["attenuation"] * steps["step"], "wake": -terms[4]["attenuation"] * steps["wake"]}
     jobs = [blocks.pixel_job(runs, conditions, vbn, "pixel_dark", 0.0),
-            blocks.pixel_job(runs, conditions, vbn, "pixel_probe", conditions["iphoto"]),
+            blocks.pixel_job(runs, conditions, vbn, "pixel_probe", probe),
             blocks.bench_job(runs, "step", blocks.STEP_BENCH),
             blocks.bench_job(runs, "wake", blocks.WAKE_BENCH),
-            blocks.fd_curve_job(),
             blocks.follower_job(conditions, vbn),
             blocks.loop_job("loop_step", "loop", 4, final["step"]),
             blocks.loop_job("loop_wake", "loop", 4, final["wake"]),
@@ -127,16 +135,17 @@ def main(runs):
             blocks.startup_job()]
     jobs += [blocks.hold_job(gain, mid_step(gain), outb["resistance"]) for gain in (4, 1)]
     results = runs.pool(jobs, WIDTH)
-    dark = blocks.pixel_terms(*results.pop(0), vdd, "pixel_dark")
-    probe = blocks.pixel_terms(*results[0], vdd, "pixel_probe")
-    step_run = blocks.step_terms(results[1][0])
-    wake_run = blocks.wake_terms(results[2][0])
-    curve = blocks.fd_curve_terms(results[3][0])
-    follower = blocks.follower_terms(results[4][1])
+    dark_run, probe_run, step_run, wake_run, follower_run, step_loop_run, wake_loop_run, slew_run, startup_run = \
+        results[:9]
+    dark = blocks.pixel_terms(*dark_run, vdd, "pixel_dark")
+    probed = blocks.pixel_terms(*probe_run, vdd, "pixel_probe")
+    step_run = blocks.step_terms(step_run[0])
+    wake_run = blocks.wake_terms(wake_run[0])
+    follower = blocks.follower_terms(follower_run[1])
     loops = {name: blocks.loop_fit(blocks.loop_result(*result, name, vdd), name)
-             for name, result in zip(("step", "wake"), results[5:7])}
-    slew = blocks.slew_terms(results[7][0])
-    startup = blocks.startup_terms(*results[8], vdd)
+             for name, result in (("step", step_loop_run), ("wake", wake_loop_run))}
+    slew = blocks.slew_terms(slew_run[0])
+    startup = blocks.startup_terms(*startup_run, vdd)
     for gain, result in zip((4, 1), results[9:11]):
         terms[gain].update(blocks.hold_terms(result[0], gain, mid_step(gain)))
 
@@ -168,7 +177,7 @@ def main(runs):
     figure("outb_tau_ns", outb["tau"] * 1e9)
 
     # Pixel from FD's charge and the follower
-    model = pixel_model(dark, probe, conditions["iphoto"], curve, follower)
+    model = pixel_model(dark, probed, probe, curve, follower)
     edges = dark["edges"]
     interval = channel.cds_interval(edges)
     figure("integration_us", model["integration"] * 1e6)
@@ -179,8 +188,8 @@ def main(runs):
     figure("col_dark_swing_mv", model["col_dark_swing"] * 1e3)
     figure("c_fd_reset_ff", float(np.interp(model["fd_reset"], curve["levels"], curve["c_fd"])) * 1e15)
     figure("c_share_ff", model["c_share"] * 1e15)
-    figure("probe_light_na", conditions["iphoto"] * 1e9)
-    figure("probe_fd_swing_mv", (probe["fd_reset"] - probe["fd_signal"]) * 1e3)
+    figure("probe_light_na", probe * 1e9)
+    figure("probe_fd_swing_mv", (probed["fd_reset"] - probed["fd_signal"]) * 1e3)
 
     # Mid-scale light at this corner, for half of gain 4's full scale
     light = channel.mid_scale_light(model, gains[4])
@@ -190,7 +199,7 @@ def main(runs):
     col_signal = float(channel.follower_level(follower["gate"], follower["column"], fd_signal))
     conversion_gain = channel.conversion_gain_uv(mid_swing, mid_electrons)
     figure("mid_light_na", light * 1e9)
-    figure("mid_light_share_of_probe", light / conditions["iphoto"])
+    figure("mid_light_share_of_probe", light / probe)
     figure("mid_electrons", mid_electrons)
     figure("pixel_swing_mv", mid_swing * 1e3)
     figure("fd_swing_mv", (model["fd_reset"] - fd_signal) * 1e3)
@@ -221,6 +230,8 @@ def main(runs):
     wake_loop = (ratio, loops["wake"]["gain_dc"], loops["wake"]["pole_hz"], loops["wake"]["second_pole_hz"], 0.0)
     settling = channel.settling_us(step_loop, gains[4] * steps["step"], slew["slew_rate"], steps["edge"])
     wake = channel.wake_us(startup["start_us"], wake_loop, gains[4] * steps["wake"], slew["slew_rate"])
+    figure("step_linear_slope_v_per_us", channel.peak_slope(step_loop, gains[4] * steps["step"], steps["edge"]) / 1e6)
+    figure("wake_linear_slope_v_per_us", channel.peak_slope(wake_loop, gains[4] * steps["wake"]) / 1e6)
     figure("settling_us", settling)
     figure("step_run_us", step_run["settle_us"])
     figure("settling_diff_pct", 100 * abs(settling / step_run["settle_us"] - 1))

@@ -26,3 +26,8 @@ ptc: model-tt plot-setup
 # Linearity at gains 1 and 4
 linearity: model-tt plot-setup
 	python3 model/plots.py linearity $(MODEL_DATA) build/model/linearity.csv doc/linearity.png
+
+# Deliberate changes of the model's code against its tests, outside CI, recorded under doc/
+.PHONY: model-mutations
+model-mutations: setup
+	python3 scripts/model_mutations.py
