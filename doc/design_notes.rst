@@ -510,16 +510,70 @@ runs).
 Model settles faster than the step bench
 ----------------------------------------
 
-The model's settling of a 1 V step is 0.556 us at tt against 0.721 us from the
-step bench (both in the CI run on commit f49165f, the bench with the
-extracted core), because its loop is linear with two poles and does not slew. Its
-gain errors lie within 0.05 % of the gain bench's and its phase margins
-within 0.3 deg of the loop bench's. The model measures the loop with INP held
-by the clamp, because INP held only through 1 Gohm put the output at its
-lower rail at fast_hot. Output B's resistance is measured open loop, but
-output A's is given in closed loop, because an open-loop extraction of it
-gave more than the string's own resistance, which is not physical. The cause
-was not found.
+The first model's settling of a 1 V step was 0.556 us at tt against 0.721 us
+from the step bench (CI run on commit f49165f), and it was thought to lack
+slewing. It does not slew: a step of 2.5 mV on the column (the step bench at
+tt with dcol=0.0025, extracted core) had the same shape as the 250 mV step,
+0.443 against 0.449 of the final value at 100 ns and 0.926 against 0.930 at
+300 ns. The error was the output transfer. A zero and a pole fitted to OUTB
+over OUTA below a quarter of crossover put OUTB 17 % ahead of OUTA at high
+frequency, while the closed loop measured from INP has OUTB within 0.7 % of
+OUTA in magnitude up to crossover (6 deg of lead). The model now takes OUTB as
+OUTA times the low-frequency match, adds the column's 20 ns input pole and
+the step bench's 20 ns edge, and gives 0.734 us against 0.721 us at tt. The
+slew run's 14.9 uA into 1.53 pF (9.7 V/us) lies above the linear step's peak
+slope of 6.3 V/us, so the slew segment is empty at every corner (development
+runs at tt, slow_cold and fast_hot on commit e6161c0).
+
+Model agreement rebuilt from block runs
+---------------------------------------
+
+The model's gain had been the product of step ratios from one transient of
+the whole chain, so model_agreement compared the transistors with
+themselves. It now composes each term from a run of its own block at the
+corner: the clamp's capacitance and INP's load from an AC run of the clamp
+and the amplifier in closed loop, the string ratio from a DC run of the
+sleeping core with OUTA forced, the loop gain and poles from AC loop runs,
+the output match from the AC transfer of OUTB over OUTA, and the hold gain
+from a transient of the hold pair alone with its ADC loads and drive. The
+small-signal terms are taken halfway through the mid-scale step, where a
+slope equals the step's secant to second order.
+
+The pixel term took three tries (development runs at tt on commit 4a66281).
+
+* FD's charge on its AC capacitance curve, plus the dark read's step of FD
+  (1.39 mV at tt), gave a column swing 0.9 % above the transistor read's, and
+  the agreement read 0.47 % of full scale. The lit read showed no dark step
+  beside the charge: FD falls by the charge on a slightly larger
+  capacitance, because TX's channel and the photodiode side share the charge
+  while TX is on and keep their share when it opens.
+* Without the dark step the swing matched to 0.04 %, but that match was a
+  coincidence of two errors of about 1 % each, and a model that leaves out a
+  measured step is not a model of the pixel.
+* The model now keeps the dark step and adds one capacitance beside FD's
+  curve, found from a pixel run at a probe light of its own (the light that
+  takes FD down by 0.3 V on its curve, about twice the mid-scale light):
+  0.11 to 0.12 fF over the corners. The agreement then read 0.076, 0.048 and
+  0.034 % of full scale at tt, slow_cold and fast_hot.
+
+The read that the model is judged against runs every analog block of the
+channel as transistors, with the supply and the controls replayed from the
+pixel run, which makes them with the co-simulated sequencer and the level
+shifters at transistor level. At tt and the mid-scale light it read 495.27 mV
+against 495.64 mV from the read bench's own co-simulated deck at the same
+light (0.038 % of full scale apart), and it takes a third of the time.
+
+FD's capacitance curve first came from one pixel copy whose FD level an
+``alter`` moved. Its operating point failed at some levels and fell to a
+transient operating point, which put FD near 0.29 V and gave 15.45 fF
+where the neighbours gave 13.5 fF. One copy a level, each with a 1 Tohm
+shunt on every node, gives a smooth curve from 13.99 fF at 0.9 V to 13.45 fF
+at 2.0 V in 5 s.
+
+The floating-diffusion fault moves the model: with FD's capacitor at a tenth
+of its area the model's conversion gain is 27.4 uV/e- at tt against 9.80
+uV/e- (model bench in a scratch clone with the fault's patch, commit e6161c0,
+output kept in ``doc/model_fd_fault.txt``).
 
 Pixel reset kept a history
 --------------------------
