@@ -297,7 +297,8 @@ def noise_terms(values, folder, vdd, interval, model_chain):
     column = measure.read_table(folder / "noise_column.txt")
     amplifier = measure.read_table(folder / "noise_amplifier.txt")
     frequency = column["frequency"]
-    if len(frequency) != len(amplifier["frequency"]) or np.max(np.abs(frequency / amplifier["frequency"] - 1)) > 1e-9:
+    if len(frequency) != len(amplifier["frequency"]) or not np.allclose(frequency, amplifier["frequency"], rtol=1e-9,
+                                                                        atol=0):
         raise MeasureError("noise run: the two sweeps have different frequencies")
     chain = model_chain(frequency)
     density = channel.output_density(column["column_density"], amplifier["amplifier_density"], chain)

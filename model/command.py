@@ -70,6 +70,16 @@ def gain_terms(runs, vdd):
     return terms, outb, curve
 
 
+def noise_figures(noise, gains):
+    """CDS noise at gain 4 in uV, referred to the column by gain 4's chain gain."""
+    chain = gains[4]
+    return {"noise_uv": channel.input_noise(noise["output"], chain) * 1e6,
+            "noise_column_uv": channel.input_noise(noise["column_output"], chain) * 1e6,
+            "noise_amplifier_uv": channel.input_noise(noise["amplifier_output"], chain) * 1e6,
+            "noise_output_uv": noise["output"] * 1e6,
+            "noise_hold_only_uv": channel.input_noise(noise["hold_output"], chain) * 1e6}
+
+
 def pixel_model(dark, probe, light, curve, follower):
     """FD's charge and the follower, with the dark read's steps and the probe's shared capacitance."""
     dark_step = dark["fd_reset"] - dark["fd_signal"]
@@ -249,11 +259,9 @@ def main(runs):
     noise = blocks.noise_terms(*noise_result, vdd, interval, model_chain)
     figure("noise_col_v", noise["op"]["colp_v"])
     figure("noise_outb_v", noise["op"]["outba_v"])
-    figure("noise_uv", channel.input_noise(noise["output"], gains[4]) * 1e6)
-    figure("noise_column_uv", channel.input_noise(noise["column_output"], gains[4]) * 1e6)
-    figure("noise_amplifier_uv", channel.input_noise(noise["amplifier_output"], gains[4]) * 1e6)
-    figure("noise_output_uv", noise["output"] * 1e6)
-    figure("noise_hold_only_uv", channel.input_noise(noise["hold_output"], gains[4]) * 1e6)
+    noises = noise_figures(noise, gains)
+    for name, value in noises.items():
+        figure(name, value)
 
     # Reset noise that CDS leaves
     # FD and the photodiode side come from an AC run at FD's reset level, as
@@ -325,7 +333,7 @@ def main(runs):
     record = {
         "corner": corner, "folder": str(folder), "gains": gains,
         "terms": {gain: {key: value for key, value in term.items() if key != "loop"} for gain, term in terms.items()},
-        "conversion_gain_uv_per_e": conversion_gain, "noise_uv": channel.input_noise(noise["output"], gains[4]) * 1e6,
+        "conversion_gain_uv_per_e": conversion_gain, "noise_uv": noises["noise_uv"],
         "reset_noise_uv": reset_uv, "linearity": linearity, "full_scale": FULL_SCALE,
         "transfer": {gain: {"step": curve["step"].tolist(), "output": curve["output"].tolist()}
                      for gain, curve in transfers.items()},

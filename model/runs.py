@@ -30,9 +30,13 @@ def setting(name):
 def spice_number(text):
     scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
              "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    match = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", text, re.IGNORECASE)
+    match = re.match(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?([a-z]*)$", text, re.IGNORECASE)
     if not match:
         raise MeasureError(f"unreadable number {text}")
+    # Refuse letters that are no scale here, such as ngspice's atto and mil
+    suffix = ((match.group(2) or "") + match.group(3)).lower()
+    if (match.group(3) and not match.group(2)) or suffix.startswith("mil"):
+        raise MeasureError(f"unknown scale in {text}")
     return float(match.group(1)) * scale.get((match.group(2) or "").lower(), 1.0)
 
 

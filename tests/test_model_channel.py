@@ -1,8 +1,6 @@
-"""Channel model equations and command"""
+"""Channel model equations"""
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,154 +11,498 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import channel  # noqa: E402
-import command  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-
-# Gain
-def test_closed_loop_gain_at_both_gains():
-    assert channel.closed_loop_gain(0.25, 2500.0) == pytest.approx(4 / (1 + 1 / 2500.0))
-    assert channel.closed_loop_gain(1.0, 1e4) == pytest.approx(1 / (1 + 1e-4))
-
-
-def test_chain_gain_multiplies_its_terms():
-    gain = channel.chain_gain(0.9979, 0.25, 2500.0, 1.0001, 0.9998)
-    assert gain == pytest.approx(0.9979 * 4 / (1 + 1 / 2500.0) * 1.0001 * 0.9998)
-    assert channel.gain_error_pct(gain, 4) == pytest.approx(100 * (1 - gain / 4))
+# Each known answer below is written out by hand from a closed form, never
+# from the model's own constants, so that a changed constant fails too.
+# Every comparison names abs: pytest.approx with rel alone keeps an absolute
+# floor of 1e-12, which passes any quantity of femtofarads or femtocoulombs.
+ELECTRON = 1.602176634e-19
+KT_27 = 1.380649e-23 * 300.15
 
 
-def test_gain_error_is_a_magnitude():
-    assert channel.gain_error_pct(3.99, 4) == pytest.approx(0.25)
-    assert channel.gain_error_pct(4.01, 4) == pytest.approx(0.25)
+# Hand-built pixel
+# FD of 12 fF, 1.5 fF shared during the transfer, a follower of slope 0.85,
+# a dark read that moves FD by 4 mV and the column by 5.1 mV
+INTEGRATION = 7.9e-6
+FD_RESET = 1.77
+DARK_STEP = 4e-3
+COLUMN_DARK = 5.1e-3
+C_FD = 12e-15
+C_SHARE = 1.5e-15
+SLOPE = 0.85
+LEVELS = np.arange(0.9, 2.001, 0.05)
+
+# Linear capacitance curve, C(V) = C_FD + CURVE_SLOPE (V - CURVE_CENTRE)
+CURVE_SLOPE = -4e-15
+CURVE_CENTRE = 1.5
 
 
-# Dynamics
-def test_step_of_a_one_pole_loop():
-    ratio, gain, first = 0.25, 2500.0, 540.0
-    settle = channel.settling_us(ratio, gain, first, 1e12, 80e-9, 80e-9)
-    tau = 1 / (2 * math.pi * first * (1 + gain))
-    assert settle == pytest.approx(1e6 * tau * math.log(1000), rel=2e-3)
+def pixel(capacitances=None, c_share=C_SHARE):
+    gate = np.linspace(0.9, 2.0, 1101)
+    return {"integration": INTEGRATION, "fd_reset": FD_RESET, "fd_dark_step": DARK_STEP,
+            "col_dark_swing": COLUMN_DARK, "levels": LEVELS.copy(),
+            "capacitances": np.full(len(LEVELS), C_FD) if capacitances is None else capacitances,
+            "gate": gate, "column": SLOPE * gate - 0.62, "c_share": c_share}
 
 
-def test_output_pole_slows_the_step():
-    base = channel.settling_us(0.25, 2500.0, 540.0, 1e12, 80e-9, 80e-9)
-    slow = channel.settling_us(0.25, 2500.0, 540.0, 1e12, 1e-9, 300e-9)
-    assert slow > base + 0.3
+def linear_curve():
+    return C_FD + CURVE_SLOPE * (LEVELS - CURVE_CENTRE)
 
 
-def test_step_final_value_and_response_at_dc():
-    time = np.linspace(0, 20e-6, 2001)
-    value, poles = channel.step_response(time, 0.25, 2500.0, 540.0, 8e6, 100e-9, 87e-9)
-    assert value[0] == pytest.approx(0.0, abs=1e-9)
-    assert value[-1] == pytest.approx(4 * 2500 / 2501, rel=1e-9)
-    assert abs(channel.response(np.array([1e-3]), 0.25, 2500.0, 540.0, 8e6, 100e-9, 87e-9)[0]) == \
-        pytest.approx(4 * 2500 / 2501, rel=1e-9)
-    assert np.all(poles.real < 0)
+def curve_charge(start, level, c_extra=0.0):
+    """Integral of C(V) + c_extra from level up to start."""
+    c0 = C_FD + c_extra
+    return c0 * (start - level) + CURVE_SLOPE / 2 * ((start - CURVE_CENTRE) ** 2 - (level - CURVE_CENTRE) ** 2)
 
 
-def test_low_margin_rings_longer():
-    wide = channel.settling_us(1.0, 1e4, 540.0, 30e6, 80e-9, 80e-9)
-    narrow = channel.settling_us(1.0, 1e4, 540.0, 3e6, 80e-9, 80e-9)
-    assert narrow > wide
+def curve_level(start, charge, c_extra=0.0):
+    """Root of curve_charge(start, level) = charge, in its stable form."""
+    c0 = C_FD + c_extra
+    rest = c0 * (start - CURVE_CENTRE) + CURVE_SLOPE / 2 * (start - CURVE_CENTRE) ** 2 - charge
+    return CURVE_CENTRE + 2 * rest / (c0 + math.sqrt(c0 ** 2 + 2 * CURVE_SLOPE * rest))
 
 
-# Pixel
+def flat_swing(light, c_share=C_SHARE):
+    """Column swing of the flat-capacitance pixel: the dark swing plus slope times Q over C."""
+    return COLUMN_DARK + SLOPE * light * INTEGRATION / (C_FD + c_share)
+
+
+def flat_light(swing):
+    return (swing - COLUMN_DARK) * (C_FD + C_SHARE) / (SLOPE * INTEGRATION)
+
+
+# Pixel charge and FD
 def test_electrons_and_conversion_gain():
     charge = channel.electrons(0.256e-9, 7.9e-6)
-    assert charge == pytest.approx(0.256e-9 * 7.9e-6 / 1.602176634e-19)
-    assert channel.conversion_gain_uv(0.1289, charge) == pytest.approx(1e6 * 0.1289 / charge)
+    assert charge == pytest.approx(0.256e-9 * 7.9e-6 / ELECTRON, rel=1e-12, abs=0)
+    assert channel.conversion_gain_uv(0.1289, charge) == pytest.approx(1e6 * 0.1289 / charge, rel=1e-12, abs=0)
     with pytest.raises(MeasureError):
         channel.conversion_gain_uv(0.1, 0.0)
 
 
+def test_fd_charge_of_a_constant_capacitance_is_c_times_the_swing():
+    charge = channel.fd_charge(LEVELS, np.full(len(LEVELS), C_FD), 1.77, 1.3)
+    assert charge == pytest.approx(12e-15 * 0.47, rel=1e-12, abs=0)
+
+
+def test_fd_charge_of_a_linear_capacitance():
+    # 12 fF x 0.47 V less 2 fF/V x (0.27^2 - 0.2^2) V^2 gives 5.5742 fC
+    charge = channel.fd_charge(LEVELS, linear_curve(), 1.77, 1.3)
+    assert charge == pytest.approx(5.5742e-15, rel=1e-9, abs=0)
+    assert charge == pytest.approx(curve_charge(1.77, 1.3), rel=1e-9, abs=0)
+
+
+def test_fd_level_of_a_constant_capacitance():
+    level = channel.fd_level(LEVELS, np.full(len(LEVELS), C_FD), 1.77, 3.6e-15)
+    assert 1.77 - level == pytest.approx(0.3, rel=1e-9, abs=0)
+
+
+def test_fd_level_of_a_linear_capacitance():
+    level = channel.fd_level(LEVELS, linear_curve(), 1.77, 4e-15)
+    assert 1.77 - level == pytest.approx(1.77 - curve_level(1.77, 4e-15), rel=1e-6, abs=0)
+    # The level returns the charge it was given
+    assert channel.fd_charge(LEVELS, linear_curve(), 1.77, level) == pytest.approx(4e-15, rel=1e-6, abs=0)
+
+
+def test_fd_curve_measured_in_either_order():
+    curve = linear_curve()
+    forward = channel.fd_charge(LEVELS, curve, 1.77, 1.3)
+    assert channel.fd_charge(LEVELS[::-1], curve[::-1], 1.77, 1.3) == pytest.approx(forward, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("start, level", [(2.1, 1.3), (1.77, 0.8), (1.3, 1.77)])
+def test_fd_charge_refuses_levels_off_the_curve(start, level):
+    with pytest.raises(MeasureError):
+        channel.fd_charge(LEVELS, linear_curve(), start, level)
+
+
+def test_fd_level_refuses_a_charge_beyond_the_curve():
+    # 12 fF from 1.77 V down to 0.9 V holds 10.44 fC
+    with pytest.raises(MeasureError):
+        channel.fd_level(LEVELS, np.full(len(LEVELS), C_FD), 1.77, 10.5e-15)
+    with pytest.raises(MeasureError):
+        channel.fd_level(LEVELS, np.full(len(LEVELS), C_FD), 2.05, 1e-15)
+
+
+@pytest.mark.parametrize("levels, capacitances", [
+    (np.array([1.0, 1.0, 2.0]), np.array([12e-15, 12e-15, 12e-15])),
+    (np.array([1.0, 1.5, 2.0]), np.array([12e-15, 0.0, 12e-15])),
+    (np.array([1.0, 2.0]), np.array([12e-15, np.nan])),
+    (np.array([1.0]), np.array([12e-15])),
+])
+def test_fd_curve_refuses_a_garbled_curve(levels, capacitances):
+    with pytest.raises(MeasureError):
+        channel.fd_charge(levels, capacitances, 1.9, 1.1)
+
+
+def test_transfer_capacitances_add_the_shared_capacitance():
+    capacitances = channel.transfer_capacitances(pixel(linear_curve()))
+    assert capacitances == pytest.approx(linear_curve() + 1.5e-15, rel=1e-12, abs=0)
+
+
+def test_fd_signal_level_starts_below_reset_by_the_dark_step():
+    light = 0.5e-9
+    level = channel.fd_signal_level(pixel(), light)
+    assert FD_RESET - level == pytest.approx(DARK_STEP + light * INTEGRATION / 13.5e-15, rel=1e-9, abs=0)
+    assert channel.fd_signal_level(pixel(), 0.0) == pytest.approx(FD_RESET - DARK_STEP, rel=1e-12, abs=0)
+
+
+# Follower and column swing
 def test_follower_curve_in_either_sweep_direction():
     gate = np.linspace(1.9, 2.9, 101)
     column = 0.84 * gate - 0.65
     for order in (slice(None), slice(None, None, -1)):
-        assert channel.follower_level(gate[order], column[order], 2.5) == pytest.approx(0.84 * 2.5 - 0.65)
-        assert channel.follower_gain(gate[order], column[order], 2.5) == pytest.approx(0.84)
+        assert channel.follower_level(gate[order], column[order], 2.5) == pytest.approx(0.84 * 2.5 - 0.65,
+                                                                                         rel=1e-12, abs=0)
+        assert channel.follower_gain(gate[order], column[order], 2.5) == pytest.approx(0.84, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         channel.follower_level(gate, column, 3.0)
-
-
-def pixel_swing(light):
-    # 1.5 mV dark, 0.196 V/nA, compressing by 2 % at 2.5 nA
-    return 1.5e-3 + 0.196e9 * light - 1.568e15 * light ** 2
-
-
-PROBE = [0.0, 0.645e-9, 2.58e-9]
-
-
-def test_full_scale_light_of_a_linear_pixel():
-    # Mid light 0.645 nA gives 126.42 mV of column swing
-    lights = [0.0, 0.645e-9, 2.58e-9]
-    swings = [0.0, 0.12642, 4 * 0.12642]
-    assert channel.full_scale_light(lights, swings, 3.9895, 1.0) == pytest.approx(1.2789e-9, rel=1e-4)
-    assert channel.full_scale_light(lights, swings, 0.9981, 0.5) == pytest.approx(2.5560e-9, rel=1e-4)
-
-
-def test_full_scale_light_of_a_compressing_pixel():
-    swings = [pixel_swing(light) for light in PROBE]
-    for gain, full_scale in ((3.99, 1.0), (0.998, 0.5)):
-        light = channel.full_scale_light(PROBE, swings, gain, full_scale)
-        assert gain * pixel_swing(light) == pytest.approx(full_scale, rel=1e-9)
-    # Probes in another order give the same light
-    order = [2, 0, 1]
-    assert channel.full_scale_light([PROBE[i] for i in order], [swings[i] for i in order], 3.99, 1.0) == \
-        pytest.approx(channel.full_scale_light(PROBE, swings, 3.99, 1.0), rel=1e-9)
-
-
-def test_full_scale_light_out_of_reach_fails():
-    swings = [pixel_swing(light) for light in PROBE]
-    with pytest.raises(MeasureError, match="does not reach"):
-        channel.full_scale_light(PROBE, swings, 0.5, 1.0)
-
-
-@pytest.mark.parametrize("lights, swings, gain", [
-    ([0.0, 0.645e-9], [0.0, 0.126], 4.0),
-    ([0.0, 0.645e-9, 0.645e-9], [0.0, 0.126, 0.126], 4.0),
-    ([0.0, 0.645e-9, 2.58e-9], [0.0, float("nan"), 0.5], 4.0),
-    ([0.0, 0.645e-9, 2.58e-9], [0.0, 0.126, 0.5], -4.0),
-])
-def test_full_scale_light_refuses_garbled_probes(lights, swings, gain):
     with pytest.raises(MeasureError):
-        channel.full_scale_light(lights, swings, gain, 1.0)
+        channel.follower_level(gate, column, 1.8)
+
+
+def test_column_swing_of_a_flat_pixel():
+    # 0.5 nA for 7.9 us on 13.5 fF moves FD by 292.6 mV, 248.7 mV at the column
+    light = 0.5e-9
+    swing = channel.column_swing(pixel(), light)
+    assert swing == pytest.approx(COLUMN_DARK + 0.85 * 0.5e-9 * 7.9e-6 / 13.5e-15, rel=1e-9, abs=0)
+    assert swing == pytest.approx(0.25379, rel=1e-4, abs=0)
+
+
+def test_column_swing_of_the_dark_read_is_the_dark_swing():
+    assert channel.column_swing(pixel(), 0.0) == pytest.approx(COLUMN_DARK, rel=1e-9, abs=0)
+
+
+def test_column_swing_of_a_linear_capacitance():
+    light = 0.5e-9
+    charge = light * INTEGRATION
+    start = FD_RESET - DARK_STEP
+    signal = curve_level(start, charge, C_SHARE)
+    expected = COLUMN_DARK + SLOPE * (start - signal)
+    assert channel.column_swing(pixel(linear_curve()), light) == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+def test_shared_capacitance_recovers_the_probe():
+    light = 0.5e-9
+    probe = FD_RESET - DARK_STEP - light * INTEGRATION / (C_FD + 1.2e-15)
+    assert channel.shared_capacitance(pixel(c_share=0.0), light, probe) == pytest.approx(1.2e-15, rel=1e-6, abs=0)
+    # A linear curve, with a negative share
+    probe = curve_level(FD_RESET - DARK_STEP, light * INTEGRATION, -0.7e-15)
+    found = channel.shared_capacitance(pixel(linear_curve(), c_share=0.0), light, probe)
+    assert found == pytest.approx(-0.7e-15, rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("c_share", [4.1e-15, -4.1e-15])
+def test_shared_capacitance_beyond_a_third_of_fd_fails(c_share):
+    # A third of 12 fF either way
+    light = 0.5e-9
+    probe = FD_RESET - DARK_STEP - light * INTEGRATION / (C_FD + c_share)
+    with pytest.raises(MeasureError, match="shared capacitance"):
+        channel.shared_capacitance(pixel(c_share=0.0), light, probe)
+
+
+def test_probe_light_takes_fd_down_by_its_fall():
+    # 12 fF down 150 mV in 7.9 us is 0.2278 nA
+    light = channel.probe_light(LEVELS, np.full(len(LEVELS), C_FD), 1.77, 0.15, INTEGRATION)
+    assert light == pytest.approx(12e-15 * 0.15 / 7.9e-6, rel=1e-12, abs=0)
+    light = channel.probe_light(LEVELS, linear_curve(), 1.77, 0.15, INTEGRATION)
+    assert light == pytest.approx(curve_charge(1.77, 1.62) / 7.9e-6, rel=1e-9, abs=0)
+
+
+def test_light_for_swing_of_a_flat_pixel():
+    # 0.25 V at the column needs (0.25 - 0.0051) x 13.5 fF / (0.85 x 7.9 us), 0.4924 nA
+    light = channel.light_for_swing(pixel(), 0.25)
+    assert light == pytest.approx((0.25 - 5.1e-3) * 13.5e-15 / (0.85 * 7.9e-6), rel=1e-9, abs=0)
+
+
+def test_light_for_swing_out_of_reach_fails():
+    # 12 fF and 1.5 fF from 1.766 V to 0.9 V give at most 741 mV at the column
+    with pytest.raises(MeasureError, match="not reached"):
+        channel.light_for_swing(pixel(), 0.8)
+
+
+def test_mid_scale_light_is_half_of_gain_4_full_scale():
+    chain = 3.9895
+    light = channel.mid_scale_light(pixel(), chain)
+    assert light == pytest.approx(flat_light(0.5 / chain), rel=1e-9, abs=0)
+    assert chain * channel.column_swing(pixel(), light) == pytest.approx(0.5, rel=1e-9, abs=0)
+    assert channel.model_cds(pixel(), chain, light) == pytest.approx(0.5, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("gain, chain, full_scale", [(4, 3.9895, 1.0), (1, 0.9981, 0.5)])
+def test_sweep_lights_reach_full_scale_from_dark(gain, chain, full_scale):
+    lights = channel.sweep_lights(pixel(), gain, chain)
+    assert len(lights) == 11
+    assert lights[0] == 0.0
+    top = flat_light(full_scale / chain)
+    assert lights[-1] == pytest.approx(top, rel=1e-9, abs=0)
+    assert np.diff(lights) == pytest.approx(np.full(10, top / 10), rel=1e-9, abs=0)
+    assert chain * channel.column_swing(pixel(), lights[-1]) == pytest.approx(full_scale, rel=1e-9, abs=0)
+
+
+def test_sweep_lights_need_two_steps():
+    with pytest.raises(MeasureError):
+        channel.sweep_lights(pixel(), 4, 3.9895, steps=1)
+
+
+# Chain gain
+def test_clamp_attenuation_is_the_capacitive_divider():
+    assert channel.clamp_attenuation(1.9602e-12, 1.965e-12) == pytest.approx(0.997557, rel=1e-6, abs=0)
+    for c_clamp, c_input in ((2e-12, 1.9e-12), (0.0, 1.9e-12), (-1e-12, 1.9e-12)):
+        with pytest.raises(MeasureError):
+            channel.clamp_attenuation(c_clamp, c_input)
+
+
+def test_string_ratio_is_the_tap_step_over_the_output_step():
+    # The tap moves 125.1 mV while OUTA moves 500 mV
+    assert channel.string_ratio(1.6749, 1.8, 1.3, 1.8) == pytest.approx(0.2502, rel=1e-9, abs=0)
+    with pytest.raises(MeasureError):
+        channel.string_ratio(1.6749, 1.8, 1.8, 1.8)
+
+
+def test_closed_loop_gain_at_both_gains():
+    assert channel.closed_loop_gain(0.25, 2500.0) == pytest.approx(4 * 2500 / 2501, rel=1e-12, abs=0)
+    assert channel.closed_loop_gain(1.0, 1e4) == pytest.approx(1e4 / 10001, rel=1e-12, abs=0)
+    assert channel.closed_loop_gain(0.25, math.inf) == pytest.approx(4.0, rel=1e-12, abs=0)
+
+
+def test_hold_gain_is_the_held_step_over_the_output_step():
+    assert channel.hold_gain(1.7996, 1.3, 1.8, 1.3) == pytest.approx(0.9992, rel=1e-9, abs=0)
+    with pytest.raises(MeasureError):
+        channel.hold_gain(1.7996, 1.3, 1.8, 1.8)
+
+
+def test_chain_gain_multiplies_its_terms():
+    # Each term lies 0.04 % or more from its ideal, far above the tolerance
+    gain = channel.chain_gain(0.9975, 0.2502, 2500.0, 1.0008, 0.9992)
+    assert gain == pytest.approx(0.9975 / 0.2502 * 2500 / 2501 * 1.0008 * 0.9992, rel=1e-12, abs=0)
+    assert gain == pytest.approx(3.98521, rel=1e-5, abs=0)
+    assert channel.chain_gain(0.9975, 1.0, 1e4, 1.0008, 0.9992) == pytest.approx(
+        0.9975 * 1e4 / 10001 * 1.0008 * 0.9992, rel=1e-12, abs=0)
+
+
+def test_a_match_above_one_raises_the_gain():
+    plain = channel.chain_gain(0.9975, 0.25, 2500.0, 1.0, 1.0)
+    assert channel.chain_gain(0.9975, 0.25, 2500.0, 1.002, 1.0) == pytest.approx(1.002 * plain, rel=1e-12, abs=0)
+    assert channel.chain_gain(0.9975, 0.25, 2500.0, 1.002, 1.0) > plain
+
+
+def test_gain_error_is_a_magnitude():
+    assert channel.gain_error_pct(3.99, 4) == pytest.approx(0.25, rel=1e-9, abs=0)
+    assert channel.gain_error_pct(4.01, 4) == pytest.approx(0.25, rel=1e-9, abs=0)
+
+
+# Dynamics
+# A second pole at 1e15 Hz leaves a one-pole loop whose closed-loop time
+# constant is 1 / (2 pi f1 (1 + A)), 117.8 ns for 540 Hz and 2500.
+GAIN = 2500.0
+POLE = 540.0
+FAR = 1e15
+TAU = 1 / (2 * math.pi * POLE * (1 + GAIN))
+LOOP = (0.25, GAIN, POLE, FAR, 0.0)
+COLUMN_TAU = 20e-9
+FAST = 1e12
+CLOSED = 4 * GAIN / (1 + GAIN)
+
+
+def two_pole_step(time, a, b):
+    """Unit step through 1 / ((1 + s a)(1 + s b))."""
+    return 1 - (a * np.exp(-time / a) - b * np.exp(-time / b)) / (a - b)
+
+
+def test_response_at_dc_and_at_the_closed_loop_pole():
+    assert abs(channel.response(np.array([1e-3]), *LOOP)[0]) == pytest.approx(CLOSED, rel=1e-9, abs=0)
+    corner = 1 / (2 * math.pi * TAU)
+    assert abs(channel.response(np.array([corner]), *LOOP)[0]) == pytest.approx(CLOSED / math.sqrt(2), rel=1e-6, abs=0)
+
+
+def test_response_with_the_column_pole():
+    # At the column pole, the column adds 1/sqrt(2) to the loop's own magnitude
+    frequency = np.array([1 / (2 * math.pi * COLUMN_TAU)])
+    bare = abs(channel.response(frequency, *LOOP)[0])
+    with_column = abs(channel.response(frequency, 0.25, GAIN, POLE, FAR, COLUMN_TAU)[0])
+    assert with_column == pytest.approx(bare / math.sqrt(2), rel=1e-9, abs=0)
+
+
+def test_step_of_a_one_pole_loop():
+    time = np.array([0.1, 1.0, 3.0, 10.0]) * TAU
+    value, poles = channel.step_response(time, *LOOP)
+    assert value == pytest.approx(CLOSED * (1 - np.exp(-time / TAU)), rel=1e-6, abs=0)
+    assert np.min(np.abs(poles.real)) == pytest.approx(1 / TAU, rel=1e-6, abs=0)
+
+
+def test_step_with_the_column_pole_has_two_real_poles():
+    time = np.array([5e-9, TAU, 3 * TAU, 8 * TAU])
+    value, poles = channel.step_response(time, 0.25, GAIN, POLE, FAR, COLUMN_TAU)
+    assert value == pytest.approx(CLOSED * two_pole_step(time, TAU, COLUMN_TAU), rel=1e-6, abs=0)
+    assert len(poles) == 3 and np.all(poles.real < 0)
+
+
+def test_step_starts_at_zero_and_ends_at_the_closed_loop_gain():
+    time = np.linspace(0, 20e-6, 2001)
+    value, poles = channel.step_response(time, 0.25, GAIN, POLE, 8e6, 20e-9)
+    assert value[0] == pytest.approx(0.0, abs=1e-9 * CLOSED)
+    assert value[-1] == pytest.approx(CLOSED, rel=1e-9, abs=0)
+    assert np.all(poles.real < 0)
+
+
+def test_step_of_an_unstable_loop_fails():
+    with pytest.raises(MeasureError, match="right half-plane"):
+        channel.step_response(np.zeros(1), 0.25, -2.0, POLE, FAR, 0.0)
+
+
+def test_ramp_edge_is_the_mean_of_41_steps():
+    # For t after the edge, 1 - exp(-t/tau) G, with G the mean of exp(t_k/tau)
+    # over 41 steps evenly spread on the edge
+    edge = 20e-9
+    ratio = math.exp(edge / 40 / TAU)
+    spread = (ratio ** 41 - 1) / (41 * (ratio - 1))
+    time = np.array([30e-9, 200e-9, 600e-9])
+    value, _ = channel.ramp_response(time, edge, *LOOP)
+    assert value == pytest.approx(CLOSED * (1 - np.exp(-time / TAU) * spread), rel=1e-6, abs=0)
+    plain, _ = channel.ramp_response(time, 0.0, *LOOP)
+    assert plain == pytest.approx(CLOSED * (1 - np.exp(-time / TAU)), rel=1e-6, abs=0)
+
+
+def test_peak_slope_of_a_one_pole_step_is_the_step_over_tau():
+    # The slope is taken on a grid of tau / 1000, 0.05 % below the true slope at t = 0
+    assert channel.peak_slope(LOOP, 0.5) == pytest.approx(0.5 / TAU, rel=1e-3, abs=0)
+    assert channel.peak_slope(LOOP, 1.0) == pytest.approx(2 * channel.peak_slope(LOOP, 0.5), rel=1e-12, abs=0)
+
+
+def test_settling_of_a_one_pole_step_is_tau_ln_1000():
+    assert channel.settling_us(LOOP, 0.25, FAST) == pytest.approx(1e6 * TAU * math.log(1000), rel=1e-6, abs=0)
+
+
+def test_settling_counts_from_the_start_of_the_edge():
+    edge = 20e-9
+    ratio = math.exp(edge / 40 / TAU)
+    spread = (ratio ** 41 - 1) / (41 * (ratio - 1))
+    assert channel.settling_us(LOOP, 0.25, FAST, edge) == pytest.approx(1e6 * TAU * math.log(1000 * spread),
+                                                                        rel=1e-6, abs=0)
+
+
+def test_settling_with_the_column_pole():
+    # Settle the two-pole step to 0.1 % by bisection on its closed form
+    low, high = 0.0, 40 * TAU
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if 1 - two_pole_step(middle, TAU, COLUMN_TAU) > 1e-3:
+            low = middle
+        else:
+            high = middle
+    settle = channel.settling_us((0.25, GAIN, POLE, FAR, COLUMN_TAU), 0.25, FAST)
+    assert settle == pytest.approx(1e6 * low, rel=1e-6, abs=0)
+    # 836 ns against 814 ns without the column
+    assert settle == pytest.approx(0.83596, rel=1e-4, abs=0)
+
+
+def test_settling_of_a_slewing_step():
+    # A first-order step slews until V_lin = SR tau remains, then settles
+    # from V_lin to 0.1 % of the whole step
+    slew = 2e6
+    step = 1.0
+    linear = slew * TAU
+    expected = (step - linear) / slew + TAU * math.log(linear / (1e-3 * step))
+    assert channel.settling_us(LOOP, step, slew) == pytest.approx(1e6 * expected, rel=1e-6, abs=0)
+    # 1.026 us against 0.814 us for the linear step alone
+    assert channel.settling_us(LOOP, step, slew) == pytest.approx(1.02589, rel=1e-4, abs=0)
+
+
+def test_a_step_below_the_slew_limit_does_not_slew():
+    slew = 2e6
+    assert channel.settling_us(LOOP, 0.9 * slew * TAU, slew) == pytest.approx(1e6 * TAU * math.log(1000),
+                                                                              rel=1e-6, abs=0)
+
+
+def test_low_margin_rings_longer():
+    wide = channel.settling_us((1.0, 1e4, 540.0, 30e6, 0.0), 0.25, FAST)
+    narrow = channel.settling_us((1.0, 1e4, 540.0, 3e6, 0.0), 0.25, FAST)
+    assert narrow > wide
+
+
+def test_slew_rate_is_current_over_load():
+    assert channel.slew_rate(10e-6, 2e-12) == pytest.approx(5e6, rel=1e-12, abs=0)
+    for current, load in ((0.0, 2e-12), (10e-6, 0.0)):
+        with pytest.raises(MeasureError):
+            channel.slew_rate(current, load)
+
+
+def test_wake_is_the_bias_start_plus_the_settling():
+    wake = channel.wake_us(0.316, LOOP, 0.5, FAST)
+    assert wake == pytest.approx(0.316 + 1e6 * TAU * math.log(1000), rel=1e-6, abs=0)
+    slewing = channel.wake_us(0.316, LOOP, 0.5, 2e6)
+    linear = 2e6 * TAU
+    expected = 0.316 + 1e6 * ((0.5 - linear) / 2e6 + TAU * math.log(linear / 0.5e-3))
+    assert slewing == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+# Noise
+def test_cds_interval_is_shr_fall_to_shs_fall():
+    edges = {"tshr": 8.955238e-06, "tshs": 1.100534e-05}
+    assert channel.cds_interval(edges) == pytest.approx(2.050102e-6, rel=1e-9, abs=0)
+    with pytest.raises(MeasureError):
+        channel.cds_interval({"tshr": 1.100534e-05, "tshs": 8.955238e-06})
+
+
+def test_input_noise_is_output_noise_over_the_chain_gain():
+    assert channel.input_noise(852e-6, 3.9895) == pytest.approx(213.56e-6, rel=1e-4, abs=0)
+    assert channel.input_noise(852e-6, 3.9895) == pytest.approx(852e-6 / 3.9895, rel=1e-12, abs=0)
+    with pytest.raises(MeasureError):
+        channel.input_noise(852e-6, 0.0)
+
+
+def test_chain_response_scales_the_loop_by_its_terms():
+    frequency = np.array([1.0, 1e5, 1.35e6, 1e7])
+    loop = (0.25, GAIN, POLE, 8e6, COLUMN_TAU)
+    chain = channel.chain_response(frequency, 0.9975, 1.0008, 0.9992, loop)
+    assert chain == pytest.approx(0.9975 * 1.0008 * 0.9992 * channel.response(frequency, *loop), rel=1e-12, abs=0)
+    assert abs(chain[0]) == pytest.approx(0.9975 * 1.0008 * 0.9992 * CLOSED, rel=1e-9, abs=0)
+
+
+def test_output_density_adds_both_densities_then_takes_the_squared_gain():
+    # 2 and 0.5 aV^2/Hz through a gain of magnitude 3.99 and through 2j
+    chain = np.array([3.99 * np.exp(0.3j), 2j])
+    density = channel.output_density(np.array([2e-18, 1e-18]), np.array([0.5e-18, 0.0]), chain)
+    assert density == pytest.approx([2.5e-18 * 3.99 ** 2, 4e-18], rel=1e-12, abs=0)
+    assert channel.output_density(np.array([2e-18, 1e-18]), 0, chain) == pytest.approx(
+        [2e-18 * 3.99 ** 2, 4e-18], rel=1e-12, abs=0)
+    assert channel.output_density(0, np.array([0.5e-18, 0.0]), chain)[0] == pytest.approx(0.5e-18 * 3.99 ** 2,
+                                                                                        rel=1e-12, abs=0)
 
 
 # Reset noise
-KT_27 = 1.380649e-23 * 300.15
-
-
 def test_total_capacitance_from_charge_and_swing():
-    assert channel.total_capacitance(31803.2, 0.153028) == pytest.approx(33.298e-15, rel=1e-4)
+    assert channel.total_capacitance(31803.2, 0.153028) == pytest.approx(33.298e-15, rel=1e-4, abs=0)
     for charge, swing in ((31803.2, 0.0), (0.0, 0.15), (31803.2, -0.15)):
         with pytest.raises(MeasureError):
             channel.total_capacitance(charge, swing)
 
 
 def test_reset_noise_of_equal_capacitances_is_kt_over_c():
-    assert channel.reset_noise_variance(16e-15, 16e-15, 27.0) == pytest.approx(KT_27 / 16e-15, rel=1e-12)
+    assert channel.reset_noise_variance(16e-15, 16e-15, 27.0) == pytest.approx(KT_27 / 16e-15, rel=1e-12, abs=0)
 
 
 def test_reset_noise_of_the_pixel_in_both_orders():
     # A capacitor photodiode of 20 fF and FD of 12 fF give 2 kT C_PD / (C_FD Ct), 657 uV at FD
-    pixel = channel.reset_noise_variance(20e-15, 12e-15, 27.0)
-    assert math.sqrt(pixel) == pytest.approx(657.01e-6, rel=1e-4)
-    assert pixel == pytest.approx(2 * KT_27 * 20e-15 / (12e-15 * 32e-15), rel=1e-12)
+    pixel_variance = channel.reset_noise_variance(20e-15, 12e-15, 27.0)
+    assert math.sqrt(pixel_variance) == pytest.approx(657.01e-6, rel=1e-4, abs=0)
+    assert pixel_variance == pytest.approx(2 * KT_27 * 20e-15 / (12e-15 * 32e-15), rel=1e-12, abs=0)
     swapped = channel.reset_noise_variance(12e-15, 20e-15, 27.0)
-    assert math.sqrt(swapped) == pytest.approx(394.21e-6, rel=1e-4)
+    assert math.sqrt(swapped) == pytest.approx(394.21e-6, rel=1e-4, abs=0)
 
 
 def test_reset_noise_follows_temperature():
     cold = channel.reset_noise_variance(20e-15, 12e-15, -40.0)
     hot = channel.reset_noise_variance(20e-15, 12e-15, 85.0)
-    assert hot / cold == pytest.approx(358.15 / 233.15, rel=1e-12)
+    assert hot / cold == pytest.approx(358.15 / 233.15, rel=1e-12, abs=0)
 
 
 def test_reset_noise_of_a_pinned_photodiode():
     # 0.3 fF left on PHOTO above pinning against 13.3 fF of FD: 117 uV at FD
     pinned = channel.reset_noise_variance(0.3e-15, 13.3e-15, 27.0)
-    assert math.sqrt(pinned) == pytest.approx(117.24e-6, rel=1e-4)
+    assert math.sqrt(pinned) == pytest.approx(117.24e-6, rel=1e-4, abs=0)
     assert channel.reset_noise_variance(0.0, 13.3e-15, 27.0) == 0.0
 
 
@@ -175,9 +517,9 @@ def test_held_output_adds_a_pedestal_linear_in_the_output():
     pedestals = [(0.0005, -0.37e-3), (1.2561, 0.41e-3)]
     for order in (pedestals, pedestals[::-1]):
         held = channel.held_output(np.array([0.0005, 1.2561, 0.62805 + 0.00025]), order)
-        assert held[0] == pytest.approx(0.0005 - 0.37e-3, abs=1e-9)
-        assert held[1] == pytest.approx(1.2561 + 0.41e-3, abs=1e-9)
-        assert held[2] - 0.62830 == pytest.approx(0.02e-3, abs=1e-9)
+        assert held[0] == pytest.approx(0.0005 - 0.37e-3, rel=1e-9, abs=0)
+        assert held[1] == pytest.approx(1.2561 + 0.41e-3, rel=1e-9, abs=0)
+        assert held[2] - 0.62830 == pytest.approx(0.02e-3, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         channel.held_output(np.array([0.5]), [(0.1, 1e-4), (0.1, 2e-4)])
 
@@ -202,111 +544,3 @@ def test_cds_output_refuses_a_garbled_curve():
         channel.cds_output(curve_step[::-1], 3.99 * curve_step, [0.1])
     with pytest.raises(MeasureError):
         channel.cds_output(curve_step, 3.99 * curve_step[:-1], [0.1])
-
-
-def test_sweep_to_full_scale_light_reaches_full_scale_once():
-    # A compressing pixel and a linear chain at gain 4
-    full = channel.full_scale_light(PROBE, [pixel_swing(light) for light in PROBE], 3.99, 1.0)
-    lights = np.array(command.light_sweep(full))
-    step = np.linspace(-0.005, 0.275, 561)
-    output = channel.cds_output(step, 3.99 * step, pixel_swing(lights))
-    assert output[0] == pytest.approx(3.99 * 1.5e-3, rel=1e-6)
-    assert output[-1] == pytest.approx(1.0, abs=1e-6)
-    assert output[5] == pytest.approx(0.5, abs=0.01)
-
-
-# Noise
-def test_output_density_adds_then_scales():
-    chain = np.array([4.0, 2.0j])
-    density = channel.output_density(np.array([1e-15, 2e-15]), np.array([3e-15, 0.0]), chain)
-    assert density == pytest.approx([64e-15, 8e-15])
-
-
-# Command
-def test_spice_numbers():
-    assert command.spice_number("0.512n") == pytest.approx(0.512e-9)
-    assert command.spice_number("20f") == pytest.approx(20e-15)
-    assert command.spice_number("1.0u") == pytest.approx(1e-6)
-    assert command.spice_number("2meg") == pytest.approx(2e6)
-    with pytest.raises(MeasureError):
-        command.spice_number("n12")
-
-
-def test_read_bench_parameters_are_found():
-    params = command.read_params()
-    assert params["iphoto"] > 0 and params["cpd"] > 0
-
-
-def test_light_sweep_runs_from_dark_to_full_scale():
-    lights = command.light_sweep(1.2789e-9)
-    assert len(lights) == 11
-    assert lights[0] == 0.0
-    assert lights[-1] == pytest.approx(1.2789e-9, rel=1e-12)
-    assert np.diff(lights) == pytest.approx(np.full(10, 1.2789e-10), rel=1e-9)
-    for top in (0.0, -1e-9, float("nan")):
-        with pytest.raises(MeasureError):
-            command.light_sweep(top)
-
-
-def test_ramp_covers_each_gain_to_a_little_beyond_full_scale():
-    assert command.ramp_cover(4) == pytest.approx((-0.005, 0.275), abs=1e-12)
-    assert command.ramp_cover(1) == pytest.approx((-0.01, 0.55), abs=1e-12)
-
-
-@pytest.mark.parametrize("leg", ["fall", "rise"])
-def test_ramp_legs_lead_into_the_covered_steps(leg):
-    corners, opening = command.ramp_corners(leg, -0.005, 0.275)
-    times = [moment for moment, _ in corners]
-    assert np.all(np.diff(times) > 0)
-    assert corners[1] == (command.RAMP_JUMP, 0.0)
-    # 0.28 V in 7 us leaves a lead of 40 mV at 40 mV/us on either end
-    ramp = [step for moment, step in corners if command.RAMP_START <= moment <= command.RAMP_START + command.RAMP_TIME]
-    expected = [-0.045, 0.315] if leg == "fall" else [0.315, -0.045]
-    assert ramp == pytest.approx(expected, abs=1e-9)
-    assert corners[-1][1] == pytest.approx(0.315 if leg == "fall" else 0.0, abs=1e-9)
-    assert opening == pytest.approx(command.RAMP_START + command.RAMP_TIME + command.RAMP_DWELL, rel=1e-12)
-
-
-def test_ramp_job_drives_the_column_below_its_reset_level():
-    job = command.ramp_job(4, "fall", 0.8338)
-    source = job["files"]["ramp.inc"]
-    assert source.startswith("alter @vcol[pwl] = [ ")
-    values = [float(field) for field in source.split("= [")[1].split("]")[0].split()]
-    levels = values[1::2]
-    assert levels[0] == pytest.approx(0.8338)
-    assert min(levels) == pytest.approx(0.8338 - 0.315, abs=1e-9)
-    assert max(levels) == pytest.approx(0.8338 + 0.045, abs=1e-9)
-    assert job["params"]["g4"] == 1 and command.ramp_job(1, "rise", 0.8338)["params"]["g4"] == 0
-
-
-def test_operating_point_window():
-    command.within("vbn_v", 0.61, 0.3, 2.8, "bias off")
-    with pytest.raises(MeasureError, match="bias off"):
-        command.within("vbn_v", 0.01, 0.3, 2.8, "bias off")
-
-
-def test_command_fails_without_its_settings(tmp_path):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "command.py")], cwd=tmp_path,
-                            env=environment, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "SIGNOFF_DIR is not set" in result.stdout
-
-
-def test_command_fails_when_ngspice_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".lib /nonexistent/nokit/models.lib mos_tt\n")
-    environment = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.3", SIGNOFF_TEMP="27",
-                       SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(header),
-                       SIGNOFF_NETLIST=str(tmp_path / "missing.spice"))
-    (tmp_path / "run").mkdir()
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    (fake / "ngspice").write_text("#!/bin/sh\necho 'Error: no such file'\nexit 1\n")
-    (fake / "ngspice").chmod(0o755)
-    environment["PATH"] = f"{fake}:{environment['PATH']}"
-    result = subprocess.run([sys.executable, str(ROOT / "model" / "command.py")], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "FAILED" in result.stdout
-    assert " = " not in result.stdout.replace("model:", "")

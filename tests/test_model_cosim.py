@@ -12,9 +12,7 @@ CASES = ROOT / "tests" / "cases"
 SEQUENCER = ROOT / "build" / "read_sequencer.vvp"
 sys.path.insert(0, str(ROOT / "model"))
 
-import command  # noqa: E402
 import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
 
 # EN and SEL rise on the clock edge at 5.3 us, 104 cycles after the first
 # edge, once the release has restarted the count at 100
@@ -28,13 +26,13 @@ DRIVER = """\
 import subprocess
 import sys
 sys.path.insert(0, "model")
-import command
-runs = command.Runs("runs", "unused", "unused")
-handle = runs.start("edge", sys.argv[1], params={"vddl": 1.2}, files=runs.sequencer_files())
+import runs
+folders = runs.Runs("runs", "unused", "unused")
+handle = folders.start("edge", sys.argv[1], params={"vddl": 1.2}, files=folders.sequencer_files())
 try:
     handle["process"].wait(timeout=30)
 except subprocess.TimeoutExpired:
-    runs.stop()
+    folders.stop()
     sys.exit("ngspice ran for over 30 s")
 """
 
@@ -67,10 +65,3 @@ def test_cosim_runs_from_a_path_with_capitals(tmp_path):
     edges = measure.require(values, ["ten", "tsel"], "edge run")
     assert edges["ten"] == pytest.approx(EN_RISE, abs=HALF_CYCLE)
     assert edges["tsel"] == pytest.approx(EN_RISE, abs=HALF_CYCLE)
-
-
-def test_cosim_fails_without_the_design(tmp_path, monkeypatch):
-    monkeypatch.setattr(command, "SEQUENCER", tmp_path / "read_sequencer.vvp")
-    runs = command.Runs(tmp_path, "unused", "unused")
-    with pytest.raises(MeasureError, match="read_sequencer.vvp is missing"):
-        runs.sequencer_files()

@@ -14,14 +14,16 @@ sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+# Comparisons name abs, since rel alone keeps pytest.approx's floor of 1e-12
+
 
 # ngspice output
 def test_scalars_from_meas_and_print_lines():
     values = measure.parse_scalars((CASES / "model_meas.log").read_text())
-    assert values["tshr"] == pytest.approx(8.955238e-06)
-    assert values["col_reset"] - values["col_signal"] == pytest.approx(0.128868)
-    assert values["ivdd"] == pytest.approx(-1.3025e-04)
-    assert values["swing_v"] == pytest.approx(0.128868)
+    assert values["tshr"] == pytest.approx(8.955238e-06, rel=1e-9, abs=0)
+    assert values["col_reset"] - values["col_signal"] == pytest.approx(0.128868, rel=1e-9, abs=0)
+    assert values["ivdd"] == pytest.approx(-1.3025e-04, rel=1e-9, abs=0)
+    assert values["swing_v"] == pytest.approx(0.128868, rel=1e-9, abs=0)
     assert "v(outa4)" not in values
 
 
@@ -51,7 +53,7 @@ def test_table_columns_by_name():
     table = measure.read_table(CASES / "model_wrdata.txt")
     assert list(table) == ["frequency", "t4_re", "t4_im"]
     assert table["frequency"][-1] == 1e3
-    assert table["t4_im"][1] == pytest.approx(-461.0)
+    assert table["t4_im"][1] == pytest.approx(-461.0, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("name", ["model_wrdata_garbled.txt", "model_wrdata_nan.txt"])
@@ -77,13 +79,14 @@ def test_settling_of_a_rising_and_a_falling_step(initial, final):
     tau = 100e-9
     time, value = exponential(tau, 1e-6, final, initial)
     settle = measure.settling_time(time, value, 1e-6, 1e-3)
-    assert settle == pytest.approx(tau * math.log(1000), rel=1e-3)
+    assert settle == pytest.approx(tau * math.log(1000), rel=1e-3, abs=0)
 
 
 def test_settling_counts_from_its_start():
     tau = 100e-9
     time, value = exponential(tau, 1e-6, 1.0)
-    assert measure.settling_time(time, value, 0.5e-6, 1e-3) == pytest.approx(0.5e-6 + tau * math.log(1000), rel=1e-3)
+    settle = measure.settling_time(time, value, 0.5e-6, 1e-3)
+    assert settle == pytest.approx(0.5e-6 + tau * math.log(1000), rel=1e-4, abs=0)
 
 
 def test_settling_takes_the_last_exit_from_the_band():
@@ -110,7 +113,7 @@ def test_settling_start_outside_the_waveform_fails():
 
 def test_crossing_is_interpolated_and_needs_a_crossing():
     x = np.array([0.0, 1.0, 2.0])
-    assert measure.crossing(x, np.array([0.0, 1.0, 3.0]), 2.0) == pytest.approx(1.5)
+    assert measure.crossing(x, np.array([0.0, 1.0, 3.0]), 2.0) == pytest.approx(1.5, rel=1e-12, abs=0)
     with pytest.raises(MeasureError):
         measure.crossing(x, np.array([0.0, 1.0, 3.0]), 4.0)
 
@@ -126,9 +129,9 @@ FREQUENCY = np.logspace(1, 9, 801)
 
 def test_loop_crossover_and_margin_of_a_two_pole_loop():
     loop = measure.loop_parameters(FREQUENCY, two_pole(FREQUENCY, 2500.0, 540.0, 8e6))
-    assert loop["gain_dc"] == pytest.approx(abs(two_pole(10.0, 2500.0, 540.0, 8e6)), rel=1e-9)
+    assert loop["gain_dc"] == pytest.approx(abs(two_pole(10.0, 2500.0, 540.0, 8e6)), rel=1e-9, abs=0)
     crossover = loop["crossover_hz"]
-    assert abs(two_pole(crossover, 2500.0, 540.0, 8e6)) == pytest.approx(1.0, rel=1e-3)
+    assert abs(two_pole(crossover, 2500.0, 540.0, 8e6)) == pytest.approx(1.0, rel=1e-3, abs=0)
     expected = 180 - math.degrees(math.atan(crossover / 540.0) + math.atan(crossover / 8e6))
     assert loop["margin_deg"] == pytest.approx(expected, abs=0.05)
 
@@ -136,14 +139,14 @@ def test_loop_crossover_and_margin_of_a_two_pole_loop():
 def test_poles_are_recovered_from_gain_crossover_and_margin():
     loop = measure.loop_parameters(FREQUENCY, two_pole(FREQUENCY, 2500.0, 540.0, 8e6))
     first, second = measure.two_pole_loop(loop["gain_dc"], loop["crossover_hz"], loop["margin_deg"])
-    assert first == pytest.approx(540.0, rel=0.01)
-    assert second == pytest.approx(8e6, rel=0.01)
+    assert first == pytest.approx(540.0, rel=0.01, abs=0)
+    assert second == pytest.approx(8e6, rel=0.01, abs=0)
 
 
 def test_swapped_poles_give_the_same_loop():
     one = measure.loop_parameters(FREQUENCY, two_pole(FREQUENCY, 2500.0, 540.0, 8e6))
     other = measure.loop_parameters(FREQUENCY, two_pole(FREQUENCY, 2500.0, 8e6, 540.0))
-    assert one["margin_deg"] == pytest.approx(other["margin_deg"])
+    assert one["margin_deg"] == pytest.approx(other["margin_deg"], rel=1e-9, abs=0)
 
 
 def test_inverted_loop_gain_fails():
@@ -160,16 +163,16 @@ def test_impedance_resistance_and_time_constant():
     resistance, capacitance = 49.8e3, 1.75e-12
     impedance = resistance / (1 + 2j * math.pi * FREQUENCY * resistance * capacitance)
     fit = measure.impedance_parameters(FREQUENCY, impedance)
-    assert fit["resistance"] == pytest.approx(resistance, rel=1e-4)
-    assert fit["tau"] == pytest.approx(resistance * capacitance, rel=5e-3)
+    assert fit["resistance"] == pytest.approx(resistance, rel=1e-4, abs=0)
+    assert fit["tau"] == pytest.approx(resistance * capacitance, rel=5e-3, abs=0)
 
 
 def test_output_transfer_lead():
     s = 2j * math.pi * FREQUENCY
     ratio = 1.0002 * (1 + s * 100e-9) / (1 + s * 87e-9)
     fit = measure.output_transfer(FREQUENCY, ratio, 87e-9, (1e4, 3e5))
-    assert fit["match"] == pytest.approx(1.0002, rel=1e-6)
-    assert fit["tau_zero"] == pytest.approx(100e-9, rel=1e-3)
+    assert fit["match"] == pytest.approx(1.0002, rel=1e-6, abs=0)
+    assert fit["tau_zero"] == pytest.approx(100e-9, rel=1e-3, abs=0)
     with pytest.raises(MeasureError, match="negative"):
         measure.output_transfer(FREQUENCY, np.conj(ratio) * (1 - s * 300e-9), 87e-9, (1e4, 3e5))
 
@@ -185,7 +188,7 @@ def test_cds_noise_of_a_band_limited_white_noise(corner):
     density, interval = 1e-15, 2.05e-6
     expected = math.sqrt(math.pi * corner * density * (1 - math.exp(-2 * math.pi * corner * interval)))
     result = measure.cds_noise(frequency, pole_density(frequency, density, corner), interval)
-    assert result == pytest.approx(expected, rel=0.02)
+    assert result == pytest.approx(expected, rel=0.02, abs=0)
 
 
 def test_cds_difference_of_fast_noise_is_twice_one_sample():
@@ -193,13 +196,22 @@ def test_cds_difference_of_fast_noise_is_twice_one_sample():
     density, corner = 1e-15, 10e6
     single = math.sqrt(density * corner * math.pi / 2)
     result = measure.cds_noise(frequency, pole_density(frequency, density, corner), 2.05e-6)
-    assert result ** 2 == pytest.approx(2 * single ** 2, rel=0.02)
+    assert result ** 2 == pytest.approx(2 * single ** 2, rel=0.02, abs=0)
+
+
+def test_cds_noise_of_white_noise_is_twice_its_band():
+    # The weight averages 2 over whole periods of 1/T, so white noise to
+    # 100 MHz gives 2 x 100 MHz x the density
+    frequency = np.linspace(0, 100e6, 10001)
+    density = np.full(len(frequency), 5e-17)
+    result = measure.cds_noise(frequency, density, 2.05e-6)
+    assert result == pytest.approx(math.sqrt(2 * 100e6 * 5e-17), rel=1e-4, abs=0)
 
 
 def test_cds_weight_follows_the_interval():
     interval = 2e-6
-    assert measure.cds_weight(np.array([0.25 / interval]), interval)[0] == pytest.approx(2.0)
-    assert measure.cds_weight(np.array([0.5 / interval]), interval)[0] == pytest.approx(4.0)
+    assert measure.cds_weight(np.array([0.25 / interval]), interval)[0] == pytest.approx(2.0, rel=1e-12, abs=0)
+    assert measure.cds_weight(np.array([0.5 / interval]), interval)[0] == pytest.approx(4.0, rel=1e-12, abs=0)
     assert measure.cds_weight(np.array([1.0 / interval]), interval)[0] == pytest.approx(0.0, abs=1e-12)
     assert measure.cds_weight(np.array([3.0 / interval]), interval)[0] == 2.0
 
@@ -225,7 +237,7 @@ def test_nonlinearity_of_one_bumped_point(position, bump):
     spread = np.sum((signal - signal.mean()) ** 2)
     leverage = 1 / 5 + (signal[position] - signal.mean()) ** 2 / spread
     expected = 100 * abs(bump) * (1 - leverage) / 0.5
-    assert measure.nonlinearity_pct(signal, output, 0.5) == pytest.approx(expected, rel=1e-9)
+    assert measure.nonlinearity_pct(signal, output, 0.5) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_straight_line_has_no_nonlinearity():
@@ -237,7 +249,7 @@ def test_nonlinearity_is_a_share_of_full_scale():
     signal = np.arange(5.0)
     output = signal ** 2
     assert measure.nonlinearity_pct(signal, output, 1.0) == pytest.approx(
-        2 * measure.nonlinearity_pct(signal, output, 2.0))
+        2 * measure.nonlinearity_pct(signal, output, 2.0), rel=1e-12, abs=0)
 
 
 def test_nonlinearity_needs_three_points():
@@ -246,9 +258,9 @@ def test_nonlinearity_needs_three_points():
 
 
 def test_agreement_in_both_orders():
-    assert measure.agreement_pct(0.5021, 0.5000, 1.0) == pytest.approx(0.21)
-    assert measure.agreement_pct(0.5000, 0.5021, 1.0) == pytest.approx(0.21)
-    assert measure.agreement_pct(0.5021, 0.5000, 0.5) == pytest.approx(0.42)
+    assert measure.agreement_pct(0.5021, 0.5000, 1.0) == pytest.approx(0.21, rel=1e-9, abs=0)
+    assert measure.agreement_pct(0.5000, 0.5021, 1.0) == pytest.approx(0.21, rel=1e-9, abs=0)
+    assert measure.agreement_pct(0.5021, 0.5000, 0.5) == pytest.approx(0.42, rel=1e-9, abs=0)
     with pytest.raises(MeasureError):
         measure.agreement_pct(0.5, 0.5, 0.0)
 
@@ -265,8 +277,8 @@ def test_endpoint_nonlinearity_of_a_bow():
     signal = np.linspace(0, 1, 11)
     output = 0.5 * signal - 0.02 * signal * (1 - signal)
     # The end points lie on the ideal line, so the bow's middle is the figure
-    assert measure.endpoint_nonlinearity_pct(signal, output, 0.5) == pytest.approx(100 * 0.005 / 0.5, rel=1e-9)
-    assert measure.endpoint_nonlinearity_pct(signal[::-1], output[::-1], 0.5) == pytest.approx(1.0, rel=1e-9)
+    assert measure.endpoint_nonlinearity_pct(signal, output, 0.5) == pytest.approx(100 * 0.005 / 0.5, rel=1e-9, abs=0)
+    assert measure.endpoint_nonlinearity_pct(signal[::-1], output[::-1], 0.5) == pytest.approx(1.0, rel=1e-9, abs=0)
     assert measure.nonlinearity_pct(signal, output, 0.5) < 1.0
 
 
@@ -290,7 +302,7 @@ def ramp_legs(lag=0.004, low=-0.05, high=0.32, count=2001):
 
 def test_ramp_transfer_removes_the_lag():
     step, static, lag = measure.ramp_transfer(*ramp_legs(), -0.005, 0.275)
-    assert step[0] == pytest.approx(-0.005) and step[-1] == pytest.approx(0.275)
+    assert step[0] == pytest.approx(-0.005, rel=1e-12, abs=0) and step[-1] == pytest.approx(0.275, rel=1e-12, abs=0)
     # The mean of the legs leaves half the curvature times the lag squared
     assert np.max(np.abs(static - compressing(step))) < 1e-5
     assert lag == pytest.approx((4.0 - step) * 0.004, abs=2e-6)
@@ -333,8 +345,8 @@ def test_ramp_leg_takes_the_ramp_window_below_the_reset_level():
     step, output = measure.ramp_leg(time, column, 4 * (0.8338 - column), 4.6e-6, 13.6e-6, 0.8338)
     assert len(step) == 901
     assert step[0] == pytest.approx(0.0, abs=1e-12)
-    assert step[-1] == pytest.approx(0.36, rel=1e-9)
-    assert output == pytest.approx(4 * step)
+    assert step[-1] == pytest.approx(0.36, rel=1e-9, abs=0)
+    assert output == pytest.approx(4 * step, rel=1e-12, abs=0)
     with pytest.raises(MeasureError):
         measure.ramp_leg(time, column, column, 15e-6, 16e-6, 0.8338)
 

@@ -1,5 +1,6 @@
 """Channel model plots"""
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -29,10 +30,10 @@ def test_sweep_noise_at_each_lit_point():
     assert len(points) == 20
     assert [point[0] for point in points] == sorted(point[0] for point in points)
     charge, signal, shot, total, gain = points[0]
-    assert charge == pytest.approx(6300.0)
-    assert signal == pytest.approx(25.2, rel=1e-9)
-    assert shot == pytest.approx(4 * math.sqrt(6300.0), rel=1e-9)
-    assert total == pytest.approx(math.sqrt(shot ** 2 + 213.0 ** 2 + 540.0 ** 2), rel=1e-9)
+    assert charge == pytest.approx(6300.0, rel=1e-12, abs=0)
+    assert signal == pytest.approx(25.2, rel=1e-9, abs=0)
+    assert shot == pytest.approx(4 * math.sqrt(6300.0), rel=1e-9, abs=0)
+    assert total == pytest.approx(math.sqrt(shot ** 2 + 213.0 ** 2 + 540.0 ** 2), rel=1e-9, abs=0)
     assert gain == "4"
 
 
@@ -48,3 +49,18 @@ def test_sweep_noise_without_reset_noise_fails():
     del data["reset_noise_uv"]
     with pytest.raises(KeyError):
         plots.sweep_noise(data)
+
+
+def test_record_as_the_model_writes_it(tmp_path):
+    # The model writes its gains as integer keys, which JSON turns into text
+    data = record()
+    data["linearity"] = {int(gain): line for gain, line in data["linearity"].items()}
+    data.update({"corner": "tt", "folder": str(tmp_path), "full_scale": {1: 0.5, 4: 1.0},
+                 "conversion_gain_uv_per_e": 4.0})
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(data, indent=1))
+    loaded = plots.load(path)
+    assert loaded["full_scale"]["4"] == 1.0 and loaded["full_scale"]["1"] == 0.5
+    points = plots.sweep_noise(loaded)
+    assert len(points) == 20
+    assert {point[4] for point in points} == {"1", "4"}
