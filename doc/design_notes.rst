@@ -572,7 +572,7 @@ at 2.0 V in 5 s.
 
 The floating-diffusion fault moves the model: with FD's capacitor at a tenth
 of its area the model's conversion gain is 27.4 uV/e- at tt against 9.80
-uV/e- (model bench in a scratch clone with the fault's patch, commit e6161c0,
+uV/e- (make model-fd-fault, a scratch clone of commit ff89c83 with the fault's patch,
 output kept in ``doc/model_fd_fault.txt``).
 
 Pixel reset kept a history
