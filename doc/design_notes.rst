@@ -419,6 +419,15 @@ no hold check and bounds it to one clock period. The fast corner's hold slack
 of 0.12 ns (CI run on commit f49165f) sits just above the repair
 margin of 0.1 ns that the flow is given.
 
+The flow times both corners with the platform's one RC model, the nominal
+rules that the kit's own flow setup also uses, so its slacks leave out the
+wires' corners. The kit ships Magic rules for min, nominal and max wires. On
+the routed sequencer of the CI run on commit 280d097, OpenROAD's timing alone
+with the max rules at the slow corner and the min rules at the fast corner
+moved the slacks by 0.03 ns of setup and 0.002 ns of hold from the Magic
+nominal rules (38.21 against 38.24 ns, 0.133 against 0.136 ns), which are
+small beside the 0.12 ns hold slack.
+
 Pixel compresses above the gain-4 full scale
 --------------------------------------------
 
@@ -574,6 +583,39 @@ The floating-diffusion fault moves the model: with FD's capacitor at a tenth
 of its area the model's conversion gain is 27.4 uV/e- at tt against 9.80
 uV/e- (make model-fd-fault, a scratch clone of commit ff89c83 with the fault's patch,
 output kept in ``doc/model_fd_fault.txt``).
+
+Model tests that could not fail
+-------------------------------
+
+Fourteen changes to the model's code had passed all of its tests, partly
+because pytest.approx keeps an absolute floor of 1e-12 when only a relative
+tolerance is given, so a noise density near 1e-15 passed as zero, as its
+square root or with the amplifier's share subtracted. Every comparison in the
+model's tests now names its absolute tolerance, scaled to the quantity, and
+known-answer cases built by hand cover each equation and the composition's
+steps. ``make model-mutations`` applies 22 deliberate changes of the model's
+code one at a time to a copy of the tree and runs the model's tests on each:
+the review's changes (agreement over twice full scale, noise referred by the
+gain-1 gain, the CDS interval doubled, the match inverted, wake-up without its
+start-up, a linearity range of twice full scale, the magnitude for the
+squared magnitude, the amplifier noise subtracted, an all-zero density,
+femto read as atto) and each term of the model left out in turn. All 22 are
+caught (``doc/model_mutations.txt``, commit edbcb63). The noise figures'
+change was first missed, because main() composed them inline where no test
+reaches, and it is caught since they have a function of their own.
+
+Noise referred by a typed gain
+------------------------------
+
+The noise benches divided the output noise by 4 to refer it to the column.
+They now measure their own gain, HOLD_S over COL at 10 kHz in the same SHS
+state, where the transfer is flat between the INP resistor's corner near 40
+Hz and the closed loop's near 1.3 MHz, and a failed measure voids their
+figures unless it lies between 3.8 and 4.1. At tt it is 3.986, which raises
+the CDS noise by 0.36 % (noise bench, development runs at 27 and 85 C on
+commit 280d097 with the change). The ``dc vcl`` sweep that checks the
+operating point could not serve, because it moves the reference and INP
+together.
 
 Pixel reset kept a history
 --------------------------
