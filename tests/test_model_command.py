@@ -16,15 +16,9 @@ from measure import MeasureError  # noqa: E402
 
 # Comparisons name abs, since rel alone keeps pytest.approx's floor of 1e-12
 
-# Hand-built pixel, as in the equations' tests
-INTEGRATION = 7.9e-6
-FD_RESET = 1.77
-DARK_STEP = 4e-3
-COLUMN_DARK = 5.1e-3
-C_FD = 12e-15
-C_SHARE = 1.5e-15
-SLOPE = 0.85
-LEVELS = np.arange(0.9, 2.001, 0.05)
+# Hand-built pixel of the equations' tests
+from test_model_channel import (C_FD, C_SHARE, COLUMN_DARK, DARK_STEP, FD_RESET,  # noqa: E402
+                                INTEGRATION, LEVELS, SLOPE)
 GATE = np.linspace(0.9, 2.0, 1101)
 LIGHT = 0.5e-9
 
