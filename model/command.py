@@ -93,9 +93,9 @@ def pixel_model(dark, probe, light, curve, follower):
     return model
 
 
-def removed_terms(pixel, gains, light):
+def removed_terms(pixel, terms, light):
     """Model's mid-scale CDS output with each term set to its ideal value in turn."""
-    term = gains[4]
+    term = terms[4]
     swing = channel.column_swing(pixel, light)
     product = {"attenuation": term["attenuation"], "ratio": term["ratio"], "loop": term["loop"]["gain_dc"],
                "match": term["match"], "hold": term["hold"]}
