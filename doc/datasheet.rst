@@ -655,100 +655,162 @@ which the read and the model take from the sequencer.
 Channel model
 -------------
 
-The Python model in ``model/`` composes the channel from block runs that it
-makes at each corner. A pixel run with the read's own controls and light gives
-the column swing and the conversion gain, a DC run of the source follower
-gives its transfer, and copies of the pixel replay the same controls at
-eleven lights from dark to each gain's full scale, which a first replay at
-three lights scales for that corner. Ramp runs of the clamp, core, strings
-and hold pair, down and then up through each gain's whole column range, give
-the channel's large-signal transfer from the column step to the CDS output,
-and the model's linearity takes each light's column levels through that
-transfer. The chain gain is the clamp attenuation times the closed-loop gain
-(the string ratio with the loop gain), the match of output B to output A and
-the gain of the hold pair. AC runs of the loop give its gain and poles, from
-which the model computes settling, and wake-up adds the bias start-up time.
-The CDS noise integrates the pixel's and the amplifier's noise densities
-through the chain with the 4 sin^2(pi f T) weighting. The model's settled
-mid-scale CDS output (gain 4, half the gain-4 full-scale light) is compared
-with one transistor read at the same corner, which is the model_agreement
-row. The table gives the model's figures and, in parentheses, the bench that
-measures the same figure on the transistors with the extracted core (run
-CI).
+The Python model in ``model/`` composes the channel from runs of its blocks
+that it makes at each corner through the sign-off's header and the extracted
+core. Each term is an equation of ``model/channel.py`` and comes from the
+run of its own block, at the level of a mid-scale read, in the table below.
+The model's settled mid-scale CDS output is then compared with one
+transistor read at the same corner and light, the light for half of gain 4's
+full scale at that corner. That read runs every analog block of the channel
+as transistors, with the supply and controls that the pixel run made with
+the co-simulated sequencer and the level shifters. The figures are from the
+model bench of run CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term, equation
+     - Block run
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Clamp attenuation, C_CLAMP over all of INP's capacitance
+     - clamp: the clamp and the amplifier in closed loop, INP driven at
+       100 kHz, the column held
+     - 0.99748
+     - 0.99770
+     - 0.99719
+   * - String ratio at gain 4, the tap's step over OUTA's
+     - string: the sleeping core, OUTA forced across the step
+     - 0.25008
+     - 0.25007
+     - 0.25008
+   * - Loop gain, gain 4 / gain 1
+     - loop: AC with a test source between INM and FB
+     - 67.8 / 79.8 dB
+     - 68.6 / 80.7 dB
+     - 60.8 / 71.9 dB
+   * - Closed-loop gain, 1 / ratio / (1 + 1 / loop gain), gain 4
+     - 
+     - 3.99717
+     - 3.99741
+     - 3.99505
+   * - Output match, OUTB over OUTA at low frequency
+     - transfer: AC from INP through the clamp
+     - 1.00000
+     - 1.00000
+     - 1.00000
+   * - Hold gain, CDS output over the output's step, gain 4
+     - hold: the hold pair alone with its ADC loads and shifter drive
+     - 1.00110
+     - 1.00073
+     - 1.00125
+   * - Chain gain, gain 4 / gain 1, the product of the above
+     - 
+     - 3.99148 / 0.99852
+     - 3.99113 / 0.99824
+     - 3.98880 / 0.99823
+   * - FD's capacitance at its reset level
+     - FD curve: pixel copies at 23 FD levels, AC at 100 kHz
+     - 13.50 fF
+     - 14.44 fF
+     - 12.57 fF
+   * - Capacitance that shares the transferred charge
+     - pixel at dark and at a probe light (0.3 V of FD's fall)
+     - 0.110 fF
+     - 0.118 fF
+     - 0.122 fF
+   * - FD's dark step / the column's dark swing
+     - pixel at dark
+     - 1.39 / 1.30 mV
+     - 1.25 / 1.09 mV
+     - 1.59 / 1.65 mV
+   * - Source follower gain at mid-scale
+     - follower: DC sweep of FD
+     - 0.825
+     - 0.823
+     - 0.826
+   * - Slew rate, peak current over the hold pair's capacitance
+     - slew: the core overdriven, the hold pair loaded
+     - 14.9 uA / 1.53 pF
+     - 12.1 uA / 1.63 pF
+     - 18.5 uA / 1.43 pF
+   * - Bias start, EN to half of VBN
+     - start-up: the core waking through its shifter
+     - 57.5 ns
+     - 63.9 ns
+     - 54.0 ns
+
+The model against the transistors:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt (transistors)
+     - tt
      - slow_cold
      - fast_hot
-     - Bench
+     - Row
    * - Mid-scale CDS output, model / transistor read
-     - 505.94 / 505.96 mV
-     - 471.24 / 471.69 mV
-     - 543.78 / 543.93 mV
-     - read
+     - 500.00 / 499.24 mV
+     - 500.00 / 499.50 mV
+     - 500.00 / 499.70 mV
+     - model_agreement
    * - Agreement, share of the 1 V full scale
-     - 0.0019 %
-     - 0.0454 %
-     - 0.0150 %
+     - 0.076 %
+     - 0.050 %
+     - 0.030 %
+     - at most 0.2 %
+   * - Column swing, model / read
+     - 125.27 / 125.14 mV
+     - 125.28 / 125.21 mV
+     - 125.35 / 125.34 mV
      - 
-   * - Gain error, gain 4
-     - 0.261 % (0.286 %)
-     - 0.267 % (0.265 %)
-     - 0.357 % (0.344 %)
-     - gain
-   * - Gain error, gain 1
-     - 0.192 % (0.187 %)
-     - 0.229 % (0.187 %)
-     - 0.222 % (0.217 %)
-     - gain
+   * - Settling of a 1 V step to 0.1 %, model / step run
+     - 0.734 / 0.721 us
+     - 0.871 / 0.840 us
+     - 0.608 / 0.612 us
+     - model_settling, 10 % at most
+   * - Wake-up to 0.1 %, model / wake run
+     - 0.754 / 0.772 us
+     - 0.898 / 0.873 us
+     - 0.624 / 0.679 us
+     - model_wake, 10 % at most
+   * - Gain error predicted, gain 4 / gain 1
+     - 0.213 / 0.148 %
+     - 0.222 / 0.176 %
+     - 0.280 / 0.177 %
+     - model_gain_error_g4 and _g1, 1 % at most
    * - Phase margin, gain 1 / gain 4
-     - 56.3 / 81.3 deg (56.6 / 81.3)
-     - 56.7 / 81.5 deg (56.9 / 81.5)
-     - 55.3 / 81.1 deg (55.6 / 81.0)
-     - loop
-   * - Settling of a 1 V step to 0.1 %
-     - 0.556 us (0.721 us)
-     - 0.625 us (0.840 us)
-     - 0.475 us (0.612 us)
-     - step
-   * - Wake-up to 0.1 %
-     - 0.872 us (0.772 us)
-     - 0.935 us (0.873 us)
-     - 0.802 us (0.679 us)
-     - wake
+     - 57.4 / 82.0 deg
+     - 58.0 / 82.3 deg
+     - 56.2 / 81.6 deg
+     - 
    * - CDS noise at gain 4, input-referred
-     - 213.2 uV (210.1 uV)
-     - 187.3 uV
-     - 246.2 uV
-     - noise (tt only)
+     - 202.9 uV
+     - 176.3 uV
+     - 236.9 uV
+     - 
    * - Reset noise that CDS leaves, at the column
-     - 75.7 uV (75.9 uV)
+     - 75.7 uV
      - 65.7 uV
      - 87.7 uV
-     - noise (tt only)
-   * - Conversion gain at the column / at FD
-     - 9.80 / 11.86 uV/e-
-     - 9.13 / 11.09 uV/e-
-     - 10.54 / 12.73 uV/e-
      - 
-   * - Source follower gain
-     - 0.825
-     - 0.823
-     - 0.826
+   * - Conversion gain at the column, mid-scale
+     - 9.80 uV/e-
+     - 9.12 uV/e-
+     - 10.55 uV/e-
      - 
    * - Light for full scale, gain 4 / gain 1
-     - 0.524 / 1.061 nA
+     - 0.523 / 1.060 nA
      - 0.562 / 1.137 nA
-     - 0.488 / 0.989 nA
+     - 0.487 / 0.988 nA
      - 
    * - CDS nonlinearity, gain 1 / gain 4
-     - 0.325 / 0.125 %
-     - 0.304 / 0.117 %
-     - 0.362 / 0.137 %
-     - 
+     - 0.335 / 0.130 %
+     - 0.319 / 0.124 %
+     - 0.364 / 0.139 %
+     - cds_nonlinearity_g1 and _g4
    * - The channel's part of it, gain 1 / gain 4
      - 0.0003 / 0.0011 %
      - 0.0011 / 0.0035 %
@@ -756,24 +818,94 @@ CI).
      - 
    * - Dark level at gain 4
      - 5.2 mV
-     - 4.3 mV
+     - 4.4 mV
      - 6.6 mV
      - 
 
-The model's conversion gain is the mid-scale light's column swing over its
-electrons, while the pixel bench takes the slope of its line, so the two
-differ by the dark level and the line's bow (9.59 against 9.80 uV/e- at tt).
-The model settles faster than the step bench, because its loop is linear and
-does not slew. The nonlinearity is taken against the least-squares line of
-the CDS output over electrons, from dark to full scale at eleven evenly
-spaced lights, as a share of that gain's full scale. Nearly all of it is the
-pixel's, and the row for the channel alone is the same output against the
-column swing. The second planted circuit fault (the floating diffusion
-capacitor at a tenth of its area) raises the pixel bench's conversion gain
-to 25.0 to 26.1 uV/e- over the three corners, and the conversion_gain row
-catches it (faults check of run CI). The model takes the reset noise from an
-AC run of the pixel at FD's reset level, as the noise bench does, at each
-corner's temperature.
+The small-signal terms are taken halfway through the mid-scale step, where a
+slope equals the step's secant to second order, and the string and the hold
+pair run across the whole step. The output match is 1 to six digits because
+the two outputs are identical without mismatch. The pixel's column swing is
+the follower's DC curve between FD's reset level and its signal level, which
+lies below the dark read's level by the light's charge on FD's capacitance
+curve and the shared capacitance beside it. The shared capacitance is the
+charge that TX's channel and the photodiode side keep when TX opens after the
+transfer, found from the pixel run at the probe light, about twice the
+mid-scale light. Settling and wake-up take the loop's two poles at the step's
+final level, OUTB as OUTA times the match, the column's 20 ns input pole and
+the step bench's 20 ns edge. The linear step's steepest slope (6.3, 5.5 and
+7.2 V/us for the 1 V step) lies below the slew rate (9.7, 7.5 and 13.0 V/us),
+so the slew segment is empty at every corner. Wake-up is the bias start plus
+the settling of the 0.5 V output from its sleep level. The nonlinearity
+takes each light's column swing through the channel's transfer from ramp
+runs of the clamp, core, strings and hold pair, against the least-squares
+line of the CDS output over electrons, from dark to full scale at eleven
+evenly spaced lights, as a share of that gain's full scale. The dark level
+is the dark read's column swing through that transfer.
+
+With each term set to its ideal value in turn, the agreement reads as below
+(model bench of run CI). Only the follower, the shared capacitance and the
+dark step move it past 0.2 % of full scale at every corner, and the clamp
+attenuation at tt. The others cannot, because each is within 0.1 % of its
+ideal value, and the output match is exactly 1 without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term set to its ideal
+     - tt
+     - slow_cold
+     - fast_hot
+   * - None (the model)
+     - 0.076 %
+     - 0.050 %
+     - 0.030 %
+   * - Clamp attenuation, 1
+     - 0.203 %
+     - 0.166 %
+     - 0.171 %
+   * - String ratio, 1/4
+     - 0.091 %
+     - 0.064 %
+     - 0.047 %
+   * - Loop gain, infinite
+     - 0.096 %
+     - 0.069 %
+     - 0.076 %
+   * - Output match, 1
+     - 0.076 %
+     - 0.050 %
+     - 0.030 %
+   * - Hold gain, 1
+     - 0.021 %
+     - 0.014 %
+     - 0.032 %
+   * - Shared capacitance, 0
+     - 0.477 %
+     - 0.454 %
+     - 0.508 %
+   * - Dark steps, 0
+     - 0.440 %
+     - 0.383 %
+     - 0.624 %
+   * - FD's capacitance curve, flat at its reset value
+     - 0.144 %
+     - 0.111 %
+     - 0.108 %
+   * - Follower, unity
+     - 10.56 %
+     - 10.74 %
+     - 10.42 %
+
+Three planted faults judge the model. The clamp capacitor at a tenth of its
+area stands a second time against model_gain_error_g1, and a change of the
+model's code that leaves the follower out of the pixel term stands against
+model_agreement (faults check of run CI). With the floating diffusion
+capacitor at a tenth of its area, the model's conversion gain is 27.4 uV/e-
+at tt against 9.80 uV/e- (``make model-fd-fault``, ``doc/model_fd_fault.txt``),
+and the model still agrees with the faulty channel's read to 0.11 % of full
+scale, because it models that pixel. The pixel bench's conversion_gain row
+catches that fault.
 
 Supply currents
 ---------------

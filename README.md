@@ -40,9 +40,13 @@ The figures below were made by one CI run of `make test` on commit 3f1e20a, in a
 | Full read at every corner, CDS error | at most 1 % | 0.339 % | fast_hot | extracted core | CI |
 | Phase margin, gain 1 / gain 4 | at least 50 deg | 55.6 / 81.0 deg | fast_hot | extracted core | CI |
 | Bias start-up to 1 % (EN release and 100 us supply ramp) | at most 1 us | 0.502 us | slow_cold | extracted core | CI |
-| Model against transistors, settled mid-scale CDS output | at most 0.2 % of full scale | 0.045 % | slow_cold | model and extracted core | CI |
-| CDS nonlinearity at gain 1 (stretch) | at most 0.5 % of 0.5 V | 0.362 % | fast_hot | model | CI |
-| CDS nonlinearity at gain 4 | at most 0.5 % of 1 V | 0.137 % | fast_hot | model | CI |
+| Model against transistors, settled mid-scale CDS output | at most 0.2 % of full scale | 0.076 % | tt | model and extracted core | CI |
+| Model's gain error, gain 4 | at most 1 % | 0.280 % | fast_hot | model, extracted core in its block runs | CI |
+| Model's gain error, gain 1 | at most 1 % | 0.177 % | fast_hot | model, extracted core in its block runs | CI |
+| Model's settling against the step bench that it runs | within 10 % | 3.6 % | slow_cold | model and extracted core | CI |
+| Model's wake-up against the wake bench that it runs | within 10 % | 8.0 % | fast_hot | model and extracted core | CI |
+| CDS nonlinearity at gain 1 (stretch) | at most 0.5 % of 0.5 V | 0.364 % | fast_hot | model | CI |
+| CDS nonlinearity at gain 4 | at most 0.5 % of 1 V | 0.139 % | fast_hot | model | CI |
 | Pixel's linear column swing, within 0.5 % of 0.5 V of one fitted line | at least 0.5 V | 0.511 V | tt | pixel and column source | CI |
 | Dark level at gain 4 | at most 20 mV | 1.71 mV | fast_hot | pixel and column source | CI |
 | Conversion gain at the column | 8.16 to 11.04 uV/e- | 8.93 to 10.30 uV/e- | every corner | pixel and column source | CI |
@@ -86,6 +90,10 @@ FD alone, 13.5 fF, sets the conversion gain, 8.9 to 10.3 uV per electron at the 
 
 Six rows judge the pixel against light rather than against its own column swing: pixel_swing, dark_level_g4, conversion_gain, first_read_long_sleep, first_read_long_sleep_g1 and supply_step. Their benches run the pixel and column source alone, driven by the read sequence's edges through the channel's level shifters and switch drivers, and take a gain-G output as G times the column swing, because a whole channel through 1 ms of sleep or at thirteen lights would not fit CI. pixel_swing takes the largest swing whose lights all lie within 2.5 mV of one least-squares line, fitted once from dark to the first light that reaches 0.5 V, at every corner, and the pixel bench prints the stricter range against the line through dark and the top light beside it (0.43 to 0.48 V, below 0.5 V, pixel bench, CI run). The stretch row cds_nonlinearity_g1 and the row cds_nonlinearity_g4 judge the model's CDS output against its least-squares line over electrons, at eleven evenly spaced lights from dark to each gain's full scale, scaled at each corner, with the channel's transfer from a ramp run of the clamp, core and hold pair, as a share of that gain's full scale. The read, first_read, sequencing and overload rows keep judging the whole channel's CDS output against the gain times its column swing, which is what they are for. `make light-sweep` runs the whole channel against light outside CI.
 
+## Model
+
+The Python model in `model/` composes the channel from runs of its own blocks at each corner, through the sign-off's header and the extracted core: the clamp's capacitances with the amplifier in closed loop, the string ratio from a DC run, the loop gain and poles from AC runs, the match of output B to output A, the hold pair alone with its ADC loads, FD's capacitance curve, the follower's DC curve, and the pixel at dark and at a probe light. Each term is an equation of `model/channel.py`. The model predicts the settled mid-scale CDS output at each corner's light for half of gain 4's full scale, and the row model_agreement compares it with one transistor read of every analog block at that light. The model bench also runs the step and wake benches, and the rows model_settling and model_wake hold the model's settling (two-pole loop, the column's input pole and a slew segment) and wake-up (bias start and settling) within 10 % of them. The rows model_gain_error_g1 and model_gain_error_g4 hold its predicted gain errors. A change of the model's code that leaves the follower out is caught by model_agreement, and the clamp capacitor fault by model_gain_error_g1. The datasheet (section Channel model) gives each term, the run that made it, and what the agreement reads with each term removed.
+
 ## Amplifier core layout
 
 The amplifier, its loop string and the replica string form one cell, oma_core, which is drawn in Magic by `layout/oma_core.tcl` and `layout/oma_input.tcl` with the kit's device generators, and signed off as kind analog by `signoff/core.toml`. A KLayout step (`layout/rppd_block.py`) adds the EXTBlock layer over the rppd bodies, which Magic does not write. `make layout` builds `build/layout/oma_core.gds`, and `make layout-image` draws the plot below. The cell is 245 by 198 um (49,800 um2) as drawn.
@@ -122,6 +130,8 @@ Longer runs stay outside CI, and each writes what it printed, failures too, with
 | `make sequencer-current` | `doc/sequencer_current.txt` | the VDDL current of the clocked sequencer as kit transistors |
 | `make plots` | `doc/plots.txt` | the read, wake-up and step plots at tt and the layout plot |
 | `make ptc linearity` | `doc/model_tt.txt` | the model at tt, then the photon-transfer curve and the linearity plots |
+| `make model-fd-fault` | `doc/model_fd_fault.txt` | the model at tt in a scratch clone with the floating-diffusion fault |
+| `make model-mutations` | `doc/model_mutations.txt` | the model's tests against 22 deliberate changes of the model's code, one at a time |
 
 The plots need `matplotlib`, which these targets install with pip when it is missing.
 
