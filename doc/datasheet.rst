@@ -364,13 +364,13 @@ the table of runs at the end.
      - CI
    * - CDS noise at gain 4, input-referred, estimate from .noise
      - at most 400 uV
-     - 232.1 uV (210.1 uV at 27 C)
+     - 233.0 uV (210.8 uV at 27 C)
      - tt, 85 C
      - extracted core
      - CI
    * - Read noise at gain 4, input-referred, .noise estimate and the pixel's reset noise in power
      - at most 400 uV
-     - 246.3 uV (223.4 uV at 27 C)
+     - 247.1 uV (224.1 uV at 27 C)
      - tt, 85 C
      - extracted core
      - CI
@@ -418,19 +418,43 @@ the table of runs at the end.
      - CI
    * - Model against transistors, settled mid-scale CDS output
      - at most 0.2 % of full scale
-     - 0.045 %
+     - 0.076 %
+     - tt
+     - model and extracted core
+     - CI
+   * - Model's gain error, gain 4
+     - at most 1 %
+     - 0.280 %
+     - fast_hot
+     - model, extracted core in its block runs
+     - CI
+   * - Model's gain error, gain 1
+     - at most 1 %
+     - 0.177 %
+     - fast_hot
+     - model, extracted core in its block runs
+     - CI
+   * - Model's settling against the step bench that it runs
+     - within 10 %
+     - 3.6 %
      - slow_cold
+     - model and extracted core
+     - CI
+   * - Model's wake-up against the wake bench that it runs
+     - within 10 %
+     - 8.0 %
+     - fast_hot
      - model and extracted core
      - CI
    * - CDS nonlinearity at gain 1 (stretch)
      - at most 0.5 % of 0.5 V
-     - 0.362 %
+     - 0.364 %
      - fast_hot
      - model
      - CI
    * - CDS nonlinearity at gain 4
      - at most 0.5 % of 1 V
-     - 0.137 %
+     - 0.139 %
      - fast_hot
      - model
      - CI
@@ -1049,7 +1073,8 @@ Noise
 
 The contributors below are referred to the input at gain 4 after the CDS
 weighting, at tt (noise split bench on the schematic, run noise-split, which
-names devices as the schematic does). They add in power to the total.
+names devices as the schematic does). Each bench refers by the gain that it
+measures from COL to HOLD_S, 3.989 here. They add in power to the total.
 
 .. list-table::
    :header-rows: 1
@@ -1058,49 +1083,49 @@ names devices as the schematic does). They add in power to the total.
      - 27 C (uV)
      - 85 C (uV)
    * - Source follower and select (pixel)
-     - 46.4
-     - 51.0
+     - 46.5
+     - 51.1
    * - Reset device (pixel, off)
      - 0.6
      - 2.0
    * - Column source
-     - 32.2
-     - 35.8
+     - 32.3
+     - 35.9
    * - Column bias devices in the core
-     - 86.9
-     - 96.5
+     - 87.2
+     - 96.8
    * - Amplifier reference
-     - 98.7
-     - 111.3
+     - 98.9
+     - 111.7
    * - Input pairs
-     - 39.1
-     - 43.2
+     - 39.2
+     - 43.3
    * - Input tails and their resistors
-     - 66.9
-     - 72.5
+     - 67.1
+     - 72.8
    * - Folded-stage sources
-     - 109.5
-     - 120.2
+     - 109.8
+     - 120.6
    * - Output stage, A and B
-     - 68.6
-     - 74.6
+     - 68.8
+     - 74.8
    * - Loop and replica strings
-     - 36.4
-     - 39.4
+     - 36.5
+     - 39.5
    * - Hold, clamp and tap switches
      - 16.3
-     - 19.1
+     - 19.2
    * - Bench resistors
      - 1.1
      - 1.2
    * - Others
-     - 6.9
-     - 11.8
+     - 5.8
+     - 6.4
    * - Total
-     - 211.7
-     - 234.1
+     - 212.2
+     - 234.6
 
-The total on the schematic is 211.7 uV at 27 C, against 210.1 uV from the
+The total on the schematic is 212.2 uV at 27 C, against 210.8 uV from the
 noise bench on the extracted core (run CI). The column's current noise, from
 the column source and the core's bias devices, reaches the column through
 the follower, whose gate follows its source while FD floats.
@@ -1142,20 +1167,20 @@ slow and fast processes, which the row's temperatures set).
      - ss 3.0 V, 27 C / 85 C
      - ff 3.6 V, 27 C / 85 C
    * - Channel noise, .noise estimate, at the column
-     - 210.1 uV (21.9 e-)
-     - 232.1 uV
-     - 199.9 / 220.8 uV
-     - 219.8 / 242.8 uV
+     - 210.8 uV (22.0 e-)
+     - 233.0 uV
+     - 200.6 / 221.6 uV
+     - 220.7 / 244.0 uV
    * - Reset noise that CDS leaves, at the column
      - 75.9 uV (7.9 e-)
      - 82.4 uV
      - 71.3 / 77.4 uV
      - 81.1 / 88.1 uV
    * - Read noise, both in power (row read_noise_g4, at most 400 uV)
-     - 223.4 uV (23.3 e-)
-     - 246.3 uV
-     - 212.2 / 234.0 uV
-     - 234.3 / 258.3 uV
+     - 224.1 uV (23.4 e-)
+     - 247.1 uV
+     - 212.9 / 234.7 uV
+     - 235.1 / 259.4 uV
 
 At gain 4 the read noise is 0.09 % of the 250 mV full-scale column swing at
 tt, and gain 1's full scale holds about 52,000 electrons at 9.6 uV/e-, a
@@ -1174,18 +1199,18 @@ Linearity and photon transfer
 The model's light sweep gives the CDS output against the signal charge at both
 gains, at eleven lights from dark to each gain's full scale (run model-plots
 at tt, script ``model/plots.py``). The nonlinearity against the least-squares
-line is 0.325 % of the 0.5 V full scale at gain 1 and 0.125 % of 1 V at
-gain 4 at tt, and at most 0.362 and 0.137 % over the three corners, both at
+line is 0.335 % of the 0.5 V full scale at gain 1 and 0.130 % of 1 V at
+gain 4 at tt, and at most 0.364 and 0.139 % over the three corners, both at
 fast_hot (run CI), so the stretch row of 0.5 % is met. Against the line
-through dark and full scale the figures are 0.48 to 0.57 % at gain 1 and 0.19
-to 0.22 % at gain 4. The curve bows slightly downwards at the bright end, from
+through dark and full scale the figures are 0.50 to 0.57 % at gain 1 and 0.20
+to 0.23 % at gain 4 (run CI). The curve bows slightly downwards at the bright end, from
 the follower's body effect and FD's junctions, which now hold the whole signal
 charge, and the channel from the column to the hold pair adds at most
 0.005 %.
 
 The photon-transfer curve is drawn at the sweep's simulated lights. Its floor
 is the channel's read noise from ``.noise`` and the reset noise that the
-pinned photodiode leaves (section Noise), 226 uV or 23 electrons at tt (model
+pinned photodiode leaves (section Noise), 217 uV or 22 electrons at tt (model
 with the extracted core, run model-plots), and
 the photodiode's shot noise adds to it through each gain's conversion gain.
 
@@ -1268,8 +1293,8 @@ Runs
      - Command
      - Commit
    * - CI
-     - ``.ci/run`` (``make test``) in a fresh clone with an empty HOME, 20 min on 8 cores while a light sweep shared the machine
-     - 3f1e20a
+     - ``.ci/run`` (``make test``) in a fresh clone with an empty HOME, 17 min 19 s alone on 8 cores
+     - e7837cc
    * - crossings
      - ``make crossings JOBS=4`` with CROSSING_BENCHES set to the pixel, long_sleep, overload, powerdown, read, first_read and sequencing benches, after the photodiode became pinned, and the whole ``make crossings`` for the amplifier's and the level shifter's benches
      - 3f1e20a, 66a9d93
@@ -1278,7 +1303,7 @@ Runs
      - 7851c33
    * - noise-corners
      - ``signoff sim signoff/channel.toml noise --corner slow_cold,fast_hot``, which the read noise row's temperatures run at 27 and 85 C
-     - 7851c33
+     - 9c6f187
    * - vclamp-dip
      - ``make vclamp-dip``
      - 3f1e20a
@@ -1287,7 +1312,7 @@ Runs
      - 66a9d93
    * - noise-split
      - ``make noise-split``
-     - d5b78a1
+     - 9c6f187
    * - sequencer-current
      - ``make sequencer-current``
      - f49e260
@@ -1296,7 +1321,7 @@ Runs
      - ce41a3e
    * - model-plots
      - ``make ptc linearity``
-     - c64572e
+     - 9c6f187
    * - pixel-attempts
      - ``signoff sim signoff/channel.toml first_read --corner tt`` at five lights on scratch copies with a changed pixel, kept as the pixel attempts record in doc/
      - d615833

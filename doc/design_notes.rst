@@ -531,8 +531,8 @@ OUTA in magnitude up to crossover (6 deg of lead). The model now takes OUTB as
 OUTA times the low-frequency match, adds the column's 20 ns input pole and
 the step bench's 20 ns edge, and gives 0.734 us against 0.721 us at tt. The
 slew run's 14.9 uA into 1.53 pF (9.7 V/us) lies above the linear step's peak
-slope of 6.3 V/us, so the slew segment is empty at every corner (development
-runs at tt, slow_cold and fast_hot on commit e6161c0).
+slope of 6.3 V/us, so the slew segment is empty at every corner (model bench
+of the CI run on commit e7837cc).
 
 Model agreement rebuilt from block runs
 ---------------------------------------
@@ -562,8 +562,9 @@ The pixel term took three tries (development runs at tt on commit 4a66281).
 * The model now keeps the dark step and adds one capacitance beside FD's
   curve, found from a pixel run at a probe light of its own (the light that
   takes FD down by 0.3 V on its curve, about twice the mid-scale light):
-  0.11 to 0.12 fF over the corners. The agreement then read 0.076, 0.048 and
-  0.034 % of full scale at tt, slow_cold and fast_hot.
+  0.11 to 0.12 fF over the corners. The agreement then reads 0.076, 0.050 and
+  0.030 % of full scale at tt, slow_cold and fast_hot (CI run on commit
+  e7837cc).
 
 The read that the model is judged against runs every analog block of the
 channel as transistors, with the supply and the controls replayed from the

@@ -21,7 +21,7 @@ CLK, PD, GAIN (VDDL) --[read_sequencer]-- 8 x [level_shifter] -- EN SEL RST TX C
 
 ## Results
 
-The figures below were made by one CI run of `make test` on commit 3f1e20a, in a fresh clone with an empty HOME, which took 20 minutes on 8 cores while a light sweep shared the machine. Each is the worst over tt, slow_cold and fast_hot unless the row names a corner. The View column says what was simulated. "Extracted core" means that the amplifier core (oma_core, with both strings and their switches) is the netlist that Magic extracts from its layout, while the other blocks are schematics with the kit's junction areas and estimated wire loads. "Pixel and column source" rows run those two blocks alone with the read sequence's edges, and take a gain-G output as G times the column swing. "Model" rows come from the Python model of the channel, whose parameters come from block runs at each corner. The Run column names a run in the datasheet's table of runs. The datasheet (regent-column readout channel, section Performance) gives every row, the supply currents, the crossings, the mismatch spread, the read noise with the pixel's reset noise, the light sweep and the plots.
+The figures below were made by one CI run of `make test` on commit e7837cc, in a fresh clone with an empty HOME, which took 17 minutes alone on 8 cores. Each is the worst over tt, slow_cold and fast_hot unless the row names a corner. The View column says what was simulated. "Extracted core" means that the amplifier core (oma_core, with both strings and their switches) is the netlist that Magic extracts from its layout, while the other blocks are schematics with the kit's junction areas and estimated wire loads. "Pixel and column source" rows run those two blocks alone with the read sequence's edges, and take a gain-G output as G times the column swing. "Model" rows come from the Python model of the channel, whose parameters come from block runs at each corner. The Run column names a run in the datasheet's table of runs. The datasheet (regent-column readout channel, section Performance) gives every row, the supply currents, the crossings, the mismatch spread, the read noise with the pixel's reset noise, the light sweep and the plots.
 
 `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` both end in SIGNOFF PASS, and every row is met, the stretch row for the CDS nonlinearity at gain 1 among them. `signoff/pending` lists the findings of the review of the built channel that are not fixed yet (the output stage's headroom at fast_hot, the drawn core's matching and coupling, the shared VCLAMP of an array, the core's size, and the model's composition and tests), and records that the specification's request for project scripts of two layout rules is left to the kit's DRC deck, which the sign-off runs.
 
@@ -32,8 +32,8 @@ The figures below were made by one CI run of `make test` on commit 3f1e20a, in a
 | Gain error, gain 1 | at most 1 % | 0.217 % | fast_hot | extracted core | CI |
 | Gain error, gain 4 | at most 1 % | 0.344 % | fast_hot | extracted core | CI |
 | Gain mismatch at gain 4, sigma/mean of 30 seeded samples | at most 0.005 | 0.0039 | tt | extracted core | CI |
-| CDS noise at gain 4, input-referred, estimate from .noise | at most 400 uV | 232.1 uV (210.1 uV at 27 C) | tt, 85 C | extracted core | CI |
-| Read noise at gain 4, input-referred, .noise estimate and the pixel's reset noise in power | at most 400 uV | 246.3 uV (223.4 uV at 27 C) | tt, 85 C | extracted core | CI |
+| CDS noise at gain 4, input-referred, estimate from .noise | at most 400 uV | 233.0 uV (210.8 uV at 27 C) | tt, 85 C | extracted core | CI |
+| Read noise at gain 4, input-referred, .noise estimate and the pixel's reset noise in power | at most 400 uV | 247.1 uV (224.1 uV at 27 C) | tt, 85 C | extracted core | CI |
 | Mean VDD current over a full-scale read | at most 300 uA | 130.4 uA | tt | extracted core | CI |
 | Power-down current, both supplies, clock stopped | at most 1 uA | 0.695 uA | fast_hot | extracted core | CI |
 | Full read at full-scale light, gain 4, CDS error | at most 1 % | 0.278 % | tt | extracted core | CI |
