@@ -867,59 +867,9 @@ line of the CDS output over electrons, from dark to full scale at eleven
 evenly spaced lights, as a share of that gain's full scale. The dark level
 is the dark read's column swing through that transfer.
 
-With each term set to its ideal value in turn, the agreement reads as below
-(model bench of run CI). Only the follower, the shared capacitance and the
-dark step move it past 0.2 % of full scale at every corner, and the clamp
-attenuation at tt. The others cannot, because each is within 0.1 % of its
-ideal value, and the output match is exactly 1 without mismatch.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Term set to its ideal
-     - tt
-     - slow_cold
-     - fast_hot
-   * - None (the model)
-     - 0.076 %
-     - 0.050 %
-     - 0.030 %
-   * - Clamp attenuation, 1
-     - 0.203 %
-     - 0.166 %
-     - 0.171 %
-   * - String ratio, 1/4
-     - 0.091 %
-     - 0.064 %
-     - 0.047 %
-   * - Loop gain, infinite
-     - 0.096 %
-     - 0.069 %
-     - 0.076 %
-   * - Output match, 1
-     - 0.076 %
-     - 0.050 %
-     - 0.030 %
-   * - Hold gain, 1
-     - 0.021 %
-     - 0.014 %
-     - 0.032 %
-   * - Shared capacitance, 0
-     - 0.477 %
-     - 0.454 %
-     - 0.508 %
-   * - Dark steps, 0
-     - 0.440 %
-     - 0.383 %
-     - 0.624 %
-   * - FD's capacitance curve, flat at its reset value
-     - 0.144 %
-     - 0.111 %
-     - 0.108 %
-   * - Follower, unity
-     - 10.56 %
-     - 10.74 %
-     - 10.42 %
+The design notes (section Model agreement rebuilt from block runs) give what
+the agreement reads with each term of the model set to its ideal value in
+turn.
 
 Three planted faults judge the model. The clamp capacitor at a tenth of its
 area stands a second time against model_gain_error_g1, and a change of the

@@ -566,6 +566,61 @@ The pixel term took three tries (development runs at tt on commit 4a66281).
   0.030 % of full scale at tt, slow_cold and fast_hot (CI run on commit
   e7837cc).
 
+With each term set to its ideal value in turn, the agreement reads as below
+(model bench of the CI run on commit e7837cc, which prints these figures as
+cds_diff_without_TERM_pct_fs). Only the follower, the shared capacitance and the
+dark step move it past 0.2 % of full scale at every corner, and the clamp
+attenuation at tt. The others cannot, because each is within 0.1 % of its
+ideal value, and the output match is exactly 1 without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term set to its ideal
+     - tt
+     - slow_cold
+     - fast_hot
+   * - None (the model)
+     - 0.076 %
+     - 0.050 %
+     - 0.030 %
+   * - Clamp attenuation, 1
+     - 0.203 %
+     - 0.166 %
+     - 0.171 %
+   * - String ratio, 1/4
+     - 0.091 %
+     - 0.064 %
+     - 0.047 %
+   * - Loop gain, infinite
+     - 0.096 %
+     - 0.069 %
+     - 0.076 %
+   * - Output match, 1
+     - 0.076 %
+     - 0.050 %
+     - 0.030 %
+   * - Hold gain, 1
+     - 0.021 %
+     - 0.014 %
+     - 0.032 %
+   * - Shared capacitance, 0
+     - 0.477 %
+     - 0.454 %
+     - 0.508 %
+   * - Dark steps, 0
+     - 0.440 %
+     - 0.383 %
+     - 0.624 %
+   * - FD's capacitance curve, flat at its reset value
+     - 0.144 %
+     - 0.111 %
+     - 0.108 %
+   * - Follower, unity
+     - 10.56 %
+     - 10.74 %
+     - 10.42 %
+
 The read that the model is judged against runs every analog block of the
 channel as transistors, with the supply and the controls replayed from the
 pixel run, which makes them with the co-simulated sequencer and the level
@@ -604,6 +659,56 @@ femto read as atto) and each term of the model left out in turn. All 22 are
 caught (``doc/model_mutations.txt``, commit edbcb63). The noise figures'
 change was first missed, because main() composed them inline where no test
 reaches, and it is caught since they have a function of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - First test that fails
+   * - Agreement over twice full scale
+     - ``test_agreement_in_both_orders``
+   * - CDS interval doubled
+     - ``test_cds_interval_is_shr_fall_to_shs_fall``
+   * - FD's capacitance held at its start level
+     - ``test_fd_level_of_a_linear_capacitance``
+   * - Amplifier noise density subtracted
+     - ``test_output_density_adds_both_densities_then_takes_the_squared_gain``
+   * - The magnitude in place of its square
+     - ``test_output_density_adds_both_densities_then_takes_the_squared_gain``
+   * - All-zero density
+     - ``test_output_density_adds_both_densities_then_takes_the_squared_gain``
+   * - Femto read as atto
+     - ``test_spice_numbers``
+   * - Ideal string ratio of 1/4
+     - ``test_chain_gain_multiplies_its_terms``
+   * - Infinite loop gain
+     - ``test_closed_loop_gain_at_both_gains``
+   * - Linearity range of twice full scale
+     - ``test_sweep_lights_reach_full_scale_from_dark``
+   * - Match inverted
+     - ``test_chain_gain_multiplies_its_terms``
+   * - Bias start taken as zero
+     - ``test_startup_terms_of_an_exponential_bias``
+   * - Clamp attenuation left out
+     - ``test_chain_gain_multiplies_its_terms``
+   * - Dark step left out
+     - ``test_fd_signal_level_starts_below_reset_by_the_dark_step``
+   * - Follower left out
+     - ``test_column_swing_of_a_flat_pixel``
+   * - Hold gain left out
+     - ``test_chain_gain_multiplies_its_terms``
+   * - Column's input pole left out
+     - ``test_response_with_the_column_pole``
+   * - Output match left out
+     - ``test_chain_gain_multiplies_its_terms``
+   * - Shared capacitance left out
+     - ``test_transfer_capacitances_add_the_shared_capacitance``
+   * - Slew segment left out
+     - ``test_settling_of_a_slewing_step``
+   * - Noise referred by the gain-1 gain
+     - ``test_noise_figures_refer_by_gain_4s_chain``
+   * - Wake-up without its start-up
+     - ``test_wake_is_the_bias_start_plus_the_settling``
 
 Noise referred by a typed gain
 ------------------------------
