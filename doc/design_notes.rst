@@ -625,8 +625,11 @@ The read that the model is judged against runs every analog block of the
 channel as transistors, with the supply and the controls replayed from the
 pixel run, which makes them with the co-simulated sequencer and the level
 shifters at transistor level. At tt and the mid-scale light it read 495.27 mV
-against 495.64 mV from the read bench's own co-simulated deck at the same
-light (0.038 % of full scale apart), and it takes a third of the time.
+against 495.64 mV from the model's former read deck, which co-simulates the
+whole channel as the read bench does (0.038 % of full scale apart,
+development runs on commit 4a66281). It took 47 s against 62 s alone, and 70
+to 73 s within the CI run on commit e7837cc, where the co-simulated read had
+taken 223 to 230 s within the CI run on commit 280d097.
 
 FD's capacitance curve first came from one pixel copy whose FD level an
 ``alter`` moved. Its operating point failed at some levels and fell to a
