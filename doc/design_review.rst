@@ -256,7 +256,9 @@ named, on the schematic unless a row names the extracted core.
        noise benches measure their gain from COL to HOLD_S at 10 kHz. The
        flow's notes say that its platform has one RC model.
      - ``make ptc linearity`` (run model-plots in the datasheet) and the LVS
-       report of the CI run on commit d5b78a1.
+       report of the CI run on commit d5b78a1. The model's mid_light_na at
+       each corner (0.259, 0.279 and 0.241 nA) and the noise bench's
+       noise_gain (3.986 at tt), CI run on commit e7837cc.
 
 Review of the hard-reset pixel
 ------------------------------

@@ -99,7 +99,7 @@ def test_line_of_another_bench_is_unparsed():
 
 
 def test_spice_numbers():
-    assert light_sweep.spice_number("2.58n") == pytest.approx(2.58e-9, rel=1e-12)
+    assert light_sweep.spice_number("2.58n") == pytest.approx(2.58e-9, rel=1e-12, abs=0)
     assert light_sweep.spice_number("0.0") == 0.0
     assert light_sweep.spice_number("1.5Meg") == 1.5e6
     assert light_sweep.spice_number("-3m") == -3e-3
