@@ -861,8 +861,10 @@ the step bench's 20 ns edge. The linear step's steepest slope (6.3, 5.5 and
 7.2 V/us for the 1 V step) lies below the slew rate (9.7, 7.5 and 13.0 V/us),
 so the slew segment is empty at every corner. Wake-up is the bias start plus
 the settling of the 0.5 V output from its sleep level. The nonlinearity
-takes each light's column swing through the channel's transfer from ramp
-runs of the clamp, core, strings and hold pair, against the least-squares
+takes each light's column swing through the channel's static transfer
+(OUTB from a DC sweep of INP through the clamp, with the core, strings and
+hold pair loaded, divided onto INP by the clamp's attenuation and taken
+through the hold gain), against the least-squares
 line of the CDS output over electrons, from dark to full scale at eleven
 evenly spaced lights, as a share of that gain's full scale. The dark level
 is the dark read's column swing through that transfer.

@@ -242,6 +242,213 @@ named, on the schematic unless a row names the extracted core.
        wake-up and settling were 0.963 and 0.886 us at ss, 3.0 V, 85 C, and
        the thinnest gain-1 margin 54.6 deg at ff, 3.0 V, -20 C.
    * - Small
+     - The strings draw current from VCLAMP that the read bench did not
+       report. With the clock running in power-down the sequencer drew
+       about 6.7 uA from VDDL at tt. The mismatch bench gave no offset
+       figure.
+     - Low
+     - The read bench prints the mean VCLAMP current beside the VDD
+       current. A latch-based clock gate (sg13g2_lgcp_1) stops the clock of
+       every flip-flop but the synchroniser's in power-down. The mismatch
+       bench prints each sample's dark CDS output at gain 4.
+     - Read bench at tt: 132.9 uA from VDD and 13.5 uA from VCLAMP.
+       Powerdown bench at tt with the clock running: 1.02 uA, and
+       0.697 uA at fast_hot with it stopped (row powerdown_current).
+       ``make mismatch-cold``, 30 samples at slow_cold with the extracted
+       core (commit 66a9d93): gain sigma/mean 0.00458, dark CDS output
+       -0.026 to 0.062 mV with a sigma of 0.024 mV.
+   * - T2
+     - In sleep and power-down, column_source's STACK3 (M10 and M11 both
+       off) and XSTACK (M21 and M22 both off) floated.
+     - Medium
+     - M27 and M28 pull both nodes to VSS while ENB is high.
+     - Row sleep_pulls, powerdown bench at every corner: it prints every
+       node that a sleep pull holds, starts those that sleep at VSS from
+       1.5 V, and counts the ones more than 0.1 V from their rail. It reads
+       0 on the extracted core at fast_hot. A scratch copy without M27 and
+       M28 read 2 at tt and slow_cold (STACK3 at -0.15 and -0.27 V), and 0
+       at fast_hot, where leakage takes the nodes to VSS, which is why the
+       row runs at every corner.
+   * - T5
+     - At slow_cold with OUTB at 0.80 V (full scale at gain 4) the output
+       sink MNOA and MNOB had 0.252 V across it against a Vdsat of
+       0.238 V, and mismatch was run at tt only.
+     - Medium
+     - MB7 is 1/4 um instead of 1/3 um, which raises VCN by 81 mV at
+       slow_cold and leaves the output cascode 81 mV over its Vdsat at
+       fast_hot.
+     - Rows sink_headroom and cascode_headroom, headroom bench at every
+       corner. It reads the core's node voltages at full scale and the
+       Vdsat of probe devices of the sink and cascode sizes biased alike:
+       106.8 mV at slow_cold and 81.2 mV at fast_hot, extracted core.
+   * - AE
+     - The anti-eclipse clamp is a feedback loop that only transients had
+       shown. Broken at its sense port, it had 12.6 deg of margin at tt and
+       11.6 deg at slow_cold.
+     - High
+     - A 0.3 pF cap_cmim from X to COL splits the poles at X and COL, and
+       M29 holds X at VDD while TX is high, so the transfer cannot couple
+       through it. column_source senses the column on a port of its own
+       (SENSE), joined to COL at the channel top.
+     - Row ae_clamp_stability, ae_loop bench at every corner (voltage and
+       current injection at SENSE, clamp engaged on a bright pixel):
+       59.8 deg at slow_cold, 60.3 at tt and 60.5 at fast_hot.
+   * - Start
+     - The start-up branch MS1 draws 1.3 to 1.6 uA while the amplifier is
+       awake.
+     - Low
+     - Not changed. Switching MS1 off once the bias is up needs a latch
+       that could not restart a bias that collapses while awake, and the
+       slow supply ramp of the startup row, with EN tied to VDD, has no
+       sleep phase that would rearm it. The branch is 1.2 % of the read
+       current.
+     - Row startup at every corner, and row read_current.
+
+Review of the built specification
+---------------------------------
+
+A review of the built channel, with every binding row met on the extracted
+core, read the circuits, benches, layout and model. It ran the pixel alone at
+14 lights, five variants and three corners, the headroom bench at fast_hot,
+and the model with parts of it removed and with a planted circuit fault. The
+rows below give each finding, the fix and the run that now covers it. A row
+marked open has no fix yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The pixel's reset did not reset. M1 had drain and gate on VDD, so FD
+       floated after the follower's Cgs lifted it at SEL, and the photodiode
+       was reset through TX below threshold and kept a history. The response
+       to light had a toe and a knee (8.49 % nonlinearity at gain 1, tt), a
+       dark level of 101 mV at gain 4, a first read after 1 ms of power-down
+       9 to 44 % short, and about 0.6 V of column swing per volt of VDD moved
+       between the photodiode's reset and the transfer. No bench judged the
+       pixel against light.
+     - High
+     - M1's drain is the reset drain VRD, tied to VCLAMP, so FD and, through
+       TX in strong inversion, the photodiode reset hard to 1.8 V. The
+       transfer shares charge between the photodiode and FD, which is linear
+       in light. RST and TX rise and fall through 100 kohm and 0.2 pF, so
+       the gates' channel charge returns to the reset drain and the
+       photodiode's reset level does not follow VDD. New rows judge the
+       pixel against light.
+     - Rows pixel_swing (0.609 V at slow_cold), dark_level_g4 (7.01 mV
+       worst, fast_hot), conversion_gain (3.75 to 3.99 uV/e-),
+       first_read_long_sleep and first_read_long_sleep_g1 (0.0084 and
+       0.0048 % worst) and supply_step (0.125 % worst), all on the pixel and
+       column source alone, and the stretch row cds_nonlinearity_g1 (0.255
+       to 0.294 %, model), all in the CI run on commit d5b78a1. The soft
+       reset on a scratch copy fails all of them (design notes).
+   * - C2
+     - At fast_hot the output cascode leaves saturation inside the output
+       range (-16.9 mV of margin at OUTB 0.698 V, -58.8 mV at 0.652 V),
+       because VCN comes from a diode that rises at fast_hot and the headroom
+       bench judges a 1 V output only.
+     - Medium
+     - Open. A cascode bias that tracks the sink, and the headroom rows at
+       OUTB 0.65 V.
+     - Open (``signoff/pending``, review_c2).
+   * - C3
+     - The drawn core does not match A and B as the README claimed. The
+       output group is A A B B B B A A with no dummy fingers, the strings
+       alternate loop and replica, and OUTA, OUTB, FB, LN1 and RN1 run as
+       adjacent Metal3 tracks, so a sampling kick on OUTB reaches the
+       amplifier's input. The VCLAMP return has about 22 ohm of metal that a
+       capacitance-only extraction hides.
+     - Medium
+     - Open. Dummies at both ends, common-centroid strings, shields between
+       the output and loop sides, and the VCLAMP return's resistance from
+       the drawn geometry.
+     - Open (``signoff/pending``, review_c3).
+   * - C4
+     - Both strings return into VCLAMP, and a drop of V on it moves the
+       gain-4 output by about 3 V. In an array of 1000 columns, 0.1 ohm of
+       shared reference gives 1.2 % of full scale of banding in a bright row.
+     - High for an array
+     - Open. A bench that carries N columns' current through a shared
+       impedance, and the impedance that an array needs in the datasheet.
+     - Open (``signoff/pending``, review_c4).
+   * - C5
+     - The core is 251 by 198 um with about 11 % device fill, so a column
+       needs about 55,000 um2, which no column-parallel array can use.
+     - High as product IP
+     - Open. The core redrawn as a strip with the MIM capacitors over the
+       devices.
+     - Open (``signoff/pending``, review_c5).
+   * - M1
+     - The model's gain was the product of step ratios from one transient
+       of the whole transistor chain, so model_agreement compared the
+       transistors with themselves and passed with terms removed or with
+       the clamp capacitor fault planted.
+     - High
+     - Each term comes from a run of its own block at the corner: the
+       clamp's capacitances in closed loop, the string ratio from a DC run,
+       the loop gain and poles from AC loop runs, the output match from the
+       AC transfer, the hold gain from the hold pair alone, and the pixel's
+       swing from FD's charge curve, a shared capacitance from a probe
+       column and the follower's DC curve. The read that judges it replays
+       the transistor controls through every analog block.
+     - Row model_agreement at every corner, the design notes' table of terms
+       removed in turn, and the planted fault model_follower_left_out,
+       caught by model_agreement (CI run).
+   * - M2
+     - Fourteen changes to the model's code passed all 55 model tests, and a
+       density check used an absolute tolerance larger than its quantity.
+     - High
+     - The model's tests name their absolute tolerance, scaled to the
+       quantity, and known-answer cases cover the equations and the
+       composition's steps (the mid-scale light, the gain that refers the
+       noise, the CDS interval, the match's direction, agreement in both
+       orders, the linearity range, femto).
+     - ``make model-mutations``: 22 deliberate changes, each caught by one
+       or more tests (``doc/model_mutations.txt``).
+   * - M3
+     - The linearity figure was a scalar gain times the follower's swing, so
+       the channel added nothing, and its range moved with the corner on
+       five uneven points.
+     - Medium
+     - The model scales its lights at each corner to each gain's full
+       scale, sweeps eleven evenly spaced lights from dark, and takes each
+       light's column levels through the channel's transfer, first from ramp
+       runs of the clamp, core, strings and hold pair, and since the model's
+       rebuild from a DC sweep of that stage through the clamp's
+       attenuation and the hold gain.
+     - Stretch row cds_nonlinearity_g1 and row cds_nonlinearity_g4, which
+       print the top output of each sweep (499.99 to 500.09 mV and 1000.2
+       to 1000.6 mV) and the channel's own share (0.005 % at most), CI run
+       on commit d5b78a1. ``make light-sweep`` runs the same lights through
+       the whole channel as transistors.
+   * - M4
+     - The model's settling and wake-up leave out slewing (settling 22 to
+       26 % short of the step bench, wake-up 7 to 18 % long), and nothing
+       compares them.
+     - Medium
+     - The model does not slew: a 2.5 mV step settles in the same shape as
+       the 250 mV step. The error was a fitted output transfer, now
+       replaced by the low-frequency match, with the column's input pole,
+       the bench's edge, a slew segment from the slew run's peak current
+       over the hold pair's capacitance, and the bias start from a start-up
+       run.
+     - Rows model_settling and model_wake at every corner, against step and
+       wake runs that the model bench makes itself (CI run).
+   * - M5
+     - No planted fault moves a row on a model figure.
+     - Medium
+     - The clamp capacitor fault stands a second time against the model's
+       gain error at gain 1, and a planted change of the model's code (the
+       follower left out) against model_agreement. The floating-diffusion
+       fault's effect on the model is kept.
+     - Faults check of the CI run, and ``make model-fd-fault``
+       (``doc/model_fd_fault.txt``: 27.4 against 9.80 uV/e- at tt).
+   * - Small
      - The photon-transfer curve left out the photodiode's reset noise, and
        its dip was the pixel's knee. The README gave 90 LVS devices where
        the report gives 99. The design notes and the README gave different

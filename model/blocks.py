@@ -21,19 +21,6 @@ VCLAMP = 1.8
 # FD levels of the capacitance run, from below gain 1's full scale to above reset
 FD_LEVELS = np.arange(0.9, 2.001, 0.05)
 
-# Column ramps of the ramp run, cycle 0 at 0.1 us
-# Each leg holds COL at its reset level until RAMP_JUMP, jumps to its first
-# level and ramps from RAMP_START. A lead of RAMP_LEAD at either end of the
-# ramp lets the output's lag behind the ramp settle outside the covered steps.
-RAMP_COVER = (-0.02, 1.1)
-RAMP_REST = 3.55e-6
-RAMP_JUMP = 3.6e-6
-RAMP_START = 4.6e-6
-RAMP_TIME = 9e-6
-RAMP_LEAD = 1e-6
-RAMP_DWELL = 1e-6
-
-
 def within(name, value, low, high, what):
     if not low <= value <= high:
         raise MeasureError(f"{name} is {value:.4g}, outside {low:.4g} to {high:.4g}: {what}")
@@ -166,23 +153,25 @@ def startup_terms(values, folder, vdd):
 
 
 # Pixel
-def pixel_job(runs, conditions, vbn, name, light):
+def pixel_job(runs, conditions, vbn, probe):
     fixture = READ_FIXTURE.read_text()
     fixture, count = re.subn(r"^(xdut\s.*\s)readout_channel\s*$", r"\1pixel_channel", fixture, flags=re.MULTILINE)
     if count != 1:
         raise MeasureError("read fixture has no single xdut readout_channel line")
-    params = {**conditions, "iphoto": light, "vbn": vbn}
-    return {"name": name, "deck": "pixel.sp", "params": params, "control": {"tpd": conditions["tpd"]},
+    params = {**conditions, "iphoto": 0.0, "probe": probe, "vbn": vbn}
+    return {"name": "pixel", "deck": "pixel.sp", "params": params, "control": {"tpd": conditions["tpd"]},
             "files": {"fixture_pixel.inc": runs.fill(fixture), **runs.sequencer_files()}}
 
 
-def pixel_terms(values, folder, vdd, name):
-    edges = measure.require(values, ["tshr", "tshs", "ttx_reset", "ttx_transfer", "tclamp", "trst"], f"{name} run")
+def pixel_terms(values, folder, vdd):
+    """The dark column's levels and edges, and the probe column's FD levels."""
+    edges = measure.require(values, ["tshr", "tshs", "ttx_reset", "ttx_transfer", "tclamp", "trst"], "pixel run")
     if not edges["ttx_reset"] < edges["trst"] < edges["tclamp"] < edges["tshr"] < edges["ttx_transfer"] < edges["tshs"]:
-        raise MeasureError(f"{name} run: read edges are out of order")
-    levels = measure.require(values, ["col_reset", "col_signal", "fd_reset", "fd_signal"], f"{name} run")
-    within(f"{name} col_reset", levels["col_reset"], 0.3, vdd - 0.3, "the column is not biased")
-    within(f"{name} fd_reset", levels["fd_reset"], 0.5, vdd, "the floating diffusion lies outside its reset range")
+        raise MeasureError("pixel run: read edges are out of order")
+    names = ["col_reset", "col_signal", "fd_reset", "fd_signal", "probe_fd_reset", "probe_fd_signal"]
+    levels = measure.require(values, names, "pixel run")
+    within("col_reset", levels["col_reset"], 0.3, vdd - 0.3, "the column is not biased")
+    within("fd_reset", levels["fd_reset"], 0.5, vdd, "the floating diffusion lies outside its reset range")
     return {"edges": edges, "integration": edges["ttx_transfer"] - edges["ttx_reset"], **levels,
             "controls": folder / "controls.txt"}
 
@@ -316,71 +305,25 @@ def noise_terms(values, folder, vdd, interval, model_chain):
     }
 
 
-# Large-signal transfer from ramps
-def ramp_corners(leg, low, high):
-    """Times and column steps of one leg's source, and the time SHS opens.
-
-    The falling leg takes COL from above the covered steps to below them and
-    stays there. The rising leg returns, then goes back to the reset level,
-    so that the two SHS openings give the pedestal at both ends.
-    """
-    rate = (high - low) / (RAMP_TIME - 2 * RAMP_LEAD)
-    lead = rate * RAMP_LEAD
-    first, last = {"fall": (low - lead, high + lead), "rise": (high + lead, low - lead)}[leg]
-    end = RAMP_START + RAMP_TIME
-    corners = [(0.0, 0.0), (RAMP_JUMP, 0.0), (RAMP_JUMP + 20e-9, first), (RAMP_START, first), (end, last)]
-    if leg == "rise":
-        corners.append((end + 20e-9, 0.0))
-    return corners, end + RAMP_DWELL
+# Large-signal transfer
+# The static run covers a little beyond each gain's range at either end
+STATIC_COVER = (-0.02, 1.1)
+STATIC_POINTS = 1100
 
 
-def ramp_cover(gain, full_scale):
-    return tuple(share * full_scale / gain for share in RAMP_COVER)
+def static_job(gain, full_scale):
+    low, high = (VCLAMP - share * full_scale / gain for share in reversed(STATIC_COVER))
+    return {"name": f"static_g{gain}", "deck": "static.sp", "params": {"g4": int(gain == 4)},
+            "control": {"vref_low": low, "vref_high": high, "vref_step": (high - low) / STATIC_POINTS}}
 
 
-def ramp_job(gain, leg, vreset, full_scale):
-    corners, opening = ramp_corners(leg, *ramp_cover(gain, full_scale))
-    source = " ".join(f"{moment:.9g} {vreset - step:.9g}" for moment, step in corners)
-    return {"name": f"ramp_g{gain}_{leg}", "deck": "ramp.sp",
-            "params": {"vreset": vreset, "g4": int(gain == 4), "shs_fall": opening},
-            "control": {"tstart": RAMP_REST, "ttrack": opening - 20e-9, "theld": opening + 80e-9,
-                        "tstop": opening + 100e-9},
-            "files": {"ramp.inc": f"alter @vcol[pwl] = [ {source} ]\n"}}
-
-
-def ramp_curve(gain, results, vdd, full_scale):
-    """CDS output against the column step, from the two legs at one gain."""
-    legs = {}
-    pedestals = []
-    rest = []
-    for leg, (values, folder) in results.items():
-        source = f"ramp run g{gain} {leg}"
-        level = measure.require(values, ["vbn_v", "inp_r", "outb_r", "col_r", "cds_start", "cds_track",
-                                         "cds_held", "col_end"], source)
-        within(f"{source} vbn_v", level["vbn_v"], 0.3, vdd - 0.5, "the amplifier bias is off")
-        within(f"{source} inp_r", level["inp_r"] - VCLAMP, -0.1, 0.1, "INP is not clamped near VCLAMP")
-        within(f"{source} outb_r", level["outb_r"] - VCLAMP, -0.2, 0.2, "the amplifier is not at its rest level")
-        table = measure.read_table(folder / "ramp.txt")
-        legs[leg] = measure.ramp_leg(table["time"], table["col"], table["cds"], RAMP_START,
-                                     RAMP_START + RAMP_TIME, level["col_r"])
-        pedestals.append((level["cds_track"], level["cds_held"] - level["cds_track"]))
-        rest.append(level["cds_start"])
-    step, tracked, lag = measure.ramp_transfer(legs["fall"], legs["rise"], *ramp_cover(gain, full_scale))
-
-    # Anchor the curve at the output held before the ramp
-    # Leakage moves the output slowly while SHS stays closed, and the legs
-    # reach each step at times whose mean is several microseconds after SHR.
-    offset = float(np.mean(rest) - np.interp(0.0, step, tracked))
-    output = channel.held_output(tracked + offset, pedestals)
-    within(f"ramp lag at gain {gain}", float(np.max(np.abs(lag))), 0, 0.05 * full_scale,
-           "the ramp is too fast for the output to follow")
-    within(f"ramp offset at gain {gain}", abs(offset), 0, 0.005 * full_scale,
-           "the output drifts while SHS is closed")
-    inside = (step >= 0) & (step <= full_scale / gain)
-    slope = np.gradient(output, step)[inside]
-    within(f"ramp slope at gain {gain}", float(np.min(slope)), 0.5 * gain, 1.1 * gain,
-           "the amplifier does not follow the column over full scale")
-    within(f"ramp slope at gain {gain}", float(np.max(slope)), 0.5 * gain, 1.1 * gain,
-           "the amplifier does not follow the column over full scale")
-    return {"step": step, "output": output, "lag": float(np.max(np.abs(lag))), "offset": offset,
-            "gain": float(np.polyfit(step[inside], output[inside], 1)[0])}
+def static_terms(folder, gain, vdd):
+    table = measure.read_table(folder / "static.txt")
+    inp, outb = table["inp"], table["outb"]
+    if len(inp) < STATIC_POINTS // 2:
+        raise MeasureError(f"static run at gain {gain}: the sweep stopped short")
+    within(f"static run at gain {gain} OUTB at rest", float(np.interp(VCLAMP, inp, outb)) - VCLAMP, -0.2, 0.2,
+           "the amplifier is not at its rest level")
+    if np.min(outb) < 0.3 or np.max(outb) > vdd - 0.3:
+        raise MeasureError(f"static run at gain {gain}: OUTB reaches a rail within the range")
+    return {"inp": inp, "outb": outb}

@@ -248,18 +248,19 @@ def gain_error_pct(gain, ideal):
 
 
 # Large-signal transfer
-def held_output(tracked, pedestals):
-    """CDS output once SHS opens, from the tracked output.
+def static_transfer(inp, outb, attenuation, hold, rest=1.8):
+    """CDS output against the column step, from OUTB's static transfer from INP.
 
-    The pedestal of the opening is taken as linear in the output between
-    two measured (tracked output, pedestal) pairs.
+    The clamp divides the column step onto INP, and the hold pair takes
+    OUTB's fall from its level with INP at rest.
     """
-    (low_output, low_pedestal), (high_output, high_pedestal) = sorted(pedestals)
-    if high_output - low_output <= 0:
-        raise MeasureError("the two pedestals share one output level")
-    tracked = np.asarray(tracked, dtype=float)
-    slope = (high_pedestal - low_pedestal) / (high_output - low_output)
-    return tracked + low_pedestal + slope * (tracked - low_output)
+    inp, outb = matched_points(inp, outb, 3, "the static transfer")
+    order = np.argsort(inp)[::-1]
+    step = (rest - inp[order]) / attenuation
+    output = hold * (np.interp(rest, inp[order][::-1], outb[order][::-1]) - outb[order])
+    if np.any(np.diff(step) <= 0) or np.any(np.diff(output) <= 0):
+        raise MeasureError("the static transfer does not rise with the column step")
+    return step, output
 
 
 def cds_output(curve_step, curve_output, step):

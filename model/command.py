@@ -80,16 +80,17 @@ def noise_figures(noise, gains):
             "noise_hold_only_uv": channel.input_noise(noise["hold_output"], chain) * 1e6}
 
 
-def pixel_model(dark, probe, light, curve, follower):
-    """FD's charge and the follower, with the dark read's steps and the probe's shared capacitance."""
-    dark_step = dark["fd_reset"] - dark["fd_signal"]
+def pixel_model(pixel, light, curve, follower):
+    """FD's charge and the follower, with the dark column's steps and the probe's shared capacitance."""
+    dark_step = pixel["fd_reset"] - pixel["fd_signal"]
     blocks.within("fd_dark_step", dark_step, -0.02, 0.02, "FD moves by more than a dark read should")
-    if abs(probe["integration"] / dark["integration"] - 1) > 1e-3:
-        raise MeasureError("the dark and probe pixel runs integrate for different times")
-    model = {"integration": dark["integration"], "fd_reset": dark["fd_reset"], "fd_dark_step": dark_step,
-             "col_dark_swing": dark["col_reset"] - dark["col_signal"], "levels": curve["levels"],
+    model = {"integration": pixel["integration"], "fd_reset": pixel["fd_reset"], "fd_dark_step": dark_step,
+             "col_dark_swing": pixel["col_reset"] - pixel["col_signal"], "levels": curve["levels"],
              "capacitances": curve["c_fd"], "gate": follower["gate"], "column": follower["column"]}
-    model["c_share"] = channel.shared_capacitance(model, light, probe["fd_signal"])
+    # The probe column resets as the dark one, so its FD falls from the same level
+    blocks.within("probe_fd_reset", pixel["probe_fd_reset"] - pixel["fd_reset"], -1e-3, 1e-3,
+                  "the probe column's FD resets elsewhere than the dark column's")
+    model["c_share"] = channel.shared_capacitance(model, light, pixel["probe_fd_signal"])
     return model
 
 
@@ -134,8 +135,7 @@ def main(runs):
     # Pixel, dynamics and the transistor step and wake, the long runs first
     probe = channel.probe_light(curve["levels"], curve["c_fd"], blocks.VCLAMP, PROBE_FALL, PROBE_INTEGRATION)
     final = {"step": -terms[4]["attenuation"] * steps["step"], "wake": -terms[4]["attenuation"] * steps["wake"]}
-    jobs = [blocks.pixel_job(runs, conditions, vbn, "pixel_dark", 0.0),
-            blocks.pixel_job(runs, conditions, vbn, "pixel_probe", probe),
+    jobs = [blocks.pixel_job(runs, conditions, vbn, probe),
             blocks.bench_job(runs, "step", blocks.STEP_BENCH),
             blocks.bench_job(runs, "wake", blocks.WAKE_BENCH),
             blocks.follower_job(conditions, vbn),
@@ -145,10 +145,8 @@ def main(runs):
             blocks.startup_job()]
     jobs += [blocks.hold_job(gain, mid_step(gain), outb["resistance"]) for gain in (4, 1)]
     results = runs.pool(jobs, WIDTH)
-    dark_run, probe_run, step_run, wake_run, follower_run, step_loop_run, wake_loop_run, slew_run, startup_run = \
-        results[:9]
-    dark = blocks.pixel_terms(*dark_run, vdd, "pixel_dark")
-    probed = blocks.pixel_terms(*probe_run, vdd, "pixel_probe")
+    pixel_run, step_run, wake_run, follower_run, step_loop_run, wake_loop_run, slew_run, startup_run = results[:8]
+    pixel = blocks.pixel_terms(*pixel_run, vdd)
     step_run = blocks.step_terms(step_run[0])
     wake_run = blocks.wake_terms(wake_run[0])
     follower = blocks.follower_terms(follower_run[1])
@@ -156,7 +154,7 @@ def main(runs):
              for name, result in (("step", step_loop_run), ("wake", wake_loop_run))}
     slew = blocks.slew_terms(slew_run[0])
     startup = blocks.startup_terms(*startup_run, vdd)
-    for gain, result in zip((4, 1), results[9:11]):
+    for gain, result in zip((4, 1), results[8:10]):
         terms[gain].update(blocks.hold_terms(result[0], gain, mid_step(gain)))
 
     # Chain gains
@@ -187,19 +185,19 @@ def main(runs):
     figure("outb_tau_ns", outb["tau"] * 1e9)
 
     # Pixel from FD's charge and the follower
-    model = pixel_model(dark, probed, probe, curve, follower)
-    edges = dark["edges"]
+    model = pixel_model(pixel, probe, curve, follower)
+    edges = pixel["edges"]
     interval = channel.cds_interval(edges)
     figure("integration_us", model["integration"] * 1e6)
     figure("cds_interval_us", interval * 1e6)
     figure("fd_reset_v", model["fd_reset"])
     figure("fd_dark_step_mv", model["fd_dark_step"] * 1e3)
-    figure("col_reset_v", dark["col_reset"])
+    figure("col_reset_v", pixel["col_reset"])
     figure("col_dark_swing_mv", model["col_dark_swing"] * 1e3)
     figure("c_fd_reset_ff", float(np.interp(model["fd_reset"], curve["levels"], curve["c_fd"])) * 1e15)
     figure("c_share_ff", model["c_share"] * 1e15)
     figure("probe_light_na", probe * 1e9)
-    figure("probe_fd_swing_mv", (probed["fd_reset"] - probed["fd_signal"]) * 1e3)
+    figure("probe_fd_swing_mv", (pixel["probe_fd_reset"] - pixel["probe_fd_signal"]) * 1e3)
 
     # Mid-scale light at this corner, for half of gain 4's full scale
     light = channel.mid_scale_light(model, gains[4])
@@ -218,15 +216,14 @@ def main(runs):
     blocks.within("follower_gain", follower_gain, 0.5, 1.0, "the source follower is not in saturation")
     figure("follower_gain", follower_gain)
 
-    # Transistor read at that light, with the noise run and the ramps beside it
-    read = runs.start(**blocks.read_job(conditions, dark, light))
-    legs = [(gain, leg) for gain in (4, 1) for leg in ("fall", "rise")]
+    # Transistor read at that light, with the noise and static runs beside it
+    read = runs.start(**blocks.read_job(conditions, pixel, light))
     jobs = [blocks.noise_job(conditions, fd_signal, col_signal), blocks.capacitance_job(model["fd_reset"])]
-    jobs += [blocks.ramp_job(gain, leg, dark["col_reset"], FULL_SCALE[gain]) for gain, leg in legs]
+    jobs += [blocks.static_job(gain, FULL_SCALE[gain]) for gain in (4, 1)]
     results = runs.pool(jobs, WIDTH - 1)
     noise_result = results[0]
     capacitance = blocks.capacitance_terms(results[1][0])
-    ramps = dict(zip(legs, results[2:]))
+    statics = {gain: blocks.static_terms(result[1], gain, vdd) for gain, result in zip((4, 1), results[2:])}
 
     # Settling and wake-up at gain 4 against the transistor runs
     figure("peak_current_ua", slew["peak_current"] * 1e6)
@@ -273,18 +270,18 @@ def main(runs):
     figure("reset_noise_col_uv", reset_uv)
     figure("reset_noise_e", reset_uv / conversion_gain)
 
-    # Channel transfer from the ramps
+    # Channel transfer from the static runs
     transfers = {}
     for gain in (4, 1):
-        transfers[gain] = blocks.ramp_curve(gain, {leg: ramps[(gain, leg)] for leg in ("fall", "rise")}, vdd,
-                                            FULL_SCALE[gain])
-        figure(f"ramp_gain_g{gain}", transfers[gain]["gain"])
-        figure(f"ramp_lag_g{gain}_mv", transfers[gain]["lag"] * 1e3)
-        figure(f"ramp_offset_g{gain}_mv", transfers[gain]["offset"] * 1e3)
+        step, output = channel.static_transfer(statics[gain]["inp"], statics[gain]["outb"], terms[gain]["attenuation"],
+                                               terms[gain]["hold"])
+        transfers[gain] = {"step": step, "output": output}
+        inside = (step >= 0) & (step <= FULL_SCALE[gain] / gain)
+        figure(f"static_gain_g{gain}", float(np.polyfit(step[inside], output[inside], 1)[0]))
 
     # Nonlinearity
     # Each light's column swing, from FD's charge and the follower, passes
-    # the channel's transfer from the ramps. The figures take the sweep from
+    # the channel's static transfer. The figures take the sweep from
     # dark to the full-scale light, against a least-squares line or the line
     # through its end points, as a share of full scale.
     linearity = {}

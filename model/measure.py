@@ -122,39 +122,6 @@ def settling_time(time, value, start, band, final=None):
     return max(crossed, start) - start
 
 
-# Static transfer from two ramps
-def ramp_leg(time, column, output, start, end, reset):
-    """Column step below the reset level and output along a ramp from start to end."""
-    time = np.asarray(time, dtype=float)
-    inside = (time >= start) & (time <= end)
-    if inside.sum() < 10:
-        raise MeasureError("fewer than ten points on the ramp")
-    return reset - np.asarray(column, dtype=float)[inside], np.asarray(output, dtype=float)[inside]
-
-
-def ramp_transfer(falling, rising, low, high, points=561):
-    """Static output on steps from low to high, from two ramp legs of (step, output).
-
-    The output lags each leg by the same delay, so the mean of the two legs at
-    one step is the static output, and half their difference is the lag.
-    """
-    grid = np.linspace(low, high, points)
-    legs = []
-    for step, output in (falling, rising):
-        step, output = matched_points(step, output, 3, "a ramp leg")
-        order = np.argsort(step)
-        step, output = step[order], output[order]
-        if np.any(np.diff(step) <= 0):
-            raise MeasureError("a ramp leg returns to a step it has passed")
-        if step[0] > low or step[-1] < high:
-            raise MeasureError(f"a ramp leg covers {step[0]:.4g} to {step[-1]:.4g} V, not {low:.4g} to {high:.4g} V")
-        legs.append(np.interp(grid, step, output))
-    static = 0.5 * (legs[0] + legs[1])
-    if np.any(np.diff(static) <= 0):
-        raise MeasureError("the static transfer does not rise with the step")
-    return grid, static, 0.5 * (legs[1] - legs[0])
-
-
 # Loop gain and impedance from an AC sweep
 def loop_parameters(frequency, loop_gain):
     """DC gain, crossover and phase margin of a loop gain."""

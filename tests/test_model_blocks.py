@@ -184,13 +184,15 @@ def test_startup_terms_of_an_exponential_bias(tmp_path):
 # Pixel
 EDGES = {"ttx_reset": 1.06e-6, "trst": 8.93e-6, "tclamp": 8.94e-6, "tshr": 8.955e-6, "ttx_transfer": 8.96e-6,
          "tshs": 11.005e-6}
-LEVELS = {"col_reset": 0.8338, "col_signal": 0.7071, "fd_reset": 1.7718, "fd_signal": 1.6183}
+LEVELS = {"col_reset": 0.8338, "col_signal": 0.7071, "fd_reset": 1.7718, "fd_signal": 1.6183,
+          "probe_fd_reset": 1.7719, "probe_fd_signal": 1.4731}
 
 
 def test_pixel_terms_take_the_integration_from_the_transfer_gate(tmp_path):
-    terms = blocks.pixel_terms({**EDGES, **LEVELS}, tmp_path, VDD, "pixel_probe")
+    terms = blocks.pixel_terms({**EDGES, **LEVELS}, tmp_path, VDD)
     assert terms["integration"] == pytest.approx(7.9e-6, rel=1e-9, abs=0)
     assert terms["col_signal"] == pytest.approx(0.7071, rel=1e-12, abs=0)
+    assert terms["probe_fd_signal"] == pytest.approx(1.4731, rel=1e-12, abs=0)
     assert terms["controls"] == tmp_path / "controls.txt"
 
 
@@ -202,7 +204,7 @@ def test_pixel_terms_take_the_integration_from_the_transfer_gate(tmp_path):
 ])
 def test_pixel_terms_refuse_a_read_that_is_off(tmp_path, changes, message):
     with pytest.raises(MeasureError, match=message):
-        blocks.pixel_terms({**EDGES, **LEVELS, **changes}, tmp_path, VDD, "pixel_probe")
+        blocks.pixel_terms({**EDGES, **LEVELS, **changes}, tmp_path, VDD)
 
 
 def test_capacitance_terms_read_femtofarads():
@@ -290,36 +292,37 @@ def test_noise_sweeps_on_different_frequencies_fail(tmp_path):
         blocks.noise_terms(op, folder, VDD, 2.05e-6, chain_of)
 
 
-# Column ramps
-def test_ramp_covers_each_gain_to_a_little_beyond_full_scale():
-    assert blocks.ramp_cover(4, 1.0) == pytest.approx((-0.005, 0.275), rel=1e-12, abs=0)
-    assert blocks.ramp_cover(1, 0.5) == pytest.approx((-0.01, 0.55), rel=1e-12, abs=0)
+# Static transfer
+def test_static_job_sweeps_inp_beyond_each_gains_range():
+    job = blocks.static_job(4, 1.0)
+    control = job["control"]
+    assert control["vref_high"] == pytest.approx(1.8 + 0.005, rel=1e-12, abs=0)
+    assert control["vref_low"] == pytest.approx(1.8 - 0.275, rel=1e-12, abs=0)
+    assert control["vref_step"] == pytest.approx(0.28 / blocks.STATIC_POINTS, rel=1e-9, abs=0)
+    assert job["params"]["g4"] == 1
+    gain_1 = blocks.static_job(1, 0.5)["control"]
+    assert gain_1["vref_low"] == pytest.approx(1.8 - 0.55, rel=1e-12, abs=0)
+    assert blocks.static_job(1, 0.5)["params"]["g4"] == 0
 
 
-@pytest.mark.parametrize("leg", ["fall", "rise"])
-def test_ramp_legs_lead_into_the_covered_steps(leg):
-    corners, opening = blocks.ramp_corners(leg, -0.005, 0.275)
-    times = [moment for moment, _ in corners]
-    assert np.all(np.diff(times) > 0)
-    assert corners[1] == (blocks.RAMP_JUMP, 0.0)
-    # 0.28 V in 7 us leaves a lead of 40 mV at 40 mV/us on either end
-    ramp = [step for moment, step in corners if blocks.RAMP_START <= moment <= blocks.RAMP_START + blocks.RAMP_TIME]
-    expected = [-0.045, 0.315] if leg == "fall" else [0.315, -0.045]
-    assert ramp == pytest.approx(expected, rel=1e-9, abs=0)
-    assert corners[-1][1] == pytest.approx(0.315 if leg == "fall" else 0.0, abs=1e-12)
-    assert opening == pytest.approx(blocks.RAMP_START + blocks.RAMP_TIME + blocks.RAMP_DWELL, rel=1e-12, abs=0)
+def static_run(tmp_path, outb):
+    inp = np.linspace(1.525, 1.805, blocks.STATIC_POINTS + 1)
+    write_table(tmp_path / "static.txt", ["inp", "outb"], [inp, outb(inp)])
+    return tmp_path
 
 
-def test_ramp_job_drives_the_column_below_its_reset_level():
-    job = blocks.ramp_job(4, "fall", 0.8338, 1.0)
-    source = job["files"]["ramp.inc"]
-    assert source.startswith("alter @vcol[pwl] = [ ")
-    values = [float(field) for field in source.split("= [")[1].split("]")[0].split()]
-    levels = values[1::2]
-    assert levels[0] == pytest.approx(0.8338, rel=1e-9, abs=0)
-    assert min(levels) == pytest.approx(0.8338 - 0.315, rel=1e-9, abs=0)
-    assert max(levels) == pytest.approx(0.8338 + 0.045, rel=1e-9, abs=0)
-    assert job["params"]["g4"] == 1 and blocks.ramp_job(1, "rise", 0.8338, 0.5)["params"]["g4"] == 0
+def test_static_terms_read_the_sweep(tmp_path):
+    terms = blocks.static_terms(static_run(tmp_path, lambda inp: 1.8 + 4 * (inp - 1.8)), 4, VDD)
+    assert terms["outb"][0] == pytest.approx(1.8 - 4 * 0.275, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("outb, message", [
+    (lambda inp: 1.6 + 4 * (inp - 1.8), "rest level"),
+    (lambda inp: np.maximum(1.8 + 8 * (inp - 1.8), 0.1), "rail"),
+])
+def test_static_terms_refuse_an_amplifier_off_its_range(tmp_path, outb, message):
+    with pytest.raises(MeasureError, match=message):
+        blocks.static_terms(static_run(tmp_path, outb), 4, VDD)
 
 
 # Replayed controls and bench inputs

@@ -513,15 +513,23 @@ def test_reset_noise_refuses_an_unphysical_capacitance(c_photo, c_fd):
 
 
 # Large-signal transfer
-def test_held_output_adds_a_pedestal_linear_in_the_output():
-    pedestals = [(0.0005, -0.37e-3), (1.2561, 0.41e-3)]
-    for order in (pedestals, pedestals[::-1]):
-        held = channel.held_output(np.array([0.0005, 1.2561, 0.62805 + 0.00025]), order)
-        assert held[0] == pytest.approx(0.0005 - 0.37e-3, rel=1e-9, abs=0)
-        assert held[1] == pytest.approx(1.2561 + 0.41e-3, rel=1e-9, abs=0)
-        assert held[2] - 0.62830 == pytest.approx(0.02e-3, rel=1e-6, abs=0)
-    with pytest.raises(MeasureError):
-        channel.held_output(np.array([0.5]), [(0.1, 1e-4), (0.1, 2e-4)])
+def test_static_transfer_divides_the_step_onto_inp_and_holds_outb_s_fall():
+    inp = np.linspace(1.5, 1.81, 311)
+    outb = 1.8 + 4 * (inp - 1.8) - 2 * (inp - 1.8) ** 2
+    step, output = channel.static_transfer(inp, outb, 0.9975, 1.001)
+    assert step[0] == pytest.approx(-0.01 / 0.9975, rel=1e-9, abs=0)
+    assert step[-1] == pytest.approx(0.3 / 0.9975, rel=1e-9, abs=0)
+    # A column step of 0.1 V puts INP 99.75 mV below rest
+    middle = 0.0 + np.interp(0.1, step, output)
+    fall = 4 * 0.09975 + 2 * 0.09975 ** 2
+    assert middle == pytest.approx(1.001 * fall, rel=1e-5, abs=0)
+    assert np.interp(0.0, step, output) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_static_transfer_refuses_an_output_that_folds_back():
+    inp = np.linspace(1.5, 1.81, 311)
+    with pytest.raises(MeasureError, match="does not rise"):
+        channel.static_transfer(inp, 1.8 + np.abs(inp - 1.7), 0.9975, 1.0)
 
 
 def test_cds_output_on_a_compressing_curve():

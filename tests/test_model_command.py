@@ -24,15 +24,14 @@ LIGHT = 0.5e-9
 
 
 def runs_of_a_flat_pixel(c_fd=C_FD):
-    """Dark and probe pixel runs, FD's curve and the follower of a flat pixel."""
+    """Pixel run with its dark and probe columns, FD's curve and the follower of a flat pixel."""
     col_reset = SLOPE * FD_RESET - 0.62
-    dark = {"integration": INTEGRATION, "fd_reset": FD_RESET, "fd_signal": FD_RESET - DARK_STEP,
-            "col_reset": col_reset, "col_signal": col_reset - COLUMN_DARK}
-    probe = {"integration": INTEGRATION, "fd_reset": FD_RESET,
-             "fd_signal": FD_RESET - DARK_STEP - LIGHT * INTEGRATION / (c_fd + C_SHARE)}
+    pixel = {"integration": INTEGRATION, "fd_reset": FD_RESET, "fd_signal": FD_RESET - DARK_STEP,
+             "col_reset": col_reset, "col_signal": col_reset - COLUMN_DARK, "probe_fd_reset": FD_RESET,
+             "probe_fd_signal": FD_RESET - DARK_STEP - LIGHT * INTEGRATION / (c_fd + C_SHARE)}
     curve = {"levels": LEVELS.copy(), "c_fd": np.full(len(LEVELS), c_fd)}
     follower = {"gate": GATE, "column": SLOPE * GATE - 0.62}
-    return dark, probe, curve, follower
+    return pixel, curve, follower
 
 
 def test_mid_step_is_half_of_full_scale():
@@ -51,8 +50,8 @@ def test_noise_figures_refer_by_gain_4s_chain():
 
 
 def test_pixel_model_takes_the_dark_steps_and_the_shared_capacitance():
-    dark, probe, curve, follower = runs_of_a_flat_pixel()
-    model = command.pixel_model(dark, probe, LIGHT, curve, follower)
+    pixel, curve, follower = runs_of_a_flat_pixel()
+    model = command.pixel_model(pixel, LIGHT, curve, follower)
     assert model["fd_dark_step"] == pytest.approx(DARK_STEP, rel=1e-9, abs=0)
     assert model["col_dark_swing"] == pytest.approx(COLUMN_DARK, rel=1e-9, abs=0)
     assert model["integration"] == pytest.approx(INTEGRATION, rel=1e-12, abs=0)
@@ -60,22 +59,22 @@ def test_pixel_model_takes_the_dark_steps_and_the_shared_capacitance():
 
 
 def test_pixel_model_refuses_a_dark_read_that_moves_fd():
-    dark, probe, curve, follower = runs_of_a_flat_pixel()
-    dark["fd_signal"] = FD_RESET - 0.03
+    pixel, curve, follower = runs_of_a_flat_pixel()
+    pixel["fd_signal"] = FD_RESET - 0.03
     with pytest.raises(MeasureError, match="dark read"):
-        command.pixel_model(dark, probe, LIGHT, curve, follower)
+        command.pixel_model(pixel, LIGHT, curve, follower)
 
 
-def test_pixel_model_refuses_runs_of_different_integration():
-    dark, probe, curve, follower = runs_of_a_flat_pixel()
-    probe["integration"] = 1.01 * INTEGRATION
-    with pytest.raises(MeasureError, match="different times"):
-        command.pixel_model(dark, probe, LIGHT, curve, follower)
+def test_pixel_model_refuses_a_probe_column_that_resets_elsewhere():
+    pixel, curve, follower = runs_of_a_flat_pixel()
+    pixel["probe_fd_reset"] = FD_RESET - 0.002
+    with pytest.raises(MeasureError, match="resets elsewhere"):
+        command.pixel_model(pixel, LIGHT, curve, follower)
 
 
 def test_removed_terms_set_each_term_to_its_ideal():
-    dark, probe, curve, follower = runs_of_a_flat_pixel()
-    model = command.pixel_model(dark, probe, LIGHT, curve, follower)
+    pixel, curve, follower = runs_of_a_flat_pixel()
+    model = command.pixel_model(pixel, LIGHT, curve, follower)
     terms = {4: {"attenuation": 0.9975, "ratio": 0.2502, "loop": {"gain_dc": 2500.0}, "match": 1.0008,
                  "hold": 0.9992}}
     charge = LIGHT * INTEGRATION

@@ -19,63 +19,50 @@ vcol col_src 0 1.0
 rcol col_src COL 10k
 ccol COL 0 2p
 
-* One amplifier stage of the channel with SHS closed and SHR open
-* The clamp holds INP at a 1.8 V source of its own, because the string
-* current in the 5 ohm source would otherwise reach INP and close a second
-* loop. A floating INP held through 1 Gohm left the output at its lower rail
-* at fast_hot.
-.subckt loop_stage VDD COL INM FB OUTA OUTB G4 G4B EN ENB HI LO params: drive=0
-vcl    vcl_src 0 1.8
-rcl    vcl_src VCLAMP 5
+.include $ROOT/model/decks/loop_stage.inc
+
 * INP sits vin from VCLAMP, which puts the outputs at the level of a read
-vclr   VREF 0 dc {1.8+vin} ac {drive}
-xclamp COL INP VREF HI LO VDD 0 input_clamp
-xcore  VDD 0 VCLAMP INP INM FB OUTA OUTB VBN EN ENB G4 G4B oma_core
-xsh    OUTB HOLD_R HOLD_S LO HI HI LO VDD 0 sample_hold
-chr    HOLD_R 0 0.5p
-chs    HOLD_S 0 0.5p
-cw_inp INP 0 2f
-cw_inm INM 0 1f
-cw_outb OUTB 0 10f
-cw_hr  HOLD_R 0 10f
-cw_hs  HOLD_S 0 10f
-cw_vbn VBN 0 10f
-.ends loop_stage
+* The transfer case drives it.
+.if (kind == 7)
+vclr VREF 0 dc {1.8+vin} ac 1
+.else
+vclr VREF 0 dc {1.8+vin}
+.endif
 
 * Each case gives the result as V(NUM)/V(DEN)
 * The cases run one at a time, because with all stages in one circuit the
 * operating point needed a transient at fast_hot and took minutes.
 .if (kind == 1)
 * Loop gain, -V(NUM)/V(DEN) with the test signal between INM and FB
-xs VDD COL DEN NUM OUTA OUTB GA GB HI LO HI LO loop_stage
+xs VDD COL DEN NUM OUTA OUTB GA GB HI LO HI LO VREF loop_stage
 vt DEN NUM dc 0 ac 1
 .elseif (kind == 3)
 * OUTA impedance in closed loop
-xs VDD COL INM INM OUTA OUTB GA GB HI LO HI LO loop_stage
+xs VDD COL INM INM OUTA OUTB GA GB HI LO HI LO VREF loop_stage
 iz 0 OUTA dc 0 ac 1
 enum NUM 0 OUTA 0 1
 vden DEN 0 dc 0 ac 1
 .elseif (kind == 4)
 * OUTB impedance with the loop closed, as in a read
-xs VDD COL INM INM OUTA OUTB GA GB HI LO HI LO loop_stage
+xs VDD COL INM INM OUTA OUTB GA GB HI LO HI LO VREF loop_stage
 iz 0 OUTB dc 0 ac 1
 enum NUM 0 OUTB 0 1
 vden DEN 0 dc 0 ac 1
 .elseif (kind == 5)
 * Loop string with the amplifier asleep
-xs VDD COL INM INM OUTA OUTB GA GB LO HI HI LO loop_stage
+xs VDD COL INM INM OUTA OUTB GA GB LO HI HI LO VREF loop_stage
 iz 0 OUTA dc 0 ac 1
 enum NUM 0 OUTA 0 1
 vden DEN 0 dc 0 ac 1
 .elseif (kind == 6)
 * Replica string with the amplifier asleep
-xs VDD COL INM INM OUTA OUTB GA GB LO HI HI LO loop_stage
+xs VDD COL INM INM OUTA OUTB GA GB LO HI HI LO VREF loop_stage
 iz 0 OUTB dc 0 ac 1
 enum NUM 0 OUTB 0 1
 vden DEN 0 dc 0 ac 1
 .else
 * OUTB against OUTA in closed loop, INP driven through the clamp
-xs VDD COL INM INM OUTA OUTB GA GB HI LO HI LO loop_stage drive=1
+xs VDD COL INM INM OUTA OUTB GA GB HI LO HI LO VREF loop_stage
 enum NUM 0 OUTB 0 1
 eden DEN 0 OUTA 0 1
 .endif

@@ -1,4 +1,4 @@
-* Pixel run: the read's timing, FD's dark step and the controls, in the dark
+* Pixel run: the read's timing and controls, a dark column and a probe column
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -11,7 +11,7 @@
 
 .control
 set num_threads=1
-save v(VDD) v(COL) v(xdut.xcolumn.xpix.FD) v(xdut.EN) v(xdut.ENB) v(xdut.SEL) v(xdut.RST) v(xdut.TX)
+save v(VDD) v(COL) v(xdut.xcolumn.xpix.FD) v(xdut.xprobe.xpix.FD) v(xdut.EN) v(xdut.ENB) v(xdut.SEL) v(xdut.RST) v(xdut.TX)
 save v(xdut.CLAMP) v(xdut.CLAMPB) v(xdut.SHR) v(xdut.SHRB) v(xdut.SHS) v(xdut.SHSB) v(xdut.G4) v(xdut.G4B)
 tran 2n 11.9u
 
@@ -30,6 +30,8 @@ meas tran col_reset find v(COL) at=$&tshr
 meas tran col_signal find v(COL) at=$&tshs
 meas tran fd_reset find v(xdut.xcolumn.xpix.FD) at=$&tshr
 meas tran fd_signal find v(xdut.xcolumn.xpix.FD) at=$&tshs
+meas tran probe_fd_reset find v(xdut.xprobe.xpix.FD) at=$&tshr
+meas tran probe_fd_signal find v(xdut.xprobe.xpix.FD) at=$&tshs
 
 * Controls and supply for the replayed read
 set wr_singlescale

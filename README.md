@@ -88,7 +88,7 @@ The photodiode is modelled as pinned because the photodiode of a 4T pixel is. A 
 
 FD alone, 13.5 fF, sets the conversion gain, 8.9 to 10.3 uV per electron at the column (pixel bench, pixel and column source schematics, CI run). CDS cancels FD's kT/C from RST. What it leaves is the kT/C of the 0.19 fF on TX's photodiode side, 2 kT C_PHOTO / (C_FD (C_FD + C_PHOTO)) at FD, which is 75.9 uV at the column at tt (noise bench, CI run). The project row read_noise_g4 adds it in power to the channel's `.noise` estimate in the noise bench, with both capacitances from an AC run in the same deck: 223.4 uV at 27 C and 246.3 uV at 85 C, or 23 electrons at 27 C (extracted core with the other blocks as schematics, CI run). The locked noise row stays the `.noise` estimate of the channel.
 
-Six rows judge the pixel against light rather than against its own column swing: pixel_swing, dark_level_g4, conversion_gain, first_read_long_sleep, first_read_long_sleep_g1 and supply_step. Their benches run the pixel and column source alone, driven by the read sequence's edges through the channel's level shifters and switch drivers, and take a gain-G output as G times the column swing, because a whole channel through 1 ms of sleep or at thirteen lights would not fit CI. pixel_swing takes the largest swing whose lights all lie within 2.5 mV of one least-squares line, fitted once from dark to the first light that reaches 0.5 V, at every corner, and the pixel bench prints the stricter range against the line through dark and the top light beside it (0.43 to 0.48 V, below 0.5 V, pixel bench, CI run). The stretch row cds_nonlinearity_g1 and the row cds_nonlinearity_g4 judge the model's CDS output against its least-squares line over electrons, at eleven evenly spaced lights from dark to each gain's full scale, scaled at each corner, with the channel's transfer from a ramp run of the clamp, core and hold pair, as a share of that gain's full scale. The read, first_read, sequencing and overload rows keep judging the whole channel's CDS output against the gain times its column swing, which is what they are for. `make light-sweep` runs the whole channel against light outside CI.
+Six rows judge the pixel against light rather than against its own column swing: pixel_swing, dark_level_g4, conversion_gain, first_read_long_sleep, first_read_long_sleep_g1 and supply_step. Their benches run the pixel and column source alone, driven by the read sequence's edges through the channel's level shifters and switch drivers, and take a gain-G output as G times the column swing, because a whole channel through 1 ms of sleep or at thirteen lights would not fit CI. pixel_swing takes the largest swing whose lights all lie within 2.5 mV of one least-squares line, fitted once from dark to the first light that reaches 0.5 V, at every corner, and the pixel bench prints the stricter range against the line through dark and the top light beside it (0.43 to 0.48 V, below 0.5 V, pixel bench, CI run). The stretch row cds_nonlinearity_g1 and the row cds_nonlinearity_g4 judge the model's CDS output against its least-squares line over electrons, at eleven evenly spaced lights from dark to each gain's full scale, scaled at each corner, with the channel's static transfer from a DC sweep of the clamp, core, strings and hold pair, as a share of that gain's full scale. The read, first_read, sequencing and overload rows keep judging the whole channel's CDS output against the gain times its column swing, which is what they are for. `make light-sweep` runs the whole channel against light outside CI.
 
 ## Model
 
