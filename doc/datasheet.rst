@@ -740,7 +740,8 @@ model bench of run CI.
      - 14.44 fF
      - 12.57 fF
    * - Capacitance that shares the transferred charge
-     - pixel at dark and at a probe light (0.3 V of FD's fall)
+     - pixel: a dark column and a probe column (0.3 V of FD's fall) on
+       the same co-simulated controls
      - 0.110 fF
      - 0.118 fF
      - 0.122 fF
@@ -854,7 +855,7 @@ the follower's DC curve between FD's reset level and its signal level, which
 lies below the dark read's level by the light's charge on FD's capacitance
 curve and the shared capacitance beside it. The shared capacitance is the
 charge that TX's channel and the photodiode side keep when TX opens after the
-transfer, found from the pixel run at the probe light, about twice the
+transfer, found from the pixel run's probe column, at about twice the
 mid-scale light. Settling and wake-up take the loop's two poles at the step's
 final level, OUTB as OUTA times the match, the column's 20 ns input pole and
 the step bench's 20 ns edge. The linear step's steepest slope (6.3, 5.5 and

@@ -560,8 +560,9 @@ The pixel term took three tries (development runs at tt on commit 4a66281).
   coincidence of two errors of about 1 % each, and a model that leaves out a
   measured step is not a model of the pixel.
 * The model now keeps the dark step and adds one capacitance beside FD's
-  curve, found from a pixel run at a probe light of its own (the light that
-  takes FD down by 0.3 V on its curve, about twice the mid-scale light):
+  curve, found from a probe column at a light of its own (the light that
+  takes FD down by 0.3 V on its curve, about twice the mid-scale light),
+  which the pixel run reads beside the dark column on the same controls:
   0.11 to 0.12 fF over the corners. The agreement then reads 0.076, 0.050 and
   0.030 % of full scale at tt, slow_cold and fast_hot (CI run on commit
   e7837cc).
