@@ -41,33 +41,30 @@ def mid_step(gain):
 
 
 # Model
-def gain_terms(runs, vdd):
-    """Chain gain at each gain from the runs of its own blocks, at mid-scale levels.
+def offset(gain):
+    """INP's offset halfway through the mid-scale step at this gain."""
+    return -mid_step(gain) / gain / 2
+
+
+def gain_jobs(gain, loop=True):
+    """Runs of the chain gain's blocks at one gain, at mid-scale levels.
 
     The small-signal terms (clamp, loop gain, match) are taken halfway
     through the mid-scale step, where a slope equals the step's secant to
     second order; the string and the hold pair are run across the whole step.
     """
-    offsets = {gain: -mid_step(gain) / gain / 2 for gain in (4, 1)}
-    jobs = []
-    for gain in (4, 1):
-        jobs += [blocks.loop_job(f"loop_g{gain}", "loop", gain, offsets[gain]),
-                 blocks.loop_job(f"transfer_g{gain}", "transfer", gain, offsets[gain]),
-                 blocks.clamp_job(gain, offsets[gain]),
-                 blocks.string_job(gain, mid_step(gain))]
-    jobs += [blocks.loop_job("outb", "outb", 4, 0.0), blocks.fd_curve_job()]
-    results = runs.pool(jobs, WIDTH)
-    terms = {}
-    for index, gain in enumerate((4, 1)):
-        loop, transfer, clamp, string = results[4 * index:4 * index + 4]
-        fit = blocks.loop_fit(blocks.loop_result(*loop, f"loop_g{gain}", vdd), f"loop_g{gain}")
-        transfer = blocks.transfer_terms(blocks.loop_result(*transfer, f"transfer_g{gain}", vdd),
-                                         fit["crossover_hz"])
-        terms[gain] = {"loop": fit, **transfer, **blocks.clamp_terms(clamp[0], gain, vdd),
-                       **blocks.string_terms(string[0], gain, mid_step(gain))}
-    outb = blocks.impedance(blocks.loop_result(*results[-2], "outb", vdd))
-    curve = blocks.fd_curve_terms(results[-1][0])
-    return terms, outb, curve
+    jobs = [blocks.loop_job(f"loop_g{gain}", "loop", gain, offset(gain))] if loop else []
+    return jobs + [blocks.loop_job(f"transfer_g{gain}", "transfer", gain, offset(gain)),
+                   blocks.clamp_job(gain, offset(gain)),
+                   blocks.string_job(gain, mid_step(gain))]
+
+
+def gain_terms(gain, loop, transfer, clamp, string, hold, vdd):
+    fit = blocks.loop_fit(blocks.loop_result(*loop, f"loop_g{gain}", vdd), f"loop_g{gain}")
+    transfer = blocks.transfer_terms(blocks.loop_result(*transfer, f"transfer_g{gain}", vdd), fit["crossover_hz"])
+    return {"loop": fit, **transfer, **blocks.clamp_terms(clamp[0], gain, vdd),
+            **blocks.string_terms(string[0], gain, mid_step(gain)),
+            **blocks.hold_terms(hold[0], gain, mid_step(gain))}
 
 
 def noise_figures(noise, gains):
@@ -127,35 +124,29 @@ def main(runs):
     conditions = blocks.read_params()
     steps = blocks.bench_steps()
 
-    # Chain gain terms, each from its own block
-    terms, outb, curve = gain_terms(runs, vdd)
-    vbn = terms[4]["loop"]["op"]["vbn_v"]
+    # Bias level and FD's curve, which the pixel run needs
+    first_loop, curve_run = runs.pool([blocks.loop_job("loop_g4", "loop", 4, offset(4)), blocks.fd_curve_job()],
+                                      WIDTH)
+    vbn = blocks.loop_result(*first_loop, "loop_g4", vdd)["op"]["vbn_v"]
     figure("vbn_v", vbn)
-
-    # Pixel, dynamics and the transistor step and wake, the long runs first
+    curve = blocks.fd_curve_terms(curve_run[0])
     probe = channel.probe_light(curve["levels"], curve["c_fd"], blocks.VCLAMP, PROBE_FALL, PROBE_INTEGRATION)
-    final = {"step": -terms[4]["attenuation"] * steps["step"], "wake": -terms[4]["attenuation"] * steps["wake"]}
-    jobs = [blocks.pixel_job(runs, conditions, vbn, probe),
-            blocks.bench_job(runs, "step", blocks.STEP_BENCH),
-            blocks.bench_job(runs, "wake", blocks.WAKE_BENCH),
-            blocks.follower_job(conditions, vbn),
-            blocks.loop_job("loop_step", "loop", 4, final["step"]),
-            blocks.loop_job("loop_wake", "loop", 4, final["wake"]),
-            blocks.slew_job(OVERDRIVE),
-            blocks.startup_job()]
-    jobs += [blocks.hold_job(gain, mid_step(gain), outb["resistance"]) for gain in (4, 1)]
-    results = runs.pool(jobs, WIDTH)
-    pixel_run, step_run, wake_run, follower_run, step_loop_run, wake_loop_run, slew_run, startup_run = results[:8]
-    pixel = blocks.pixel_terms(*pixel_run, vdd)
-    step_run = blocks.step_terms(step_run[0])
-    wake_run = blocks.wake_terms(wake_run[0])
-    follower = blocks.follower_terms(follower_run[1])
-    loops = {name: blocks.loop_fit(blocks.loop_result(*result, name, vdd), name)
-             for name, result in (("step", step_loop_run), ("wake", wake_loop_run))}
-    slew = blocks.slew_terms(slew_run[0])
-    startup = blocks.startup_terms(*startup_run, vdd)
-    for gain, result in zip((4, 1), results[8:10]):
-        terms[gain].update(blocks.hold_terms(result[0], gain, mid_step(gain)))
+
+    # The long runs: the pixel, and the transistor step and wake
+    long = [runs.start(**blocks.pixel_job(runs, conditions, vbn, probe)),
+            runs.start(**blocks.bench_job(runs, "step", blocks.STEP_BENCH)),
+            runs.start(**blocks.bench_job(runs, "wake", blocks.WAKE_BENCH))]
+
+    # Beside them, the chain gain's blocks and the follower
+    jobs = gain_jobs(4, loop=False) + gain_jobs(1) + [blocks.loop_job("outb", "outb", 4, 0.0),
+                                                       blocks.follower_job(conditions, vbn)]
+    results = runs.pool(jobs, WIDTH - 1)
+    outb = blocks.impedance(blocks.loop_result(*results[-2], "outb", vdd))
+    follower = blocks.follower_terms(results[-1][1])
+    holds = runs.pool([blocks.hold_job(gain, mid_step(gain), outb["resistance"]) for gain in (4, 1)], WIDTH - 1)
+    terms = {4: gain_terms(4, first_loop, *results[0:3], holds[0], vdd),
+             1: gain_terms(1, *results[3:7], holds[1], vdd)}
+    pixel = blocks.pixel_terms(*runs.finish(long[0]), vdd)
 
     # Chain gains
     gains = {}
@@ -218,12 +209,21 @@ def main(runs):
 
     # Transistor read at that light, with the noise and static runs beside it
     read = runs.start(**blocks.read_job(conditions, pixel, light))
+    final = {"step": -terms[4]["attenuation"] * steps["step"], "wake": -terms[4]["attenuation"] * steps["wake"]}
     jobs = [blocks.noise_job(conditions, fd_signal, col_signal), blocks.capacitance_job(model["fd_reset"])]
     jobs += [blocks.static_job(gain, FULL_SCALE[gain]) for gain in (4, 1)]
+    jobs += [blocks.loop_job("loop_step", "loop", 4, final["step"]), blocks.loop_job("loop_wake", "loop", 4, final["wake"]),
+             blocks.slew_job(OVERDRIVE), blocks.startup_job()]
     results = runs.pool(jobs, WIDTH - 1)
     noise_result = results[0]
     capacitance = blocks.capacitance_terms(results[1][0])
-    statics = {gain: blocks.static_terms(result[1], gain, vdd) for gain, result in zip((4, 1), results[2:])}
+    statics = {gain: blocks.static_terms(result[1], gain, vdd) for gain, result in zip((4, 1), results[2:4])}
+    loops = {name: blocks.loop_fit(blocks.loop_result(*result, name, vdd), name)
+             for name, result in (("step", results[4]), ("wake", results[5]))}
+    slew = blocks.slew_terms(results[6][0])
+    startup = blocks.startup_terms(*results[7], vdd)
+    step_run = blocks.step_terms(runs.finish(long[1])[0])
+    wake_run = blocks.wake_terms(runs.finish(long[2])[0])
 
     # Settling and wake-up at gain 4 against the transistor runs
     figure("peak_current_ua", slew["peak_current"] * 1e6)

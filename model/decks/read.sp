@@ -23,7 +23,11 @@ xana VDD 0 VCLAMP COL HOLD_R HOLD_S VBN EN ENB CLAMP CLAMPB SHR SHRB SHS SHSB G4
 .control
 set num_threads=1
 save v(COL) v(HOLD_R) v(HOLD_S) v(VDD) v(SHR) v(SHS) v(xana.OUTB) v(xana.INP) v(xpix.FD)
-tran 2n 11.9u
+
+* Step at most 10 ns between the replayed edges
+* With no co-simulation a longer step is safe, and at tt it moved the CDS
+* output by 1 uV against the 2 ns of the read bench.
+tran 2n 11.9u 0 10n
 
 * Edges and samples of the last complete read
 meas tran vsupply find v(VDD) at=1u
