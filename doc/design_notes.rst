@@ -644,6 +644,31 @@ of its area the model's conversion gain is 27.4 uV/e- at tt against 9.80
 uV/e- (make model-fd-fault, a scratch clone of commit ff89c83 with the fault's patch,
 output kept in ``doc/model_fd_fault.txt``).
 
+Model bench's run time under load
+---------------------------------
+
+The model bench had taken 543 to 565 s a corner with three CI runs sharing
+the 8 cores, most of it one co-simulated read of 11.9 us. The first rebuild
+(commit 20d91b8) replaced that read by the replayed read and the eleven-light
+replays by FD's charge curve, but added the step and wake benches and a
+second pixel run, and took 8.2 to 8.7 minutes a corner under the same load,
+more than half of its 15-minute time-out. Three changes brought it down:
+
+* one pixel run with a dark and a probe column on the same controls, in
+  place of two runs;
+* the channel's large-signal transfer from a DC sweep of the loop stage
+  (about 12 s under load) in place of four ramp transients of 14.6 us
+  (about 40 s each);
+* runs started by what each needs: the pixel, step and wake runs once the
+  bias level and FD's curve are known, the read once the chain gain and the
+  pixel model are, and the other runs beside the read, which now steps at up
+  to 10 ns (1 uV of CDS output against 2 ns at tt).
+
+With three CI runs started within 80 s of each other on commit 83ac601 (fresh
+clones with empty HOMEs, load average 27 to 30 on 8 cores), the model bench
+took 6.1 to 6.3 minutes a corner, within half of its time-out. Its longest
+path is FD's curve (15 s), the pixel run (142 s) and the read (209 s).
+
 Model tests that could not fail
 -------------------------------
 
