@@ -454,7 +454,7 @@ the table of runs at the end.
      - CI
    * - CDS nonlinearity at gain 4
      - at most 0.5 % of 1 V
-     - 0.139 %
+     - 0.140 %
      - fast_hot
      - model
      - CI
@@ -742,14 +742,14 @@ model bench of run CI.
    * - Capacitance that shares the transferred charge
      - pixel: a dark column and a probe column (0.3 V of FD's fall) on
        the same co-simulated controls
-     - 0.110 fF
+     - 0.109 fF
      - 0.118 fF
-     - 0.122 fF
+     - 0.120 fF
    * - FD's dark step / the column's dark swing
      - pixel at dark
-     - 1.39 / 1.30 mV
-     - 1.25 / 1.09 mV
-     - 1.59 / 1.65 mV
+     - 1.38 / 1.29 mV
+     - 1.25 / 1.08 mV
+     - 1.58 / 1.64 mV
    * - Source follower gain at mid-scale
      - follower: DC sweep of FD
      - 0.825
@@ -778,18 +778,18 @@ The model against the transistors:
      - Row
    * - Mid-scale CDS output, model / transistor read
      - 500.00 / 499.24 mV
-     - 500.00 / 499.50 mV
-     - 500.00 / 499.70 mV
+     - 500.00 / 499.51 mV
+     - 500.00 / 499.64 mV
      - model_agreement
    * - Agreement, share of the 1 V full scale
      - 0.076 %
-     - 0.050 %
-     - 0.030 %
+     - 0.049 %
+     - 0.036 %
      - at most 0.2 %
    * - Column swing, model / read
      - 125.27 / 125.14 mV
      - 125.28 / 125.21 mV
-     - 125.35 / 125.34 mV
+     - 125.35 / 125.33 mV
      - 
    * - Settling of a 1 V step to 0.1 %, model / step run
      - 0.734 / 0.721 us
@@ -832,19 +832,19 @@ The model against the transistors:
      - 0.487 / 0.988 nA
      - 
    * - CDS nonlinearity, gain 1 / gain 4
-     - 0.335 / 0.130 %
-     - 0.319 / 0.124 %
-     - 0.364 / 0.139 %
+     - 0.334 / 0.131 %
+     - 0.318 / 0.123 %
+     - 0.364 / 0.140 %
      - cds_nonlinearity_g1 and _g4
    * - The channel's part of it, gain 1 / gain 4
-     - 0.0003 / 0.0011 %
-     - 0.0011 / 0.0035 %
-     - 0.0004 / 0.0047 %
+     - 0.0000 / 0.0007 %
+     - 0.0001 / 0.0007 %
+     - 0.0006 / 0.0046 %
      - 
    * - Dark level at gain 4
-     - 5.2 mV
-     - 4.4 mV
-     - 6.6 mV
+     - 5.1 mV
+     - 4.3 mV
+     - 6.5 mV
      - 
 
 The small-signal terms are taken halfway through the mid-scale step, where a
@@ -1152,8 +1152,8 @@ Linearity and photon transfer
 The model's light sweep gives the CDS output against the signal charge at both
 gains, at eleven lights from dark to each gain's full scale (run model-plots
 at tt, script ``model/plots.py``). The nonlinearity against the least-squares
-line is 0.335 % of the 0.5 V full scale at gain 1 and 0.130 % of 1 V at
-gain 4 at tt, and at most 0.364 and 0.139 % over the three corners, both at
+line is 0.334 % of the 0.5 V full scale at gain 1 and 0.131 % of 1 V at
+gain 4 at tt, and at most 0.364 and 0.140 % over the three corners, both at
 fast_hot (run CI), so the stretch row of 0.5 % is met. Against the line
 through dark and full scale the figures are 0.50 to 0.57 % at gain 1 and 0.20
 to 0.23 % at gain 4 (run CI). The curve bows slightly downwards at the bright end, from

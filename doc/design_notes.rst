@@ -563,12 +563,12 @@ The pixel term took three tries (development runs at tt on commit 4a66281).
   curve, found from a probe column at a light of its own (the light that
   takes FD down by 0.3 V on its curve, about twice the mid-scale light),
   which the pixel run reads beside the dark column on the same controls:
-  0.11 to 0.12 fF over the corners. The agreement then reads 0.076, 0.050 and
-  0.030 % of full scale at tt, slow_cold and fast_hot (CI run on commit
-  e7837cc).
+  0.11 to 0.12 fF over the corners. The agreement then reads 0.076, 0.049 and
+  0.036 % of full scale at tt, slow_cold and fast_hot (CI run on commit
+  83ac601).
 
 With each term set to its ideal value in turn, the agreement reads as below
-(model bench of the CI run on commit e7837cc, which prints these figures as
+(model bench of the CI run on commit 83ac601, which prints these figures as
 cds_diff_without_TERM_pct_fs). Only the follower, the shared capacitance and the
 dark step move it past 0.2 % of full scale at every corner, and the clamp
 attenuation at tt. The others cannot, because each is within 0.1 % of its
@@ -583,42 +583,42 @@ ideal value, and the output match is exactly 1 without mismatch.
      - fast_hot
    * - None (the model)
      - 0.076 %
-     - 0.050 %
-     - 0.030 %
+     - 0.049 %
+     - 0.036 %
    * - Clamp attenuation, 1
-     - 0.203 %
-     - 0.166 %
-     - 0.171 %
+     - 0.202 %
+     - 0.165 %
+     - 0.177 %
    * - String ratio, 1/4
      - 0.091 %
-     - 0.064 %
-     - 0.047 %
+     - 0.063 %
+     - 0.053 %
    * - Loop gain, infinite
      - 0.096 %
-     - 0.069 %
-     - 0.076 %
+     - 0.068 %
+     - 0.082 %
    * - Output match, 1
      - 0.076 %
-     - 0.050 %
-     - 0.030 %
+     - 0.049 %
+     - 0.036 %
    * - Hold gain, 1
      - 0.021 %
-     - 0.014 %
-     - 0.032 %
+     - 0.013 %
+     - 0.026 %
    * - Shared capacitance, 0
-     - 0.477 %
-     - 0.454 %
-     - 0.508 %
+     - 0.472 %
+     - 0.451 %
+     - 0.507 %
    * - Dark steps, 0
-     - 0.440 %
-     - 0.383 %
-     - 0.624 %
+     - 0.434 %
+     - 0.381 %
+     - 0.612 %
    * - FD's capacitance curve, flat at its reset value
-     - 0.144 %
-     - 0.111 %
-     - 0.108 %
+     - 0.143 %
+     - 0.110 %
+     - 0.114 %
    * - Follower, unity
-     - 10.56 %
+     - 10.57 %
      - 10.74 %
      - 10.42 %
 

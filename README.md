@@ -46,7 +46,7 @@ The figures below were made by one CI run of `make test` on commit e7837cc, in a
 | Model's settling against the step bench that it runs | within 10 % | 3.6 % | slow_cold | model and extracted core | CI |
 | Model's wake-up against the wake bench that it runs | within 10 % | 8.0 % | fast_hot | model and extracted core | CI |
 | CDS nonlinearity at gain 1 (stretch) | at most 0.5 % of 0.5 V | 0.364 % | fast_hot | model | CI |
-| CDS nonlinearity at gain 4 | at most 0.5 % of 1 V | 0.139 % | fast_hot | model | CI |
+| CDS nonlinearity at gain 4 | at most 0.5 % of 1 V | 0.140 % | fast_hot | model | CI |
 | Pixel's linear column swing, within 0.5 % of 0.5 V of one fitted line | at least 0.5 V | 0.511 V | tt | pixel and column source | CI |
 | Dark level at gain 4 | at most 20 mV | 1.71 mV | fast_hot | pixel and column source | CI |
 | Conversion gain at the column | 8.16 to 11.04 uV/e- | 8.93 to 10.30 uV/e- | every corner | pixel and column source | CI |
