@@ -666,7 +666,7 @@ more than half of its 15-minute time-out. Three changes brought it down:
 
 With three CI runs started within 80 s of each other on commit 83ac601 (fresh
 clones with empty HOMEs, load average 27 to 30 on 8 cores), the model bench
-took 6.1 to 6.3 minutes a corner, within half of its time-out. Its longest
+took 5.4 to 6.3 minutes a corner, within half of its time-out. Its longest
 path is FD's curve (15 s), the pixel run (142 s) and the read (209 s).
 
 Model tests that could not fail
