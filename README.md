@@ -145,8 +145,8 @@ The plots need `matplotlib`, which these targets install with pip when it is mis
 | `rtl/` | the read sequencer in SystemVerilog and its build rules |
 | `tb/` | the sequencer's self-checking testbench and reset test |
 | `flow/` | the OpenROAD flow script of the sequencer, its SDC and its report readers |
-| `model/` | the Python model of the channel, its decks and its plots |
-| `scripts/` | the writer of the sequencer's transistor netlist and the waveform plot script |
+| `model/` | the Python model of the channel: its equations (`channel.py`), block runs (`blocks.py`, `runs.py`, `decks/`), composition (`command.py`) and plots |
+| `scripts/` | the writer of the sequencer's transistor netlist, the light sweep's and the model mutations' runners and the waveform plot script |
 | `benches/` | ngspice testbenches, one for each figure of the specification |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, recorded runs and plots |
