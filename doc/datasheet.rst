@@ -1246,8 +1246,11 @@ Runs
      - Command
      - Commit
    * - CI
-     - ``.ci/run`` (``make test``) in a fresh clone with an empty HOME, 17 min 19 s alone on 8 cores
-     - e7837cc
+     - ``.ci/run`` (``make test``) in a fresh clone with an empty HOME, 17 min 23 s alone on 8 cores
+     - 2c914c0
+   * - ci-load
+     - three ``.ci/run`` at once in fresh clones with empty HOMEs, one under a path with capitals, 50 to 51 min each, all SIGNOFF PASS; the model bench took 5.4 to 6.3 min a corner
+     - 83ac601
    * - crossings
      - ``make crossings JOBS=4`` with CROSSING_BENCHES set to the pixel, long_sleep, overload, powerdown, read, first_read and sequencing benches, after the photodiode became pinned, and the whole ``make crossings`` for the amplifier's and the level shifter's benches
      - 3f1e20a, 66a9d93
