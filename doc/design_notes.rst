@@ -522,12 +522,15 @@ Model settles faster than the step bench
 The first model's settling of a 1 V step was 0.556 us at tt against 0.721 us
 from the step bench (CI run on commit f49165f), and it was thought to lack
 slewing. It does not slew: a step of 2.5 mV on the column (the step bench at
-tt with dcol=0.0025, extracted core) had the same shape as the 250 mV step,
+tt with dcol=0.0025, extracted core, development run on commit 280d097) had
+the same shape as the 250 mV step,
 0.443 against 0.449 of the final value at 100 ns and 0.926 against 0.930 at
 300 ns. The error was the output transfer. A zero and a pole fitted to OUTB
 over OUTA below a quarter of crossover put OUTB 17 % ahead of OUTA at high
-frequency, while the closed loop measured from INP has OUTB within 0.7 % of
-OUTA in magnitude up to crossover (6 deg of lead). The model now takes OUTB as
+frequency (the first model's fit at tt, CI run on commit 280d097), while the
+closed loop measured from INP has OUTB within 0.7 % of OUTA in magnitude up
+to crossover, with 6 deg of lead (model's transfer run, CI run on commit
+e7837cc). The model now takes OUTB as
 OUTA times the low-frequency match, adds the column's 20 ns input pole and
 the step bench's 20 ns edge, and gives 0.734 us against 0.721 us at tt. The
 slew run's 14.9 uA into 1.53 pF (9.7 V/us) lies above the linear step's peak
@@ -637,12 +640,52 @@ FD's capacitance curve first came from one pixel copy whose FD level an
 transient operating point, which put FD near 0.29 V and gave 15.45 fF
 where the neighbours gave 13.5 fF. One copy a level, each with a 1 Tohm
 shunt on every node, gives a smooth curve from 13.99 fF at 0.9 V to 13.45 fF
-at 2.0 V in 5 s.
+at 2.0 V in 5 s (development runs at tt on commit 4a66281, pixel schematic).
+
+With the floating-diffusion fault the model first stopped twice. The probe
+light was the read bench's gain-4 full-scale light, which took the faulty
+FD below its capacitance curve, so the probe is now aimed at 0.3 V of FD's
+fall on the measured curve. The capacitance run then refused a photodiode
+side larger than FD, which is physical once PHOTO sits below its pinning
+voltage, so the check now bounds each capacitance alone (development runs
+at tt, scratch clone of commit e6161c0 with the fault's patch).
 
 The floating-diffusion fault moves the model: with FD's capacitor at a tenth
 of its area the model's conversion gain is 27.4 uV/e- at tt against 9.80
 uV/e- (make model-fd-fault, a scratch clone of commit ff89c83 with the fault's patch,
 output kept in ``doc/model_fd_fault.txt``).
+
+Model rows seen to fail
+-----------------------
+
+Each row on a model figure was run once on a planted change, in a scratch
+clone of commit 4bf0f48 at tt with the extracted core (development runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Planted change
+     - Rows missed
+     - Figures
+   * - The model settles to 1 % instead of 0.1 % (a change of the model's
+       code)
+     - model_settling, model_wake
+     - 30.0 and 31.6 % (settling 0.504 against 0.721 us, wake-up 0.528
+       against 0.772 us)
+   * - The clamp capacitor at a tenth of its area (the clamp fault's patch)
+     - model_gain_error_g4, model_gain_error_g1, model_wake
+     - 2.41 and 2.32 %, and 34.7 %
+   * - The follower left out of the pixel term (the model fault)
+     - model_agreement
+     - faults check of the CI runs
+
+With the clamp fault the model still agrees with the read (0.043 % of full
+scale), because it models the smaller clamp, and its settling stays within
+6.0 % of the step bench. Its wake-up does not: the wake bench takes 1.154 us
+against the model's 0.753 us, because INP, held by the clamp while the
+amplifier sleeps, is disturbed when the amplifier wakes, and a tenth of the
+clamp capacitor lets that disturbance take longer to settle. The model has no
+term for it, which the row shows.
 
 Model bench's run time under load
 ---------------------------------
@@ -662,7 +705,13 @@ more than half of its 15-minute time-out. Three changes brought it down:
 * runs started by what each needs: the pixel, step and wake runs once the
   bias level and FD's curve are known, the read once the chain gain and the
   pixel model are, and the other runs beside the read, which now steps at up
-  to 10 ns (1 uV of CDS output against 2 ns at tt).
+  to 10 ns (1 uV of CDS output against 2 ns at tt, development runs on
+  commit 20d91b8).
+
+The co-simulated read could not take the longer step: at 10 ns it stopped on
+d_cosim's "time reversal in Icarus Shim VPI" at 0.25 us (development run at
+tt on commit 280d097), so the replayed read, which has no co-simulation, is
+the one that takes it.
 
 With three CI runs started within 80 s of each other on commit 83ac601 (fresh
 clones with empty HOMEs, load average 27 to 30 on 8 cores), the model bench
@@ -747,8 +796,8 @@ They now measure their own gain, HOLD_S over COL at 10 kHz in the same SHS
 state, where the transfer is flat between the INP resistor's corner near 40
 Hz and the closed loop's near 1.3 MHz, and a failed measure voids their
 figures unless it lies between 3.8 and 4.1. At tt it is 3.986, which raises
-the CDS noise by 0.36 % (noise bench, development runs at 27 and 85 C on
-commit 280d097 with the change). The ``dc vcl`` sweep that checks the
+the CDS noise by 0.36 % (noise bench with the extracted core, development
+runs at 27 and 85 C on commit 280d097 with the change). The ``dc vcl`` sweep that checks the
 operating point could not serve, because it moves the reference and INP
 together.
 

@@ -83,7 +83,7 @@ def transfer_terms(result, crossover):
 
 
 def impedance(result):
-    return measure.impedance_parameters(result["frequency"], result["ratio"])
+    return {**measure.impedance_parameters(result["frequency"], result["ratio"]), "op": result["op"]}
 
 
 # Clamp, string and hold pair
@@ -135,7 +135,7 @@ def slew_terms(values):
     if level["outb_start"] - level["outb_end"] < 0.5:
         raise MeasureError("slew run: the overdriven output did not move")
     load = level["c_load_ff"] * 1e-15
-    return {"peak_current": level["peak_current"], "load": load,
+    return {"peak_current": level["peak_current"], "load": load, "outb_v": level["outb_v"],
             "slew_rate": channel.slew_rate(level["peak_current"], load)}
 
 
@@ -149,7 +149,7 @@ def startup_terms(values, folder, vdd):
     wave = measure.read_table(folder / "bias_wave.txt")
     settled = measure.settling_time(wave["time"], wave["v(vbn)"], level["ten"], 0.01 * level["vbn_v"],
                                     level["vbn_v"])
-    return {"start_us": (level["tbias"] - level["ten"]) * 1e6, "settled_us": settled * 1e6}
+    return {"start_us": (level["tbias"] - level["ten"]) * 1e6, "settled_us": settled * 1e6, "vbn_v": level["vbn_v"]}
 
 
 # Pixel

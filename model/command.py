@@ -155,6 +155,9 @@ def main(runs):
         fit = term["loop"]
         gains[gain] = channel.chain_gain(term["attenuation"], term["ratio"], fit["gain_dc"], term["match"],
                                          term["hold"])
+        # Operating point of the gain runs, halfway through the mid-scale step
+        figure(f"loop_outa_g{gain}_v", fit["op"]["outa_v"])
+        figure(f"loop_outb_g{gain}_v", fit["op"]["outb_v"])
         figure(f"c_clamp_g{gain}_ff", term["c_clamp"] * 1e15)
         figure(f"c_input_g{gain}_ff", term["c_input"] * 1e15)
         figure(f"clamp_attenuation_g{gain}", term["attenuation"])
@@ -172,6 +175,7 @@ def main(runs):
         figure(f"hold_gain_g{gain}", term["hold"])
         figure(f"chain_gain_g{gain}", gains[gain])
         figure(f"gain_error_g{gain}_pct", channel.gain_error_pct(gains[gain], gain))
+    figure("outb_rest_v", outb["op"]["outb_v"])
     figure("outb_res_kohm", outb["resistance"] / 1e3)
     figure("outb_tau_ns", outb["tau"] * 1e9)
 
@@ -226,9 +230,11 @@ def main(runs):
     wake_run = blocks.wake_terms(runs.finish(long[2])[0])
 
     # Settling and wake-up at gain 4 against the transistor runs
+    figure("slew_outb_rest_v", slew["outb_v"])
     figure("peak_current_ua", slew["peak_current"] * 1e6)
     figure("hold_load_pf", slew["load"] * 1e12)
     figure("slew_rate_v_per_us", slew["slew_rate"] / 1e6)
+    figure("startup_vbn_v", startup["vbn_v"])
     figure("bias_start_us", startup["start_us"])
     figure("bias_settled_us", startup["settled_us"])
     ratio = terms[4]["ratio"]
@@ -278,6 +284,7 @@ def main(runs):
         transfers[gain] = {"step": step, "output": output}
         inside = (step >= 0) & (step <= FULL_SCALE[gain] / gain)
         figure(f"static_gain_g{gain}", float(np.polyfit(step[inside], output[inside], 1)[0]))
+        figure(f"static_outb_low_g{gain}_v", float(np.min(statics[gain]["outb"])))
 
     # Nonlinearity
     # Each light's column swing, from FD's charge and the follower, passes
