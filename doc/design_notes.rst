@@ -682,10 +682,9 @@ clone of commit 4bf0f48 at tt with the extracted core (development runs).
 With the clamp fault the model still agrees with the read (0.043 % of full
 scale), because it models the smaller clamp, and its settling stays within
 6.0 % of the step bench. Its wake-up does not: the wake bench takes 1.154 us
-against the model's 0.753 us, because INP, held by the clamp while the
-amplifier sleeps, is disturbed when the amplifier wakes, and a tenth of the
-clamp capacitor lets that disturbance take longer to settle. The model has no
-term for it, which the row shows.
+against the model's 0.753 us. No term of the model's wake-up depends on the
+clamp capacitor, and the cause in the transistors was not traced, so the
+row shows where the model stops.
 
 Model bench's run time under load
 ---------------------------------
