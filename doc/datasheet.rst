@@ -1246,8 +1246,8 @@ Runs
      - Command
      - Commit
    * - CI
-     - ``.ci/run`` (``make test``) in a fresh clone with an empty HOME, 17 min 23 s alone on 8 cores
-     - 2c914c0
+     - ``.ci/run`` (``make test``) in a fresh clone under a path with capitals with an empty HOME, 17 min 52 s alone on 8 cores
+     - e9a529f
    * - ci-load
      - three ``.ci/run`` at once in fresh clones with empty HOMEs, one under a path with capitals, 50 to 51 min each, all SIGNOFF PASS; the model bench took 5.4 to 6.3 min a corner
      - 83ac601

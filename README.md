@@ -21,7 +21,7 @@ CLK, PD, GAIN (VDDL) --[read_sequencer]-- 8 x [level_shifter] -- EN SEL RST TX C
 
 ## Results
 
-The figures below were made by one CI run of `make test` on commit 2c914c0, in a fresh clone with an empty HOME, which took 17 minutes alone on 8 cores. Each is the worst over tt, slow_cold and fast_hot unless the row names a corner. The View column says what was simulated. "Extracted core" means that the amplifier core (oma_core, with both strings and their switches) is the netlist that Magic extracts from its layout, while the other blocks are schematics with the kit's junction areas and estimated wire loads. "Pixel and column source" rows run those two blocks alone with the read sequence's edges, and take a gain-G output as G times the column swing. "Model" rows come from the Python model of the channel, whose parameters come from block runs at each corner. The Run column names a run in the datasheet's table of runs. The datasheet (regent-column readout channel, section Performance) gives every row, the supply currents, the crossings, the mismatch spread, the read noise with the pixel's reset noise, the light sweep and the plots.
+The figures below were made by one CI run of `make test` on commit e9a529f, in a fresh clone under /tmp/Final/RegentColumn (a path with capitals) with an empty HOME, which took 18 minutes alone on 8 cores. Each is the worst over tt, slow_cold and fast_hot unless the row names a corner. The View column says what was simulated. "Extracted core" means that the amplifier core (oma_core, with both strings and their switches) is the netlist that Magic extracts from its layout, while the other blocks are schematics with the kit's junction areas and estimated wire loads. "Pixel and column source" rows run those two blocks alone with the read sequence's edges, and take a gain-G output as G times the column swing. "Model" rows come from the Python model of the channel, whose parameters come from block runs at each corner. The Run column names a run in the datasheet's table of runs. The datasheet (regent-column readout channel, section Performance) gives every row, the supply currents, the crossings, the mismatch spread, the read noise with the pixel's reset noise, the light sweep and the plots.
 
 `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` both end in SIGNOFF PASS, and every row is met, the stretch row for the CDS nonlinearity at gain 1 among them. `signoff/pending` lists the findings of the review of the built channel that are not fixed yet (the output stage's headroom at fast_hot, the drawn core's matching and coupling, the shared VCLAMP of an array and the core's size), two pixel findings (the stricter endpoint range of the pixel's swing and the junctions that conduct at 100 times full-scale light), and records that the specification's request for project scripts of two layout rules is left to the kit's DRC deck, which the sign-off runs.
 
