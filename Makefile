@@ -67,7 +67,8 @@ read-time:
 read: setup all
 	signoff sim signoff/channel.toml read --corner tt
 
-# Drawn core: Magic draws oma_input and oma_core, then KLayout adds EXTBlock
+# Drawn core: Magic draws oma_input, oma_output and the strip oma_core that
+# stacks them, then KLayout adds EXTBlock
 MAGICRC = $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
@@ -77,9 +78,16 @@ all: layout
 layout: build/xschem/oma_core.spice
 	@mkdir -p build/layout
 	rm -f build/layout/oma_core_drawn.gds build/layout/oma_core.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/oma_core.tcl \
-	  < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
-	@test -s build/layout/oma_core_drawn.gds || { cat build/layout/magic.log; exit 1; }
+	rm -f build/layout/*.mag
+	for part in oma_input oma_output oma_core; do \
+	  echo "layout: drawing $$part"; \
+	  ( cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$$part.tcl \
+	    < /dev/null > $$part.log 2>&1 ) || { cat build/layout/$$part.log; exit 1; }; \
+	  test -s build/layout/$$part.mag || { cat build/layout/$$part.log; echo "layout: no $$part.mag"; exit 1; }; \
+	  ! grep -q "^$$part: failed" build/layout/$$part.log || { cat build/layout/$$part.log; exit 1; }; \
+	  grep -E '^(oma_|vclamp|centroid)' build/layout/$$part.log || true; \
+	done
+	@test -s build/layout/oma_core_drawn.gds || { cat build/layout/oma_core.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/rppd_block.py build/layout/oma_core_drawn.gds build/layout/oma_core.gds
 
 LAYOUT_IMAGE = KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r layout/oma_core_image.py \

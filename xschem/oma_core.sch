@@ -12,7 +12,8 @@ T {MS1 is long to keep the kick branch current small once running} 940 -120 0 0 
 T {Bias lines} 1940 -160 0 0 0.4 0.4 {}
 T {Class-AB stacks copy the output and AB devices at half current} 1940 -120 0 0 0.25 0.25 {}
 T {Cascode diodes give about 0.3 V across the mirrors below them} 1940 -90 0 0 0.25 0.25 {}
-T {MB7 is long so that VCN leaves the output sinks 50 mV over Vdsat at full scale in the slow, cold corner} 1940 -60 0 0 0.25 0.25 {}
+T {MB7 biases the folded cascodes MN7 and MN8 (VCF), which need a steady level at every output} 1940 -60 0 0 0.25 0.25 {}
+T {VCN for MNCA and MNCB comes from a 1/8 copy of the output sink at its own current, so it tracks the sink across corners} 1940 -30 0 0 0.25 0.25 {}
 T {VBN} 3940 -160 0 0 0.4 0.4 {}
 T {2 uA into the column source master} 3940 -120 0 0 0.25 0.25 {}
 T {Complementary input pairs} 4940 -160 0 0 0.4 0.4 {}
@@ -90,13 +91,44 @@ C {lab_pin.sym} 2020 600 0 1 {name=b12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=MB8 l=2u w=12u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 1 {name=s13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 900 0 0 {name=g13 sig_type=std_logic lab=PB1}
-C {lab_pin.sym} 2020 930 0 1 {name=d13 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 2020 930 0 1 {name=d13 sig_type=std_logic lab=VCF}
 C {lab_pin.sym} 2020 900 0 1 {name=b13 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MB7 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 1 {name=d14 sig_type=std_logic lab=VCN}
-C {lab_pin.sym} 1980 1200 0 0 {name=g14 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 2020 1170 0 1 {name=d14 sig_type=std_logic lab=VCF}
+C {lab_pin.sym} 1980 1200 0 0 {name=g14 sig_type=std_logic lab=VCF}
 C {lab_pin.sym} 2020 1230 0 1 {name=s14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 1200 0 1 {name=b14 sig_type=std_logic lab=VSS}
+T {Output cascode bias} 1940 1440 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1800 0 0 {name=MB13 l=4u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1770 0 1 {name=t101 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 1980 1800 0 0 {name=g101 sig_type=std_logic lab=N}
+C {lab_pin.sym} 2020 1830 0 1 {name=u101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1800 0 1 {name=b101 sig_type=std_logic lab=VSS}
+T {Sink copy, 1/8 of MNOA: follows the sink current} 2100 1800 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2100 0 0 {name=MB14 l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2070 0 1 {name=t102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 2100 0 0 {name=g102 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 2020 2130 0 1 {name=u102 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 2020 2100 0 1 {name=b102 sig_type=std_logic lab=VDD}
+T {Turns the copy round} 2100 2100 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 2400 0 0 {name=MB15 l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2370 0 1 {name=t103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 2400 0 0 {name=g103 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 2020 2430 0 1 {name=u103 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 2020 2400 0 1 {name=b103 sig_type=std_logic lab=VDD}
+T {Feeds the VCN stack} 2100 2400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2700 0 0 {name=MB16 l=0.5u w=4.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2670 0 1 {name=t104 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 1980 2700 0 0 {name=g104 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 2020 2730 0 1 {name=u104 sig_type=std_logic lab=CX}
+C {lab_pin.sym} 2020 2700 0 1 {name=b104 sig_type=std_logic lab=VSS}
+T {Cascode copy, 1/8 of MNCA: VCN sits one cascode VGS above CX} 2100 2700 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 3000 0 0 {name=MB17 l=4u w=1.13u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2970 0 1 {name=t105 sig_type=std_logic lab=CX}
+C {lab_pin.sym} 1980 3000 0 0 {name=g105 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 2020 3030 0 1 {name=u105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 3000 0 1 {name=b105 sig_type=std_logic lab=VSS}
+T {Triode, sets CX and so ONA/ONB about 80 mV over the sink's Vdsat at full scale} 2100 3000 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 0 0 0 {name=MB4 l=2u w=12u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=s15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2980 0 0 0 {name=g15 sig_type=std_logic lab=Y1}
@@ -200,7 +232,7 @@ C {lab_pin.sym} 7020 930 0 1 {name=s35 sig_type=std_logic lab=A2}
 C {lab_pin.sym} 7020 900 0 1 {name=b35 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7000 1200 0 0 {name=MN7 l=0.5u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 7020 1170 0 1 {name=d36 sig_type=std_logic lab=A2}
-C {lab_pin.sym} 6980 1200 0 0 {name=g36 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 6980 1200 0 0 {name=g36 sig_type=std_logic lab=VCF}
 C {lab_pin.sym} 7020 1230 0 1 {name=s36 sig_type=std_logic lab=FN1}
 C {lab_pin.sym} 7020 1200 0 1 {name=b36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7000 1500 0 0 {name=MN5 l=2u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -230,7 +262,7 @@ C {lab_pin.sym} 8020 930 0 1 {name=s41 sig_type=std_logic lab=N}
 C {lab_pin.sym} 8020 900 0 1 {name=b41 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8000 1200 0 0 {name=MN8 l=0.5u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 8020 1170 0 1 {name=d42 sig_type=std_logic lab=N}
-C {lab_pin.sym} 7980 1200 0 0 {name=g42 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 7980 1200 0 0 {name=g42 sig_type=std_logic lab=VCF}
 C {lab_pin.sym} 8020 1230 0 1 {name=s42 sig_type=std_logic lab=FN2}
 C {lab_pin.sym} 8020 1200 0 1 {name=b42 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8000 1500 0 0 {name=MN6 l=2u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -248,7 +280,7 @@ C {lab_pin.sym} 9020 270 0 1 {name=s45 sig_type=std_logic lab=OPA}
 C {lab_pin.sym} 8980 300 0 0 {name=g45 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 9020 330 0 1 {name=d45 sig_type=std_logic lab=OUTA}
 C {lab_pin.sym} 9020 300 0 1 {name=b45 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 9000 600 0 0 {name=MNCA l=0.5u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 9000 600 0 0 {name=MNCA l=0.5u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 9020 570 0 1 {name=d46 sig_type=std_logic lab=OUTA}
 C {lab_pin.sym} 8980 600 0 0 {name=g46 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 9020 630 0 1 {name=s46 sig_type=std_logic lab=ONA}
@@ -274,7 +306,7 @@ C {lab_pin.sym} 10020 270 0 1 {name=s51 sig_type=std_logic lab=OPB}
 C {lab_pin.sym} 9980 300 0 0 {name=g51 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 10020 330 0 1 {name=d51 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 10020 300 0 1 {name=b51 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 10000 600 0 0 {name=MNCB l=0.5u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 10000 600 0 0 {name=MNCB l=0.5u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 10020 570 0 1 {name=d52 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 9980 600 0 0 {name=g52 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 10020 630 0 1 {name=s52 sig_type=std_logic lab=ONB}
@@ -392,23 +424,35 @@ C {ipin.sym} -1000 450 0 0 {name=p10 lab=EN}
 C {ipin.sym} -1000 500 0 0 {name=p11 lab=ENB}
 C {ipin.sym} -1000 550 0 0 {name=p12 lab=G4}
 C {ipin.sym} -1000 600 0 0 {name=p13 lab=G4B}
-T {Loop string, 4 x 12.5k rppd} 13940 -120 0 0 0.4 0.4 {}
-T {w=2u for matching with the replica. 260 ohm/sq gives 12.5k at l=96.2u.} 13940 -80 0 0 0.25 0.25 {}
+T {Loop string, 4 x 12.5k rppd, each unit two 6.25k halves in series} 13940 -120 0 0 0.4 0.4 {}
+T {w=2u for matching with the replica. 260 ohm/sq gives 6.25k a half at l=48.1u; the halves of a unit are drawn on mirror columns of one array, so that every unit shares the centroid.} 13940 -80 0 0 0.25 0.25 {}
 T {Tap switches carry no current, so minimum size} 14920 -120 0 0 0.25 0.25 {}
 T {G4 high: INM on the 1-unit tap (gain 4)} 14920 -80 0 0 0.25 0.25 {}
 T {G4 low: INM on OUTA (gain 1)} 14920 -50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 14000 0 0 0 {name=RL1 w=2e-6 l=96.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 14000 0 0 0 {name=RL1A w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 14000 -30 0 0 {name=gl1 sig_type=std_logic lab=OUTA}
-C {lab_pin.sym} 14000 30 0 0 {name=gl2 sig_type=std_logic lab=LN3}
-C {sg13g2_pr/rppd.sym} 14000 300 0 0 {name=RL2 w=2e-6 l=96.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14000 30 0 0 {name=gl2 sig_type=std_logic lab=LM1}
+C {sg13g2_pr/rppd.sym} 14200 0 0 0 {name=RL1B w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14200 -30 0 0 {name=glh1a sig_type=std_logic lab=LM1}
+C {lab_pin.sym} 14200 30 0 0 {name=glh1b sig_type=std_logic lab=LN3}
+C {sg13g2_pr/rppd.sym} 14000 300 0 0 {name=RL2A w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 14000 270 0 0 {name=gl3 sig_type=std_logic lab=LN3}
-C {lab_pin.sym} 14000 330 0 0 {name=gl4 sig_type=std_logic lab=LN2}
-C {sg13g2_pr/rppd.sym} 14000 600 0 0 {name=RL3 w=2e-6 l=96.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14000 330 0 0 {name=gl4 sig_type=std_logic lab=LM2}
+C {sg13g2_pr/rppd.sym} 14200 300 0 0 {name=RL2B w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14200 270 0 0 {name=glh2a sig_type=std_logic lab=LM2}
+C {lab_pin.sym} 14200 330 0 0 {name=glh2b sig_type=std_logic lab=LN2}
+C {sg13g2_pr/rppd.sym} 14000 600 0 0 {name=RL3A w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 14000 570 0 0 {name=gl5 sig_type=std_logic lab=LN2}
-C {lab_pin.sym} 14000 630 0 0 {name=gl6 sig_type=std_logic lab=LN1}
-C {sg13g2_pr/rppd.sym} 14000 900 0 0 {name=RL4 w=2e-6 l=96.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14000 630 0 0 {name=gl6 sig_type=std_logic lab=LM3}
+C {sg13g2_pr/rppd.sym} 14200 600 0 0 {name=RL3B w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14200 570 0 0 {name=glh3a sig_type=std_logic lab=LM3}
+C {lab_pin.sym} 14200 630 0 0 {name=glh3b sig_type=std_logic lab=LN1}
+C {sg13g2_pr/rppd.sym} 14000 900 0 0 {name=RL4A w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 14000 870 0 0 {name=gl7 sig_type=std_logic lab=LN1}
-C {lab_pin.sym} 14000 930 0 0 {name=gl8 sig_type=std_logic lab=VCLAMP}
+C {lab_pin.sym} 14000 930 0 0 {name=gl8 sig_type=std_logic lab=LM4}
+C {sg13g2_pr/rppd.sym} 14200 900 0 0 {name=RL4B w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 14200 870 0 0 {name=glh4a sig_type=std_logic lab=LM4}
+C {lab_pin.sym} 14200 930 0 0 {name=glh4b sig_type=std_logic lab=VCLAMP}
 C {sg13g2_pr/sg13_hv_nmos.sym} 15000 0 0 0 {name=ML1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 15020 -30 0 1 {name=gl9 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 14980 0 0 0 {name=gl10 sig_type=std_logic lab=G4}
@@ -434,18 +478,30 @@ T {Units and switches copy the loop string, so both carry the same parasitics} 1
 T {Same tap switches as the loop, into a dummy FB} 17420 -120 0 0 0.25 0.25 {}
 T {G4 high: dummy on the 1-unit tap (gain 4)} 17420 -80 0 0 0.25 0.25 {}
 T {G4 low: dummy on OUTB (gain 1)} 17420 -50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 16500 0 0 0 {name=RR1 w=2e-6 l=96.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 16500 0 0 0 {name=RR1A w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 16500 -30 0 0 {name=rl1 sig_type=std_logic lab=OUTB}
-C {lab_pin.sym} 16500 30 0 0 {name=rl2 sig_type=std_logic lab=RN3}
-C {sg13g2_pr/rppd.sym} 16500 300 0 0 {name=RR2 w=2e-6 l=96.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16500 30 0 0 {name=rl2 sig_type=std_logic lab=RM1}
+C {sg13g2_pr/rppd.sym} 16700 0 0 0 {name=RR1B w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16700 -30 0 0 {name=rlh1a sig_type=std_logic lab=RM1}
+C {lab_pin.sym} 16700 30 0 0 {name=rlh1b sig_type=std_logic lab=RN3}
+C {sg13g2_pr/rppd.sym} 16500 300 0 0 {name=RR2A w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 16500 270 0 0 {name=rl3 sig_type=std_logic lab=RN3}
-C {lab_pin.sym} 16500 330 0 0 {name=rl4 sig_type=std_logic lab=RN2}
-C {sg13g2_pr/rppd.sym} 16500 600 0 0 {name=RR3 w=2e-6 l=96.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16500 330 0 0 {name=rl4 sig_type=std_logic lab=RM2}
+C {sg13g2_pr/rppd.sym} 16700 300 0 0 {name=RR2B w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16700 270 0 0 {name=rlh2a sig_type=std_logic lab=RM2}
+C {lab_pin.sym} 16700 330 0 0 {name=rlh2b sig_type=std_logic lab=RN2}
+C {sg13g2_pr/rppd.sym} 16500 600 0 0 {name=RR3A w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 16500 570 0 0 {name=rl5 sig_type=std_logic lab=RN2}
-C {lab_pin.sym} 16500 630 0 0 {name=rl6 sig_type=std_logic lab=RN1}
-C {sg13g2_pr/rppd.sym} 16500 900 0 0 {name=RR4 w=2e-6 l=96.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16500 630 0 0 {name=rl6 sig_type=std_logic lab=RM3}
+C {sg13g2_pr/rppd.sym} 16700 600 0 0 {name=RR3B w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16700 570 0 0 {name=rlh3a sig_type=std_logic lab=RM3}
+C {lab_pin.sym} 16700 630 0 0 {name=rlh3b sig_type=std_logic lab=RN1}
+C {sg13g2_pr/rppd.sym} 16500 900 0 0 {name=RR4A w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 16500 870 0 0 {name=rl7 sig_type=std_logic lab=RN1}
-C {lab_pin.sym} 16500 930 0 0 {name=rl8 sig_type=std_logic lab=VCLAMP}
+C {lab_pin.sym} 16500 930 0 0 {name=rl8 sig_type=std_logic lab=RM4}
+C {sg13g2_pr/rppd.sym} 16700 900 0 0 {name=RR4B w=2e-6 l=48.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 16700 870 0 0 {name=rlh4a sig_type=std_logic lab=RM4}
+C {lab_pin.sym} 16700 930 0 0 {name=rlh4b sig_type=std_logic lab=VCLAMP}
 C {sg13g2_pr/sg13_hv_nmos.sym} 17500 0 0 0 {name=MR1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 17520 -30 0 1 {name=rl9 sig_type=std_logic lab=DUMMY}
 C {lab_pin.sym} 17480 0 0 0 {name=rl10 sig_type=std_logic lab=G4}
