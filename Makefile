@@ -78,7 +78,7 @@ all: layout
 layout: build/xschem/oma_core.spice
 	@mkdir -p build/layout
 	rm -f build/layout/oma_core_drawn.gds build/layout/oma_core.gds
-	rm -f build/layout/*.mag
+	rm -f build/layout/*.mag build/layout/oma_output.ports
 	for part in oma_input oma_output oma_core; do \
 	  echo "layout: drawing $$part"; \
 	  ( cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$$part.tcl \
@@ -99,7 +99,7 @@ layout-image: layout
 # Sweeps outside CI
 # Each records what signoff sim printed, failures too, under doc/, with the
 # commit it ran on.
-.PHONY: light-sweep mismatch-cold crossings noise-split vclamp-dip plots sequencer-current
+.PHONY: light-sweep mismatch-cold crossings noise-split vclamp-dip plots sequencer-current coupling vclamp-array
 
 # Parallel simulations of a sweep, one ngspice thread each
 JOBS ?= 3
@@ -174,6 +174,29 @@ vclamp-dip: setup netlists
 	  signoff sim benches/extra.toml vclamp_dip --corner tt,slow_cold,fast_hot \
 	    --out build/vclamp_dip -j 2 2>&1 || status=1; \
 	exit $$status; } | tee doc/vclamp_dip.txt
+
+# Banding of a bright row through a VCLAMP impedance shared by 1000 columns
+vclamp-array: setup all
+	@{ status=0; \
+	  echo "Shared VCLAMP bench at tt, slow_cold and fast_hot, full-scale reads of 1000 columns through one impedance"; \
+	  $(call RUN_NAME,$(EXTRACTED)); \
+	  echo; \
+	  signoff sim benches/extra.toml vclamp_array --corner tt,slow_cold,fast_hot \
+	    --out build/vclamp_array -j 3 2>&1 || status=1; \
+	exit $$status; } | tee doc/vclamp_array.txt
+
+# Drawn core: strip size, centroids, VCLAMP return and extracted coupling
+coupling: layout
+	@{ status=0; \
+	  echo "Drawn core: the layout build's figures, and the extracted coupling between the output side (OUTB, RN1) and the loop side (FB, LN1, INM)"; \
+	  $(call RUN_NAME,from the layout of oma_core); \
+	  echo; \
+	  grep -hE '^oma_core: strip|^oma_(input|output): cell spans|centroid|VCLAMP return|runs .* on Metal3' \
+	    build/layout/oma_input.log build/layout/oma_output.log build/layout/oma_core.log || status=1; \
+	  echo; \
+	  signoff extract signoff/core.toml > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; status=1; }; \
+	  python3 scripts/coupling.py build/extracted/oma_core.spice || status=1; \
+	exit $$status; } | tee doc/coupling.txt
 
 # Datasheet plots: read, wake-up and the 1 V step at tt, and the layout
 plots: setup all

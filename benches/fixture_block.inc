@@ -4,7 +4,8 @@
 vdd  VDD  0 {vdd}
 vddl VDDL 0 {vddl}
 vcl  vcl_src 0 1.8
-rcl  vcl_src VCLAMP 5
+.param rclamp = 5
+rcl  vcl_src VCLAMP {rclamp}
 
 * Column line, stepping by dcol at tcol
 vcol col_src 0 pwl(0 {vreset} {col_step} {vreset} {col_step+20n} {vreset-dcol})

@@ -49,7 +49,8 @@ Operating conditions
    * - VDDL, logic supply
      - 1.08 to 1.32 V
    * - VCLAMP, clamp reference, string return and pixel reset drain
-     - 1.8 V from a source of 5 ohm or less
+     - 1.8 V from a source of 5 ohm or less for one channel, and N times
+       the impedance at most 7.6 ohm for N columns that share it
    * - Temperature
      - -20 to 85 C
    * - CLK
@@ -74,6 +75,55 @@ stay below about 60 mV to hold a read within 0.1 % of full scale. Changes of
 VCLAMP between the reset and signal samples enter through the strings
 instead, at about three times the change at gain 4 (design review of the
 built specification, C4), and set the limit on VCLAMP's noise within a read.
+
+VCLAMP shared by an array
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both strings return into VCLAMP, so each column draws a current from it that
+follows its own output, up to 36.6 to 43.8 uA at gain 4's full scale. In a
+column-parallel array every column of a bright row draws it at once, and the
+drop across the shared impedance Z (source and distribution together) moves
+the gain-4 output of every column by about three times that drop. The shared
+VCLAMP bench reads at full scale while a source beside the column draws 999
+times the column's VCLAMP current through Z, for 1000 columns that read the
+same light.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Column current at full scale, gain 4
+     - CDS error at 10 mohm, gain 4
+     - CDS error at 100 mohm, gain 4
+     - Z for 0.1 % of full scale, 1000 columns
+   * - tt
+     - VCA_TT_I
+     - VCA_TT_10
+     - VCA_TT_100
+     - VCA_TT_Z
+   * - slow_cold
+     - VCA_SC_I
+     - VCA_SC_10
+     - VCA_SC_100
+     - VCA_SC_Z
+   * - fast_hot
+     - VCA_FH_I
+     - VCA_FH_10
+     - VCA_FH_100
+     - VCA_FH_Z
+
+To keep a bright row's banding under 0.1 % of full scale at gain 4, an array
+of N columns needs N times Z below about 7.6 ohm (7.6 mohm for 1000 columns,
+fast_hot). At gain 1 the output does not depend on VCLAMP, and the error stays
+under 0.0002 % up to 100 mohm (run vclamp-array). A lower string current
+would relax this in proportion. With both strings twice as long the column
+current halves and the allowed Z doubles, settling at tt even improves
+(0.53 against 0.72 us), but the noise rises by 11 %, the gain-1 phase margin
+falls by 4 degrees and the sink's margin at slow_cold falls to 45 mV unless
+the VCN stack is resized. At four times the string resistance, OUTB's time
+constant (about 200 kohm times 1.5 pF) dominates and settling at tt reaches
+1.30 us, close to its 1.5 us limit (bench runs on scratch schematics with
+longer string halves). The strings are kept at their present size.
 
 Absolute maximum ratings
 ------------------------
@@ -1225,16 +1275,48 @@ The stock OpenROAD flow takes the sequencer to a routed layout of 140 by
 Layout
 ------
 
-The amplifier core is drawn in Magic by ``layout/oma_core.tcl`` and
-``layout/oma_input.tcl`` and measures 245 by 198 um as drawn. The output stage's A and
-B devices are interleaved ABBA with their cascodes alike, the two strings
-alternate unit by unit between a dummy at each end, and both input pairs are
-placed BAAB about one axis. In run CI the core has no DRC error in the kit's
-deck and matches its schematic in LVS (99 devices, ``signoff/core.toml``). The plot is
-drawn by ``layout/oma_core_image.py`` (run plots).
+The amplifier core is drawn in Magic as a strip for a column-parallel array,
+48.00 um wide and 276.14 um tall (13,255 um2), from two sub-cells that
+``layout/oma_core.tcl`` stacks (run coupling).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Width
+     - Height
+   * - oma_output (top)
+     - tap switches, VCLAMP bar, string array, output sinks, cascodes and
+       PMOS outputs
+     - 48.00 um
+     - 125.24 um
+   * - oma_input (bottom)
+     - bias, input pairs, folded stage, class-AB control, Miller
+       capacitors over the bias rows
+     - 48.00 um
+     - 148.90 um
+
+Each string unit is two halves on mirror columns of one 18-column array with
+a dummy column at each end, so every unit of both strings has its centroid at
+the array's centre and both gain ratios are common-centroid. The output sinks
+and the PMOS outputs are each one finger strip D AA BB BB AA D, and the
+cascodes are six 2-finger units D A B B A D, with A and B on one centroid in
+every group. The input pairs are placed BAAB about one axis. The output side
+(OUTB, RN1 to RN3) and the loop side (OUTA, FB, LN1 to LN3, INM) keep to
+their own tracks with VSS or VCLAMP tracks between them, so the extracted
+coupling from OUTB and RN1 to FB, LN1 and INM is 0.49 fF, and OUTA to OUTB
+is 0.35 fF (run coupling). VCLAMP is a 3 um Metal3 bar across the strip, and
+the return from each string's VCLAMP head to the bar's end is at most
+1.92 ohm with the kit's typical sheet and via resistances and 3.12 ohm with
+its high ones, computed from the drawn geometry by the layout build. In run
+CI the core has no DRC error in the kit's deck and matches its schematic in
+LVS (104 devices, ``signoff/core.toml``). The plot shows the strip turned on
+its side, its bottom edge at the left, and is drawn by
+``layout/oma_core_image.py`` (run plots).
 
 .. image:: oma_core_layout.png
-   :alt: Layout of oma_core
+   :alt: Layout of oma_core, turned on its side
 
 Runs
 ----
@@ -1272,6 +1354,12 @@ Runs
    * - sequencer-current
      - ``make sequencer-current``
      - f49e260
+   * - vclamp-array
+     - ``make vclamp-array`` (``doc/vclamp_array.txt``)
+     - VCA_COMMIT
+   * - coupling
+     - ``make coupling`` (``doc/coupling.txt``): the layout build's figures and the extracted coupling of the drawn core
+     - COUPLING_COMMIT
    * - plots
      - ``make plots``
      - ce41a3e

@@ -1109,3 +1109,81 @@ decks but not in the files that they include, and its read run stopped on
 "Cannot read environmental variable ROOT". The model now gives ngspice
 ``ROOT`` in its environment. The whole model then ran at tt from
 ``/tmp/Caps_Check/RegentColumn`` (commit 3f1e20a) with its rows met.
+
+Output cascode out of saturation at fast_hot
+--------------------------------------------
+
+With OUTB at 0.65 V, the lowest level of the HOLD ports, the NMOS output
+cascode MNCB had -62.6 mV of margin over its Vdsat at fast_hot, while the
+sink below it kept 204 mV (headroom bench at vfull 1.15 on the schematic).
+VCN came from the 1/4 um diode MB7, fed by the bias current. That diode runs
+far above the cascode's current density, and the bias current changes by
+1.77 times from slow_cold to fast_hot against 1.36 times for the sink's
+current at that output, so VCN rose at fast_hot (1.333 V against 1.230 V at
+slow_cold). Every stack fed by the bias current that was tried (a diode at
+the cascode's length and density over a triode device or over an rppd
+resistor, single diodes from 1/4 um to 16/1 um) spread the sink's drain by
+145 to 200 mV between the two corners, and the window that leaves both
+devices 50 mV is about 75 mV wide at fast_hot.
+
+VCN for the output cascodes now comes from a one-eighth copy of the sink
+(MB13, gate on N), whose current a PMOS mirror (MB14, MB15) feeds into a copy
+of the cascode (MB16) over a long device in triode (MB17), and the cascodes
+are 36 um wide instead of 12 um. The first version put the folded stage's
+cascodes MN7 and MN8 on the same tracking VCN, which drops by about 0.24 V at
+the reset level, so MN5 and MN6 went into triode and the loop gain at tt fell
+from 72.3 to 60.2 dB at gain 1 and from 61.2 to 48.2 dB at gain 4 (loop
+bench on the schematic). MN7 and MN8 therefore keep MB7 and MB8 on a net of
+their own (VCF). On the extracted strip the margins are 86.6 / 66.7 /
+111.4 mV for the sink and 153.9 / 218.6 / 66.0 mV for the cascode at tt /
+slow_cold / fast_hot (headroom bench, extracted core, run CI), and the phase
+margin, gain error, settling, wake-up and noise at tt moved by less than
+0.7 degree, 0.004 %, 10 ns and 0.3 uV on the schematic (bench runs of the
+loop, gain, step, wake and noise benches before and after). With the core
+off, VCF settles at 0.21 V through MB7, and the core draws 12.7 nA against
+3.0 nA before (operating point with EN low at fast_hot, schematic).
+
+The wider cascode costs kickback. The sampling edge now moves OUTA by 13 mV
+for about 20 ns, against 1.4 mV before, and with 12 um cascodes on the new
+bias it moved 5.7 mV (kickback bench at tt on scratch schematics), so more
+than half of it comes through the larger gate-drain capacitance of MNCB onto
+VCN, which only the output cascodes share now. The kickback_ratio row holds
+it at 0.33 % or less of OUTB's kick (run CI).
+
+Strings that could not share a centroid
+---------------------------------------
+
+The former drawing alternated loop and replica units in one array. At gain 4
+the ratio that sets the gain is one loop unit (RL4) against the four replica
+units, and a single unit cannot sit on the centroid of four that alternate
+with it. Each unit is now two 6.25 kohm halves in series (XRL1A and XRL1B,
+and so on, l = 48.1 um) on mirror columns of one 18-column array, so every
+unit of both strings has its centroid on the array's centre, and any ratio of
+units is common-centroid. The mid nodes (LM1 to LM4, RM1 to RM4) cross the
+array on the top channel, and the layout build prints every unit's centroid
+(run coupling).
+
+Coupling of the output side into the loop
+-----------------------------------------
+
+In the former drawing, OUTA, OUTB, FB, LN1 and RN1 ran as adjacent Metal3
+tracks. ``scripts/coupling.py`` on its extraction (``signoff extract
+signoff/core.toml`` at commit 39f588d) gives 24.76 fF from OUTB and RN1 to
+FB, LN1 and INM, of which 19.83 fF is LN1 to RN1, and 18.72 fF from OUTA to
+OUTB. The strip keeps the two sides on their own tracks with VSS or VCLAMP
+tracks between them, and the same reading gives 0.49 fF and 0.35 fF (run
+coupling). The drawn core's kickback_ratio (0.33 % at tt, extracted) is
+still above the schematic's (0.20 %), so part of what reaches INM comes
+through the extraction's other couplings and capacitances rather than these
+pairs. The ratio stays well under its 1 % limit, and it was not traced
+further.
+
+A port procedure that hid Magic's own
+-------------------------------------
+
+The first build of the stacked strip stopped with "wrong # args" at ``port
+make``, because the top script defined a procedure named ``port``, which
+replaces Magic's command of that name in its Tcl interpreter. The procedure
+is now ``draw_port``. The Makefile also stops when a sub-cell's script leaves
+no .mag or prints that it failed, because a missing sub-cell would otherwise
+be read as an empty cell and show up only in LVS.

@@ -353,9 +353,15 @@ marked open has no fix yet and stands in ``signoff/pending``.
        because VCN comes from a diode that rises at fast_hot and the headroom
        bench judges a 1 V output only.
      - Medium
-     - Open. A cascode bias that tracks the sink, and the headroom rows at
-       OUTB 0.65 V.
-     - Open (``signoff/pending``, review_c2).
+     - VCN for the output cascodes comes from a one-eighth copy of the output
+       sink whose gate is on N, so it carries the sink's own current, fed into
+       a copy of the cascode above a long device in triode that sets the
+       margin. The cascodes are three times wider (36 um). The folded stage's
+       cascodes keep the former diode on a net of their own (VCF). The
+       headroom rows are judged with OUTB at 0.65 V at every corner, and the
+       bench prints no margin unless OUTB is within 5 mV of it.
+     - Rows sink_headroom and cascode_headroom at every corner on the
+       extracted core (CI run).
    * - C3
      - The drawn core does not match A and B as the README claimed. The
        output group is A A B B B B A A with no dummy fingers, the strings
@@ -364,10 +370,20 @@ marked open has no fix yet and stands in ``signoff/pending``.
        amplifier's input. The VCLAMP return has about 22 ohm of metal that a
        capacitance-only extraction hides.
      - Medium
-     - Open. Dummies at both ends, common-centroid strings, shields between
-       the output and loop sides, and the VCLAMP return's resistance from
-       the drawn geometry.
-     - Open (``signoff/pending``, review_c3).
+     - The core is drawn anew. Every string unit is two halves on mirror
+       columns of one array with a dummy column at each end, so every unit
+       shares the array's centre. The output groups are D AA BB BB AA D and
+       the cascodes D A B B A D. The output side and the loop side keep to
+       their own tracks with VSS or VCLAMP tracks between them. The VCLAMP
+       return is a 3 um bar across the strip, and the layout build computes
+       its resistance from the drawn geometry and the kit's sheet and via
+       resistances.
+     - ``make coupling`` (run coupling in the datasheet): 0.49 fF from OUTB
+       and RN1 to FB, LN1 and INM against 24.8 fF before, 0.35 fF from OUTA
+       to OUTB against 18.7 fF, VCLAMP return at most 1.92 ohm typical and
+       3.12 ohm high, every centroid 0 um apart. Row kickback_ratio at every
+       corner on the extracted core (CI run). The layout fault still fails
+       LVS (faults check of ``signoff/core.toml``, CI run).
    * - C4
      - Both strings return into VCLAMP, and a drop of V on it moves the
        gain-4 output by about 3 V. In an array of 1000 columns, 0.1 ohm of
@@ -380,9 +396,11 @@ marked open has no fix yet and stands in ``signoff/pending``.
      - The core is 251 by 198 um with about 11 % device fill, so a column
        needs about 55,000 um2, which no column-parallel array can use.
      - High as product IP
-     - Open. The core redrawn as a strip with the MIM capacitors over the
-       devices.
-     - Open (``signoff/pending``, review_c5).
+     - The core is a strip 48.00 um wide and 276.14 um tall (13,255 um2) with
+       the Miller capacitors over the bias rows and Metal4 for the rails that
+       cross the strip.
+     - The layout build (run coupling) and ``signoff/core.toml`` (area figure
+       and LVS match of 104 devices, CI run).
    * - M1
      - The model's gain was the product of step ratios from one transient
        of the whole transistor chain, so model_agreement compared the
@@ -457,11 +475,12 @@ marked open has no fix yet and stands in ``signoff/pending``.
        times both corners with one RC model.
      - Low
      - The photon-transfer curve is drawn at the simulated lights with the
-       reset noise in its floor. The README and the datasheet give 99
-       devices. The two slacks belong to two paths, and the design notes
-       name both. The model finds its mid-scale light at each corner. The
-       noise benches measure their gain from COL to HOLD_S at 10 kHz. The
-       flow's notes say that its platform has one RC model.
+       reset noise in its floor. The README and the datasheet gave 99
+       devices, and give 104 since the core was redrawn as a strip. The two
+       slacks belong to two paths, and the design notes name both. The model
+       finds its mid-scale light at each corner. The noise benches measure
+       their gain from COL to HOLD_S at 10 kHz. The flow's notes say that its
+       platform has one RC model.
      - ``make ptc linearity`` (run model-plots in the datasheet) and the LVS
        report of the CI run on commit d5b78a1. The model's mid_light_na at
        each corner (0.259, 0.279 and 0.241 nA) and the noise bench's

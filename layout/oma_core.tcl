@@ -91,8 +91,9 @@ dict set port_places VBN [list m4 16.4 0.5]
 # OUTB leaves oma_output at its top edge, towards the hold pair
 dict set port_places OUTB [list m4 40.0 [expr {$output_top - 0.5}]]
 
-# VCLAMP is the bar across the strip in oma_output
-dict set port_places VCLAMP [list m3 1.0 [expr {$output_y + 13.41}]]
+# VCLAMP is the bar across the strip in oma_output, at the height that its script left
+source oma_output.ports
+dict set port_places VCLAMP [list m3 1.0 [expr {$output_y + $vclamp_bar_y}]]
 
 # Ports, in the schematic's order
 set index 1

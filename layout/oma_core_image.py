@@ -4,8 +4,8 @@ import os
 
 import pya
 
-WIDTH = 900
-HEIGHT = 820
+WIDTH = 1400
+HEIGHT = 300
 
 # Show the wiring and device layers with the kit's colours
 SHOWN = {
@@ -16,8 +16,17 @@ SHOWN = {
 layer_file = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout",
                           "tech", "sg13g2.lyp")
 
+# Turn the strip on its side, so that its bottom edge is at the left
+layout = pya.Layout()
+layout.read(input)
+strip = layout.top_cell()
+turned = layout.create_cell("oma_core_turned")
+turned.insert(pya.CellInstArray(strip.cell_index(), pya.Trans(pya.Trans.R270)))
+
 view = pya.LayoutView()
-view.load_layout(input, True)
+index = view.create_layout(True)
+view.cellview(index).layout().assign(layout)
+view.cellview(index).set_cell_name("oma_core_turned")
 view.load_layer_props(layer_file)
 view.max_hier()
 

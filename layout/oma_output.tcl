@@ -46,7 +46,7 @@ variable outb_low_x 43.6
 # Metal3 tracks of each channel, bottom to top
 # A pair a|b shares one track in two pieces; shield:NET spans the channel.
 variable channels {
-    tap_sd   {VSS VDD FB|DUMMY LN1|RN1 OUTA|OUTB}
+    tap_sd   {VSS VDD FB LN1 OUTA shield:VSS OUTB RN1 DUMMY}
     tap_gate {G4 G4B DUMMY}
     bottom   {OUTB RN3 RN2 RN1 VCLAMP LN1 LN2 LN3 OUTA}
     top      {LM4 LM3 LM2 LM1 VCLAMP RM1 RM2 RM3 RM4}
@@ -467,6 +467,11 @@ proc draw {} {
     # VCLAMP bar
     rect m3 0 $bar_y1 $strip_width $bar_y2
     tag VCLAMP m3 1.0 $bar_centre
+
+    # Leave the bar's height for the top cell's VCLAMP port
+    set ports [open oma_output.ports w]
+    puts $ports "set vclamp_bar_y [format %.3f $bar_centre]"
+    close $ports
 
     # String array, not rotated, bodies vertical
     set column_count [expr {[llength $columns] / 3}]

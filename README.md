@@ -1,6 +1,6 @@
 # regent-column
 
-regent-column is a duty-cycled column readout channel for a CMOS image sensor on IHP SG13G2. It reads one pixel column: a 4T pixel drives a 2 pF column line, a capacitive clamp stores the reset level, and an operational mirrored amplifier (OMA) amplifies the change by 1 or 4. The pixel resets hard to VCLAMP, and its pinned photodiode empties completely into the floating diffusion, so the CDS output is linear in light, cancels the floating diffusion's reset noise and forgets what the pixel held before. The OMA has two identical current outputs. Output A closes the loop through an rppd string that returns to the clamp reference, and output B drives a matched replica string whose top node is sampled, so the kickback of the sample-and-hold lands outside the loop. Two cap_cmim hold capacitors keep the reset and signal levels for the column ADC. A read sequencer in sg13g2 standard cells wakes the analog part for each read, takes one correlated double sampling (CDS) pair and puts it back to sleep.
+regent-column is a duty-cycled column readout channel for a CMOS image sensor on IHP SG13G2. It reads one pixel column: a 4T pixel drives a 2 pF column line, a capacitive clamp stores the reset level, and an operational mirrored amplifier (OMA) amplifies the change by 1 or 4. The pixel resets hard to VCLAMP, and its pinned photodiode empties completely into the floating diffusion, so the CDS output is linear in light, cancels the floating diffusion's reset noise and forgets what the pixel held before. The OMA has two identical current outputs. Output A closes the loop through an rppd string that returns to the clamp reference, and output B drives a matched replica string whose top node is sampled, so the kickback of the sample-and-hold lands outside the loop, and what still reaches the amplifier's input stays under 1 % of the kick (row kickback_ratio). Two cap_cmim hold capacitors keep the reset and signal levels for the column ADC. A read sequencer in sg13g2 standard cells wakes the analog part for each read, takes one correlated double sampling (CDS) pair and puts it back to sleep.
 
 ```
                 VDD 3.3 V                                           VCLAMP 1.8 V
@@ -68,7 +68,7 @@ The figures below were made by one CI run of `make test` on commit e9a529f, in a
 | CLK | input | VDDL | 20 MHz clock, may stop while PD is high |
 | PD | input | VDDL | power-down, high is off, asynchronous |
 | GAIN | input | VDDL | 0 for gain 1, 1 for gain 4, taken at each wake |
-| VCLAMP | input | 1.8 V | clamp reference, string return and the pixel's reset drain, 5 ohm source or less, never above VDD + 0.3 V |
+| VCLAMP | input | 1.8 V | clamp reference, string return and the pixel's reset drain, never above VDD + 0.3 V, from a source of 5 ohm or less for one channel; N columns that share it need N times its impedance at most 7.6 ohm (7.6 mohm for 1000 columns) to keep a bright row's banding under 0.1 % of full scale (datasheet, section VCLAMP shared by an array) |
 | PHOTO | analog | | photodiode node |
 | COL | analog | | column line (2 pF of wire) |
 | HOLD_R, HOLD_S | output | 0.65 to 1.8 V | held reset and signal levels, each loaded by a 0.5 pF ADC |
@@ -96,57 +96,44 @@ The Python model in `model/` composes the channel from runs of its own blocks at
 
 ## Amplifier core layout
 
-The amplifier, its loop string and the replica string form one cell, oma_core, which is drawn in Magic by `layout/oma_core.tcl` and `layout/oma_input.tcl` with the kit's device generators, and signed off as kind analog by `signoff/core.toml`. A KLayout step (`layout/rppd_block.py`) adds the EXTBlock layer over the rppd bodies, which Magic does not write. `make layout` builds `build/layout/oma_core.gds`, and `make layout-image` draws the plot below. The cell is 245 by 198 um (49,800 um2) as drawn.
+The amplifier, its loop string and the replica string form one cell, oma_core, drawn in Magic as a vertical strip for a column-parallel array and signed off as kind analog by `signoff/core.toml`. Two scripts draw its sub-cells with the kit's device generators, and `layout/oma_core.tcl` stacks them and draws the ports. A KLayout step (`layout/rppd_block.py`) adds the EXTBlock layer over the rppd bodies, which Magic does not write. `make layout` builds `build/layout/oma_core.gds`, `make layout-image` draws the plot below (the strip turned on its side, its bottom edge at the left), and `make coupling` records the layout build's figures and the extracted coupling in `doc/coupling.txt` (run coupling in the datasheet).
+
+| Cell | Script | Width | Height | Area |
+|---|---|---|---|---|
+| oma_core | `layout/oma_core.tcl` | 48.00 um | 276.14 um | 13,255 um2 |
+| oma_input (bottom) | `layout/oma_input.tcl` | 48.00 um | 148.90 um | |
+| oma_output (top) | `layout/oma_output.tcl` | 48.00 um | 125.24 um | |
 
 ![oma_core layout](doc/oma_core_layout.png)
 
-The subcell oma_input holds the bias, the complementary input pairs, the folded stage and the two Miller capacitors, which sit at its lower edge next to the outputs. Both input pairs are laid out BAAB about one axis with their tails mirrored, so INP reaches the four gates on a short riser and has 7.0 fF of wiring to nets other than INM (extracted layout, Magic extraction during development). The top cell holds the output stage, whose A and B devices of each polarity are interleaved ABBA in one group with their cascodes alike, and the two strings, whose units alternate (loop, replica) in one array between a dummy unit at each end. The tap switches of both strings have the same shape and orientation. INM and FB are separate ports, joined at the channel top, so that the loop bench can break the loop between them. In the CI run on commit 3f1e20a the core signs off with no DRC error in the kit's deck, an LVS match of 99 devices, and its settling row met on the extracted netlist at the three corners, and a planted fault (a tap switch wired to the wrong string) is caught by LVS.
+oma_input holds the bias, the complementary input pairs, the folded stage and the class-AB control, with the two Miller capacitors drawn over the bias rows. Only the VDD rail runs on Metal4 under them, and no Metal5 wire runs under a MIM, whose bottom plate is Metal5. oma_output holds, from the bottom, the tap switches, the VCLAMP bar, the string array and the output rows. Twelve Metal4 rails cross from one sub-cell to the other at fixed places (VSS, FB, OUTA, G4, G4B, EN, ENB, VCN, VCP, N, P and VDD), and the ports sit at the strip's bottom edge, except OUTB at the top edge (towards the hold pair) and VCLAMP, a 3 um Metal3 bar across the whole width, so that neighbouring columns abut on it.
 
-## Quick start
+Matching is drawn as follows, and the layout build prints every centroid:
 
-You need the tools of the machine image (ngspice, xschem, Magic, KLayout with its Python module, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy) and the sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
-
-Run one read at tt, with its result printed:
-
-    make read
-
-Run the tests, the whole sign-off on every configuration in `signoff/`, and print the pending list:
-
-    make test
-
-Both commands make the folder that xschem needs in your home and install `pytest` and `numpy` with pip when they are missing. `.ci/run` installs the Debian packages that the build uses, then calls `make test`.
-
-The sequencer's testbench and reset test (`make logic-bench`), its flow (`make flow-bench`) and the model (`python3 model/command.py`, which needs the variables that `signoff` sets) run inside the sign-off.
-
-Longer runs stay outside CI, and each writes what it printed, failures too, with the commit it ran on, to a text file in `doc/`:
-
-| Command | Record | What it runs |
+| Group | Arrangement | Centroids |
 |---|---|---|
-| `make light-sweep` | `doc/light_sweep.txt` | the whole channel at eleven lights from dark to each gain's full scale at tt, slow_cold and fast_hot, and its nonlinearity |
-| `make mismatch-cold` | `doc/mismatch_slow_cold.txt` | the mismatch bench at slow_cold |
-| `make crossings` | `doc/crossings.txt` | each block's shortest bench at the crossings of the supply, temperature and process ranges |
-| `make noise-split` | `doc/noise_split.txt` | the contributors to the CDS noise, on the schematic |
-| `make vclamp-dip` | `doc/vclamp_dip.txt` | the pixel's second read after a 4 mV dip of VCLAMP over the first read's photodiode reset, at tt, slow_cold and fast_hot |
-| `make sequencer-current` | `doc/sequencer_current.txt` | the VDDL current of the clocked sequencer as kit transistors |
-| `make plots` | `doc/plots.txt` | the read, wake-up and step plots at tt and the layout plot |
-| `make ptc linearity` | `doc/model_tt.txt` | the model at tt, then the photon-transfer curve and the linearity plots |
-| `make model-fd-fault` | `doc/model_fd_fault.txt` | the model at tt in a scratch clone with the floating-diffusion fault |
-| `make model-mutations` | `doc/model_mutations.txt` | the model's tests against 22 deliberate changes of the model's code, one at a time |
+| String units | each unit is two halves in series on mirror columns of one 18-column array, with a dummy column at each end | every unit of both strings at the array's centre, so both gain ratios (gain 4: RL4 against RR1 to RR4, gain 1: RL1 to RL4 against RR1 to RR4) are common-centroid, 0 um apart |
+| Output sinks MNOA/MNOB, PMOS outputs MPOA/MPOB | one finger strip each, D AA BB BB AA D, with the dummy fingers between two supply strips | A and B 0 um apart |
+| Cascodes MNCA/MNCB, MPCA/MPCB | six 2-finger units each, D A B B A D | A and B 0 um apart |
+| Input pairs | split halves BAAB about one axis, tails mirrored | common axis |
+| Tap switches | loop switches ML1 to ML4 and replica switches MR1 to MR4 alike in shape and orientation, mirrored about the strip's centre | |
 
-The plots need `matplotlib`, which these targets install with pip when it is missing.
+The output side (OUTB, RN1 to RN3 and the replica's mid nodes) and the loop side (OUTA, FB, LN1 to LN3 and INM) keep to their own tracks, with VSS or VCLAMP tracks between them in the string channels and the output channel, and OUTA and OUTB leave the output channel on 23.84 um of Metal3 each. The extracted coupling from OUTB and RN1 to FB, LN1 and INM is 0.49 fF in all, against 24.8 fF in the former drawing, and OUTA to OUTB is 0.35 fF, against 18.7 fF (run coupling). The VCLAMP return from each string's VCLAMP head to the bar's end is at most 1.92 ohm with the kit's typical sheet and via resistances and 3.12 ohm with its high ones, computed by `layout/oma_output.tcl` from the drawn geometry (20 Via1 cuts, 6.41 um of 2 um Metal2, 24 Via2 cuts and up to 27.7 um of the bar), while extraction stays capacitance only.
+
+INM and FB are separate ports, joined at the channel top, so that the loop bench can break the loop between them. In run CI the core signs off with no DRC error in the kit's deck, an LVS match of 104 devices and its settling row met on the extracted netlist at the three corners, and a planted fault (a tap switch wired to the wrong string node) is caught by LVS.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics, netlisted to `build/xschem/` by the Makefile |
-| `layout/` | the Magic scripts that draw the amplifier core, the EXTBlock step and the plot script |
+| `layout/` | the Magic scripts that draw the amplifier core's two sub-cells and stack them, the EXTBlock step and the plot script |
 | `spice/` | the hand-written channel top and the d_cosim wrapper of the sequencer |
 | `rtl/` | the read sequencer in SystemVerilog and its build rules |
 | `tb/` | the sequencer's self-checking testbench and reset test |
 | `flow/` | the OpenROAD flow script of the sequencer, its SDC and its report readers |
 | `model/` | the Python model of the channel: its equations (`channel.py`), block runs (`blocks.py`, `runs.py`, `decks/`), composition (`command.py`) and plots |
-| `scripts/` | the writer of the sequencer's transistor netlist, the light sweep's and the model mutations' runners and the waveform plot script |
+| `scripts/` | the writer of the sequencer's transistor netlist, the light sweep's and the model mutations' runners, the waveform plot script and the reader of the drawn core's coupling |
 | `benches/` | ngspice testbenches, one for each figure of the specification |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, recorded runs and plots |
