@@ -1276,7 +1276,7 @@ Layout
 ------
 
 The amplifier core is drawn in Magic as a strip for a column-parallel array,
-48.00 um wide and 276.14 um tall (13,255 um2), from two sub-cells that
+48.00 um wide and 278.54 um tall (13,370 um2), from two sub-cells that
 ``layout/oma_core.tcl`` stacks (run coupling).
 
 .. list-table::
@@ -1290,7 +1290,7 @@ The amplifier core is drawn in Magic as a strip for a column-parallel array,
      - tap switches, VCLAMP bar, string array, output sinks, cascodes and
        PMOS outputs
      - 48.00 um
-     - 125.24 um
+     - 127.64 um
    * - oma_input (bottom)
      - bias, input pairs, folded stage, class-AB control, Miller
        capacitors over the bias rows
@@ -1305,8 +1305,8 @@ cascodes are six 2-finger units D A B B A D, with A and B on one centroid in
 every group. The input pairs are placed BAAB about one axis. The output side
 (OUTB, RN1 to RN3) and the loop side (OUTA, FB, LN1 to LN3, INM) keep to
 their own tracks with VSS or VCLAMP tracks between them, so the extracted
-coupling from OUTB and RN1 to FB, LN1 and INM is 0.49 fF, and OUTA to OUTB
-is 0.35 fF (run coupling). VCLAMP is a 3 um Metal3 bar across the strip, and
+coupling from OUTB and RN1 to FB, LN1 and INM is 0.48 fF, and OUTA to OUTB
+is 0.34 fF (run coupling). VCLAMP is a 3 um Metal3 bar across the strip, and
 the return from each string's VCLAMP head to the bar's end is at most
 1.92 ohm with the kit's typical sheet and via resistances and 3.12 ohm with
 its high ones, computed from the drawn geometry by the layout build. In run

@@ -378,8 +378,8 @@ marked open has no fix yet and stands in ``signoff/pending``.
        return is a 3 um bar across the strip, and the layout build computes
        its resistance from the drawn geometry and the kit's sheet and via
        resistances.
-     - ``make coupling`` (run coupling in the datasheet): 0.49 fF from OUTB
-       and RN1 to FB, LN1 and INM against 24.8 fF before, 0.35 fF from OUTA
+     - ``make coupling`` (run coupling in the datasheet): 0.48 fF from OUTB
+       and RN1 to FB, LN1 and INM against 24.8 fF before, 0.34 fF from OUTA
        to OUTB against 18.7 fF, VCLAMP return at most 1.92 ohm typical and
        3.12 ohm high, every centroid 0 um apart. Row kickback_ratio at every
        corner on the extracted core (CI run). The layout fault still fails
@@ -389,14 +389,22 @@ marked open has no fix yet and stands in ``signoff/pending``.
        gain-4 output by about 3 V. In an array of 1000 columns, 0.1 ohm of
        shared reference gives 1.2 % of full scale of banding in a bright row.
      - High for an array
-     - Open. A bench that carries N columns' current through a shared
-       impedance, and the impedance that an array needs in the datasheet.
-     - Open (``signoff/pending``, review_c4).
+     - The shared VCLAMP bench carries 1000 columns' VCLAMP current through a
+       shared impedance beside one column's full-scale read. The datasheet
+       (section VCLAMP shared by an array) and the README's VCLAMP row give
+       the impedance that keeps a bright row's banding under 0.1 % of full
+       scale at gain 4: N times Z at most 7.6 ohm. It also gives what a
+       lower string current would buy and cost; the strings keep their size,
+       because four times their resistance brings settling close to its
+       limit.
+     - ``make vclamp-array`` (run vclamp-array in the datasheet). No row
+       judges it, because the specification sets no array size or banding
+       limit.
    * - C5
      - The core is 251 by 198 um with about 11 % device fill, so a column
        needs about 55,000 um2, which no column-parallel array can use.
      - High as product IP
-     - The core is a strip 48.00 um wide and 276.14 um tall (13,255 um2) with
+     - The core is a strip 48.00 um wide and 278.54 um tall (13,370 um2) with
        the Miller capacitors over the bias rows and Metal4 for the rails that
        cross the strip.
      - The layout build (run coupling) and ``signoff/core.toml`` (area figure

@@ -100,9 +100,9 @@ The amplifier, its loop string and the replica string form one cell, oma_core, d
 
 | Cell | Script | Width | Height | Area |
 |---|---|---|---|---|
-| oma_core | `layout/oma_core.tcl` | 48.00 um | 276.14 um | 13,255 um2 |
+| oma_core | `layout/oma_core.tcl` | 48.00 um | 278.54 um | 13,370 um2 |
 | oma_input (bottom) | `layout/oma_input.tcl` | 48.00 um | 148.90 um | |
-| oma_output (top) | `layout/oma_output.tcl` | 48.00 um | 125.24 um | |
+| oma_output (top) | `layout/oma_output.tcl` | 48.00 um | 127.64 um | |
 
 ![oma_core layout](doc/oma_core_layout.png)
 
@@ -118,7 +118,7 @@ Matching is drawn as follows, and the layout build prints every centroid:
 | Input pairs | split halves BAAB about one axis, tails mirrored | common axis |
 | Tap switches | loop switches ML1 to ML4 and replica switches MR1 to MR4 alike in shape and orientation, mirrored about the strip's centre | |
 
-The output side (OUTB, RN1 to RN3 and the replica's mid nodes) and the loop side (OUTA, FB, LN1 to LN3 and INM) keep to their own tracks, with VSS or VCLAMP tracks between them in the string channels and the output channel, and OUTA and OUTB leave the output channel on 23.84 um of Metal3 each. The extracted coupling from OUTB and RN1 to FB, LN1 and INM is 0.49 fF in all, against 24.8 fF in the former drawing, and OUTA to OUTB is 0.35 fF, against 18.7 fF (run coupling). The VCLAMP return from each string's VCLAMP head to the bar's end is at most 1.92 ohm with the kit's typical sheet and via resistances and 3.12 ohm with its high ones, computed by `layout/oma_output.tcl` from the drawn geometry (20 Via1 cuts, 6.41 um of 2 um Metal2, 24 Via2 cuts and up to 27.7 um of the bar), while extraction stays capacitance only.
+The output side (OUTB, RN1 to RN3 and the replica's mid nodes) and the loop side (OUTA, FB, LN1 to LN3 and INM) keep to their own tracks, with VSS or VCLAMP tracks between them in the tap switch channel, both string channels and the output channel, and OUTA and OUTB leave the output channel on 23.84 um of Metal3 each. Beyond that channel their routes serve different loads: OUTA runs down its rail to the loop string and the Miller capacitors, and OUTB to the replica string and up to its port, so the extracted OUTA carries 67.3 fF in all against 45.7 fF on OUTB, capacitances to the other nets of the core, Miller capacitors aside. The extracted coupling from OUTB and RN1 to FB, LN1 and INM is 0.48 fF in all, against 24.8 fF in the former drawing, and OUTA to OUTB is 0.34 fF, against 18.7 fF (run coupling). The VCLAMP return from each string's VCLAMP head to the bar's end is at most 1.92 ohm with the kit's typical sheet and via resistances and 3.12 ohm with its high ones, computed by `layout/oma_output.tcl` from the drawn geometry (20 Via1 cuts, 6.41 um of 2 um Metal2, 24 Via2 cuts and up to 27.7 um of the bar), while extraction stays capacitance only.
 
 INM and FB are separate ports, joined at the channel top, so that the loop bench can break the loop between them. In run CI the core signs off with no DRC error in the kit's deck, an LVS match of 104 devices and its settling row met on the extracted netlist at the three corners, and a planted fault (a tap switch wired to the wrong string node) is caught by LVS.
 
