@@ -35,6 +35,7 @@ save v(xdut.xana.xcore.P) v(xdut.xana.xcore.A1) v(xdut.xana.xcore.T1) v(xdut.xan
 save v(xdut.xana.xcore.OPB) v(xdut.xcol.X) v(xdut.xana.xcore.NB1) v(xdut.xana.xcore.VCN)
 save v(xdut.xana.xcore.VABN) v(xdut.xana.xcore.X1) v(xdut.xana.xcore.N) v(xdut.xana.xcore.A2)
 save v(xdut.xana.xcore.S1) v(xdut.xana.xcore.SX) v(xdut.xana.xcore.ONA) v(xdut.xana.xcore.ONB)
+save v(xdut.xana.xcore.PR) v(xdut.xana.xcore.VCF)
 save v(xdut.VBN) v(COL) v(xdut.xcol.AEG) v(xdut.xcol.STACK3) v(xdut.xcol.XSTACK)
 save v(VCLAMP) v(xdut.xpix.FD) v(PHOTO)
 tran 5n 4u
@@ -77,12 +78,16 @@ meas tran core_opa_v find v(xdut.xana.xcore.OPA) at=4u
 let off_rail_nodes = off_rail_nodes + (abs(supply_v - core_opa_v) gt 0.1)
 meas tran core_opb_v find v(xdut.xana.xcore.OPB) at=4u
 let off_rail_nodes = off_rail_nodes + (abs(supply_v - core_opb_v) gt 0.1)
+meas tran core_pr_v find v(xdut.xana.xcore.PR) at=4u
+let off_rail_nodes = off_rail_nodes + (abs(supply_v - core_pr_v) gt 0.1)
 meas tran column_x_v find v(xdut.xcol.X) at=4u
 let off_rail_nodes = off_rail_nodes + (abs(supply_v - column_x_v) gt 0.1)
 meas tran core_nb1_v find v(xdut.xana.xcore.NB1) at=4u
 let off_rail_nodes = off_rail_nodes + (abs(core_nb1_v) gt 0.1)
 meas tran core_vcn_v find v(xdut.xana.xcore.VCN) at=4u
 let off_rail_nodes = off_rail_nodes + (abs(core_vcn_v) gt 0.1)
+meas tran core_vcf_v find v(xdut.xana.xcore.VCF) at=4u
+let off_rail_nodes = off_rail_nodes + (abs(core_vcf_v) gt 0.1)
 meas tran core_vabn_v find v(xdut.xana.xcore.VABN) at=4u
 let off_rail_nodes = off_rail_nodes + (abs(core_vabn_v) gt 0.1)
 meas tran core_x1_v find v(xdut.xana.xcore.X1) at=4u

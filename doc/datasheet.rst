@@ -372,128 +372,152 @@ the table of runs at the end.
      - Run
    * - Wake-up to 0.1 % of final, gain 4, mid-scale input
      - at most 2 us
-     - 0.873 us
+     - 0.815 us
      - slow_cold
      - extracted core
      - CI
    * - Wake-up, ss at 3.0 V and 85 C
      - at most 2 us
-     - 0.963 us
+     - 0.902 us
      - slow_cold, 85 C
      - extracted core
      - CI
    * - Settling of a 1 V output step to 0.1 %, gain 4
      - at most 1.5 us
-     - 0.840 us
+     - 0.849 us
      - slow_cold
      - extracted core
      - CI
    * - Settling, ss at 3.0 V and 85 C
      - at most 1.5 us
-     - 0.886 us
+     - 0.893 us
      - slow_cold, 85 C
      - extracted core
      - CI
    * - Gain error, gain 1
      - at most 1 %
-     - 0.217 %
+     - 0.151 %
      - fast_hot
      - extracted core
      - CI
    * - Gain error, gain 4
      - at most 1 %
-     - 0.344 %
+     - 0.279 %
      - fast_hot
      - extracted core
      - CI
    * - Gain mismatch at gain 4, sigma/mean of 30 seeded samples
      - at most 0.005
-     - 0.0039
+     - 0.0040
      - tt
      - extracted core
      - CI
    * - CDS noise at gain 4, input-referred, estimate from .noise
      - at most 400 uV
-     - 233.0 uV (210.8 uV at 27 C)
+     - 232.9 uV (210.8 uV at 27 C)
      - tt, 85 C
      - extracted core
      - CI
    * - Read noise at gain 4, input-referred, .noise estimate and the pixel's reset noise in power
      - at most 400 uV
-     - 247.1 uV (224.1 uV at 27 C)
+     - 247.1 uV (224.0 uV at 27 C)
      - tt, 85 C
      - extracted core
      - CI
    * - Mean VDD current over a full-scale read
      - at most 300 uA
-     - 130.4 uA
+     - 134.2 uA
      - tt
      - extracted core
      - CI
    * - Power-down current, both supplies, clock stopped
      - at most 1 uA
-     - 0.695 uA
+     - 0.767 uA
      - fast_hot
      - extracted core
      - CI
    * - Full read at full-scale light, gain 4, CDS error
      - at most 1 %
-     - 0.278 %
+     - 0.220 %
      - tt
      - extracted core
      - CI
    * - Full read at every corner, CDS error
      - at most 1 %
-     - 0.339 %
+     - 0.274 %
      - fast_hot
      - extracted core
      - CI
    * - Phase margin, gain 1 / gain 4
      - at least 50 deg
-     - 55.6 / 81.0 deg
+     - 54.4 / 80.9 deg
      - fast_hot
      - extracted core
      - CI
    * - Phase margin at gain 1, ff at 3.0 V and 85 C
      - at least 50 deg
-     - 54.9 deg
+     - 53.7 deg
      - fast_hot, 3.0 V
      - extracted core
      - CI
    * - Bias start-up to 1 % (EN release and 100 us supply ramp)
      - at most 1 us
-     - 0.502 us
+     - 0.486 us
+     - slow_cold
+     - extracted core
+     - CI
+   * - Output sink (MNOB) over its Vdsat at gain 4, OUTB at 0.65 V (1.15 V below VCLAMP)
+     - at least 50 mV
+     - 66.7 mV
+     - slow_cold
+     - extracted core
+     - CI
+   * - Output cascode (MNCB) over its Vdsat at gain 4, OUTB at 0.65 V (1.15 V below VCLAMP)
+     - at least 50 mV
+     - 65.9 mV
+     - fast_hot
+     - extracted core
+     - CI
+   * - Kickback, peak at INM over the peak at OUTB when SHR or SHS closes onto a discharged hold capacitor and ADC load, gain 4, OUTB at the reset level, the worse edge
+     - at most 1 %
+     - 0.328 %
+     - fast_hot
+     - extracted core
+     - CI
+   * - OUTA back within 0.1 % of its level after the same sampling edges, the worse edge
+     - at most 800 ns
+     - 40.3 ns
      - slow_cold
      - extracted core
      - CI
    * - Model against transistors, settled mid-scale CDS output
      - at most 0.2 % of full scale
-     - 0.076 %
+     - 0.078 %
      - tt
      - model and extracted core
      - CI
    * - Model's gain error, gain 4
      - at most 1 %
-     - 0.280 %
+     - 0.212 %
      - fast_hot
      - model, extracted core in its block runs
      - CI
    * - Model's gain error, gain 1
      - at most 1 %
-     - 0.177 %
-     - fast_hot
+     - 0.123 %
+     - slow_cold
      - model, extracted core in its block runs
      - CI
    * - Model's settling against the step bench that it runs
      - within 10 %
-     - 3.6 %
+     - 2.2 %
      - slow_cold
      - model and extracted core
      - CI
    * - Model's wake-up against the wake bench that it runs
      - within 10 %
-     - 8.0 %
-     - fast_hot
+     - 8.5 %
+     - slow_cold
      - model and extracted core
      - CI
    * - CDS nonlinearity at gain 1 (stretch)
@@ -582,20 +606,8 @@ the table of runs at the end.
      - CI
    * - CDS output at ten times full-scale light, gain 4 / gain 1
      - at least 1000 / 500 mV
-     - 1728 / 684 mV
+     - 1740 / 684 mV
      - slow_cold
-     - extracted core
-     - CI
-   * - Output sink over its Vdsat at full scale, gain 4
-     - at least 50 mV
-     - 106.8 mV
-     - slow_cold
-     - extracted core
-     - CI
-   * - Output cascode over its Vdsat at full scale, gain 4
-     - at least 50 mV
-     - 81.2 mV
-     - fast_hot
      - extracted core
      - CI
    * - Anti-eclipse clamp loop, phase margin when engaged
@@ -606,13 +618,13 @@ the table of runs at the end.
      - CI
    * - First read after power-down, 10 % of full-scale light, gain 1, CDS error
      - at most 1 %
-     - 0.335 %
+     - 0.279 %
      - slow_cold
      - extracted core
      - CI
    * - First read after VCLAMP was up 10 us before VDD, CDS error
      - at most 1 %
-     - 0.339 %
+     - 0.274 %
      - fast_hot
      - extracted core
      - CI
@@ -624,14 +636,14 @@ the table of runs at the end.
      - CI
    * - Settling of the core alone, 1 V step, gain 4
      - at most 1.5 us
-     - 1.096 us
+     - 1.099 us
      - slow_cold
      - extracted core
      - CI
    * - Read bench run time, one thread
      - at most 5 min
-     - 119 s
-     - fast_hot
+     - 127 s
+     - tt
      - extracted core
      - CI
 
@@ -751,9 +763,9 @@ model bench of run CI.
    * - Clamp attenuation, C_CLAMP over all of INP's capacitance
      - clamp: the clamp and the amplifier in closed loop, INP driven at
        100 kHz, the column held
-     - 0.99748
-     - 0.99770
-     - 0.99719
+     - 0.99808
+     - 0.99825
+     - 0.99786
    * - String ratio at gain 4, the tap's step over OUTA's
      - string: the sleeping core, OUTA forced across the step
      - 0.25008
@@ -762,13 +774,13 @@ model bench of run CI.
    * - Loop gain, gain 4 / gain 1
      - loop: AC with a test source between INM and FB
      - 67.8 / 79.8 dB
-     - 68.6 / 80.7 dB
-     - 60.8 / 71.9 dB
+     - 68.5 / 80.6 dB
+     - 60.9 / 72.0 dB
    * - Closed-loop gain, 1 / ratio / (1 + 1 / loop gain), gain 4
      - 
      - 3.99717
      - 3.99741
-     - 3.99505
+     - 3.99507
    * - Output match, OUTB over OUTA at low frequency
      - transfer: AC from INP through the clamp
      - 1.00000
@@ -776,14 +788,14 @@ model bench of run CI.
      - 1.00000
    * - Hold gain, CDS output over the output's step, gain 4
      - hold: the hold pair alone with its ADC loads and shifter drive
-     - 1.00110
+     - 1.00111
      - 1.00073
-     - 1.00125
+     - 1.00126
    * - Chain gain, gain 4 / gain 1, the product of the above
      - 
-     - 3.99148 / 0.99852
-     - 3.99113 / 0.99824
-     - 3.98880 / 0.99823
+     - 3.99393 / 0.99911
+     - 3.99333 / 0.99877
+     - 3.99153 / 0.99888
    * - FD's capacitance at its reset level
      - FD curve: pixel copies at 23 FD levels, AC at 100 kHz
      - 13.50 fF
@@ -807,14 +819,14 @@ model bench of run CI.
      - 0.826
    * - Slew rate, peak current over the hold pair's capacitance
      - slew: the core overdriven, the hold pair loaded
-     - 14.9 uA / 1.53 pF
-     - 12.1 uA / 1.63 pF
-     - 18.5 uA / 1.43 pF
+     - 14.5 uA / 1.53 pF
+     - 12.0 uA / 1.63 pF
+     - 18.1 uA / 1.43 pF
    * - Bias start, EN to half of VBN
      - start-up: the core waking through its shifter
-     - 57.5 ns
-     - 63.9 ns
-     - 54.0 ns
+     - 47.9 ns
+     - 53.1 ns
+     - 45.0 ns
 
 The model against the transistors:
 
@@ -827,44 +839,44 @@ The model against the transistors:
      - fast_hot
      - Row
    * - Mid-scale CDS output, model / transistor read
-     - 500.00 / 499.24 mV
-     - 500.00 / 499.51 mV
-     - 500.00 / 499.64 mV
+     - 500.000 / 499.221 mV
+     - 500.000 / 499.485 mV
+     - 500.000 / 499.622 mV
      - model_agreement
    * - Agreement, share of the 1 V full scale
-     - 0.076 %
-     - 0.049 %
-     - 0.036 %
+     - 0.0779 %
+     - 0.0515 %
+     - 0.0378 %
      - at most 0.2 %
    * - Column swing, model / read
-     - 125.27 / 125.14 mV
-     - 125.28 / 125.21 mV
-     - 125.35 / 125.33 mV
+     - 125.190 / 125.061 mV
+     - 125.209 / 125.139 mV
+     - 125.265 / 125.241 mV
      - 
    * - Settling of a 1 V step to 0.1 %, model / step run
-     - 0.734 / 0.721 us
-     - 0.871 / 0.840 us
-     - 0.608 / 0.612 us
+     - 0.731 / 0.728 us
+     - 0.868 / 0.849 us
+     - 0.605 / 0.618 us
      - model_settling, 10 % at most
    * - Wake-up to 0.1 %, model / wake run
-     - 0.754 / 0.772 us
-     - 0.898 / 0.873 us
-     - 0.624 / 0.679 us
+     - 0.741 / 0.745 us
+     - 0.884 / 0.815 us
+     - 0.612 / 0.651 us
      - model_wake, 10 % at most
    * - Gain error predicted, gain 4 / gain 1
-     - 0.213 / 0.148 %
-     - 0.222 / 0.176 %
-     - 0.280 / 0.177 %
+     - 0.152 / 0.089 %
+     - 0.167 / 0.123 %
+     - 0.212 / 0.112 %
      - model_gain_error_g4 and _g1, 1 % at most
    * - Phase margin, gain 1 / gain 4
-     - 57.4 / 82.0 deg
-     - 58.0 / 82.3 deg
-     - 56.2 / 81.6 deg
+     - 56.4 / 81.9 deg
+     - 57.0 / 82.2 deg
+     - 55.1 / 81.4 deg
      - 
    * - CDS noise at gain 4, input-referred
-     - 202.9 uV
-     - 176.3 uV
-     - 236.9 uV
+     - 203.7 uV
+     - 177.0 uV
+     - 237.9 uV
      - 
    * - Reset noise that CDS leaves, at the column
      - 75.7 uV
@@ -877,9 +889,9 @@ The model against the transistors:
      - 10.55 uV/e-
      - 
    * - Light for full scale, gain 4 / gain 1
-     - 0.523 / 1.060 nA
-     - 0.562 / 1.137 nA
-     - 0.487 / 0.988 nA
+     - 0.523 / 1.059 nA
+     - 0.561 / 1.136 nA
+     - 0.487 / 0.987 nA
      - 
    * - CDS nonlinearity, gain 1 / gain 4
      - 0.334 / 0.131 %
@@ -887,7 +899,7 @@ The model against the transistors:
      - 0.364 / 0.140 %
      - cds_nonlinearity_g1 and _g4
    * - The channel's part of it, gain 1 / gain 4
-     - 0.0000 / 0.0007 %
+     - 0.0000 / 0.0008 %
      - 0.0001 / 0.0007 %
      - 0.0006 / 0.0046 %
      - 
@@ -909,7 +921,7 @@ transfer, found from the pixel run's probe column, at about twice the
 mid-scale light. Settling and wake-up take the loop's two poles at the step's
 final level, OUTB as OUTA times the match, the column's 20 ns input pole and
 the step bench's 20 ns edge. The linear step's steepest slope (6.3, 5.5 and
-7.2 V/us for the 1 V step) lies below the slew rate (9.7, 7.5 and 13.0 V/us),
+7.3 V/us for the 1 V step) lies below the slew rate (9.5, 7.4 and 12.7 V/us),
 so the slew segment is empty at every corner. Wake-up is the bias start plus
 the settling of the 0.5 V output from its sleep level. The nonlinearity
 takes each light's column swing through the channel's static transfer
@@ -944,11 +956,11 @@ Supply currents
      - Awake, mean over a full-scale read
      - Power-down, clock stopped
    * - VDD
-     - 130.4 uA at tt (100.9 uA at slow_cold, 176.1 uA at fast_hot)
-     - 0.10 nA at tt, 4.6 nA at fast_hot
+     - 134.2 uA at tt (103.9 uA at slow_cold, 180.9 uA at fast_hot)
+     - 51.1 nA at tt, 76.3 nA at fast_hot
    * - VCLAMP (delivered)
-     - 12.2 uA at tt (9.6 uA, 14.6 uA)
-     - 5.7 pA at tt, 0.24 nA at fast_hot
+     - 12.0 uA at tt (9.5 uA, 14.4 uA)
+     - 9.7 pA at tt, 0.079 nA into VCLAMP at fast_hot
    * - VDDL
      - about 10.3 uA at tt, of which 10.2 uA is the sequencer
      - 14.4 nA at tt, 690.8 nA at fast_hot
@@ -1054,16 +1066,16 @@ dominates the spread.
      - tt (run CI)
      - slow_cold (run mismatch-cold)
    * - Gain at gain 4, sigma/mean
-     - 0.0039
+     - 0.0040
      - 0.00458
    * - Dark CDS output (column offset), mean
-     - 0.021 mV
+     - 0.031 mV
      - 0.026 mV
    * - Dark CDS output, sigma
-     - 0.026 mV
+     - 0.021 mV
      - 0.024 mV
    * - Dark CDS output, range
-     - -0.023 to 0.075 mV
+     - -0.021 to 0.074 mV
      - -0.026 to 0.062 mV
 
 The column offset stays below 0.1 mV because the amplifier's own offset
@@ -1171,7 +1183,7 @@ slow and fast processes, which the row's temperatures set).
      - ff 3.6 V, 27 C / 85 C
    * - Channel noise, .noise estimate, at the column
      - 210.8 uV (22.0 e-)
-     - 233.0 uV
+     - 232.9 uV
      - 200.6 / 221.6 uV
      - 220.7 / 244.0 uV
    * - Reset noise that CDS leaves, at the column
@@ -1180,7 +1192,7 @@ slow and fast processes, which the row's temperatures set).
      - 71.3 / 77.4 uV
      - 81.1 / 88.1 uV
    * - Read noise, both in power (row read_noise_g4, at most 400 uV)
-     - 224.1 uV (23.4 e-)
+     - 224.0 uV (23.4 e-)
      - 247.1 uV
      - 212.9 / 234.7 uV
      - 235.1 / 259.4 uV
@@ -1276,7 +1288,7 @@ Layout
 ------
 
 The amplifier core is drawn in Magic as a strip for a column-parallel array,
-48.00 um wide and 278.54 um tall (13,370 um2), from two sub-cells that
+48.00 um wide and 279.14 um tall (13,399 um2), from two sub-cells that
 ``layout/oma_core.tcl`` stacks (run coupling).
 
 .. list-table::
@@ -1295,7 +1307,7 @@ The amplifier core is drawn in Magic as a strip for a column-parallel array,
      - bias, input pairs, folded stage, class-AB control, Miller
        capacitors over the bias rows
      - 48.00 um
-     - 148.90 um
+     - 149.50 um
 
 Each string unit is two halves on mirror columns of one 18-column array with
 a dummy column at each end, so every unit of both strings has its centroid at
@@ -1311,7 +1323,7 @@ the return from each string's VCLAMP head to the bar's end is at most
 1.92 ohm with the kit's typical sheet and via resistances and 3.12 ohm with
 its high ones, computed from the drawn geometry by the layout build. In run
 CI the core has no DRC error in the kit's deck and matches its schematic in
-LVS (104 devices, ``signoff/core.toml``). The plot shows the strip turned on
+LVS (105 devices, ``signoff/core.toml``). The plot shows the strip turned on
 its side, its bottom edge at the left, and is drawn by
 ``layout/oma_core_image.py`` (run plots).
 
@@ -1328,8 +1340,8 @@ Runs
      - Command
      - Commit
    * - CI
-     - ``.ci/run`` (``make test``) in a fresh clone under a path with capitals with an empty HOME, 17 min 52 s alone on 8 cores
-     - e9a529f
+     - ``.ci/run`` (``make test``) in a fresh clone under a path with capitals with an empty HOME, 20 min 43 s alone on 8 cores
+     - ddbea0a
    * - ci-load
      - three ``.ci/run`` at once in fresh clones with empty HOMEs, one under a path with capitals, 50 to 51 min each, all SIGNOFF PASS; the model bench took 5.4 to 6.3 min a corner
      - 83ac601

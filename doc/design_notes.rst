@@ -1187,3 +1187,19 @@ replaces Magic's command of that name in its Tcl interpreter. The procedure
 is now ``draw_port``. The Makefile also stops when a sub-cell's script leaves
 no .mag or prints that it failed, because a missing sub-cell would otherwise
 be read as an empty cell and show up only in LVS.
+
+Power-down tail from the sink copy
+----------------------------------
+
+The first CI run with the new VCN bias (commit ddbea0a) read 51.1 nA from VDD
+in power-down at tt and 76.3 nA at fast_hot, against 0.10 and 4.6 nA before,
+while the powerdown row still passed. The new nodes PR and VCF had no sleep
+pull. With N pulled low, the sink copy MB13 turns off and PR, the gate of the
+PMOS mirror MB14/MB15, drifts up towards VDD only through MB14's own
+subthreshold current, so MB15 keeps passing a current that decays slowly
+into VCN, which QN2 holds at VSS. The bench averages VDD's current over the
+fourth microsecond after power-down, where that tail dominated. QP10 now
+pulls PR to VDD and QN11 pulls VCF to VSS whenever EN is low, and the
+powerdown bench holds both among the nodes of the row sleep_pulls. VDD's
+power-down current at tt is 0.107 nA again (powerdown bench at tt on the
+extracted core, commit after ddbea0a).

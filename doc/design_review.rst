@@ -404,11 +404,11 @@ marked open has no fix yet and stands in ``signoff/pending``.
      - The core is 251 by 198 um with about 11 % device fill, so a column
        needs about 55,000 um2, which no column-parallel array can use.
      - High as product IP
-     - The core is a strip 48.00 um wide and 278.54 um tall (13,370 um2) with
+     - The core is a strip 48.00 um wide and 279.14 um tall (13,399 um2) with
        the Miller capacitors over the bias rows and Metal4 for the rails that
        cross the strip.
      - The layout build (run coupling) and ``signoff/core.toml`` (area figure
-       and LVS match of 104 devices, CI run).
+       and LVS match of 105 devices, CI run).
    * - M1
      - The model's gain was the product of step ratios from one transient
        of the whole transistor chain, so model_agreement compared the
@@ -484,8 +484,9 @@ marked open has no fix yet and stands in ``signoff/pending``.
      - Low
      - The photon-transfer curve is drawn at the simulated lights with the
        reset noise in its floor. The README and the datasheet gave 99
-       devices, and give 104 since the core was redrawn as a strip. The two
-       slacks belong to two paths, and the design notes name both. The model
+       devices, and give the count of the latest report since the core was
+       redrawn as a strip. The two slacks belong to two paths, and the
+       design notes name both. The model
        finds its mid-scale light at each corner. The noise benches measure
        their gain from COL to HOLD_S at 10 kHz. The flow's notes say that its
        platform has one RC model.

@@ -96,6 +96,8 @@ variable devices {
     QN3   n 1   0.45 1  VABN ENB  VSS  VSS
     QN4   n 1   0.45 1  X1   ENB  VSS  VSS
     QN10  n 1   0.45 1  VBN  ENB  VSS  VSS
+    QN11  n 1   0.45 1  VCF  ENB  VSS  VSS
+    QP10  p 1   0.45 1  PR   EN   VDD  VDD
 }
 
 # Devices that share one gate and one source, interleaved in one finger strip: instance, type, finger
@@ -129,13 +131,13 @@ variable stack {
     down    {MPB QP3}
     up      {MB4 MB8 MB5}
     channel {VCF PB1 VABP Y1 VDD SX ENB EN VCN VSS}
-    down    {MS1 QP4 QN2}
+    down    {MS1 QP4 QN2 QN11}
     up      {MB1 MB12 MN2}
     channel {X1 VBN PB1 RS VSS NB1 VABP}
     down    {RREF MN1 MB6}
     up      {MB7 MB10 MB2 MS2 MB13 MB16 MB17}
-    channel {VCP VCF CX NB1 VABN SX X1 VSS VCN PR PB1 ENB VDD N}
-    down    {@3.0 MS4 MS3 QN1 QN3 QN4 QN5 MB1415}
+    channel {VCP VCF CX NB1 VABN SX X1 VSS VCN PR PB1 ENB VDD N EN}
+    down    {@3.0 MS4 MS3 QN1 QN3 QN4 QN5 MB1415 QP10}
 }
 
 # Input groups, each centred on the input axis: first and last device

@@ -411,6 +411,17 @@ C {lab_pin.sym} 12020 2670 0 1 {name=d72 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 11980 2700 0 0 {name=g72 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 12020 2730 0 1 {name=s72 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 12020 2700 0 1 {name=b72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 11000 2700 0 0 {name=QP10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 11020 2670 0 1 {name=s63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 10980 2700 0 0 {name=g63 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 11020 2730 0 1 {name=d63 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 11020 2700 0 1 {name=b63 sig_type=std_logic lab=VDD}
+T {Holds the sink copy's mirror off in power-down, so that no subthreshold tail flows into VCN} 11100 2700 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 12000 3000 0 0 {name=QN11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 12020 2970 0 1 {name=d73 sig_type=std_logic lab=VCF}
+C {lab_pin.sym} 11980 3000 0 0 {name=g73 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 12020 3030 0 1 {name=s73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 12020 3000 0 1 {name=b73 sig_type=std_logic lab=VSS}
 C {iopin.sym} -1000 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -1000 50 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -1000 100 0 0 {name=p3 lab=VCLAMP}
