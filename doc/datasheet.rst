@@ -466,25 +466,25 @@ the table of runs at the end.
      - slow_cold
      - extracted core
      - CI
-   * - Output sink (MNOB) over its Vdsat at gain 4, OUTB at 0.65 V (1.15 V below VCLAMP)
+   * - Output sink over its Vdsat, OUTB at 0.65 V, gain 4
      - at least 50 mV
      - 66.7 mV
      - slow_cold
      - extracted core
      - CI
-   * - Output cascode (MNCB) over its Vdsat at gain 4, OUTB at 0.65 V (1.15 V below VCLAMP)
+   * - Output cascode over its Vdsat, OUTB at 0.65 V, gain 4
      - at least 50 mV
      - 65.9 mV
      - fast_hot
      - extracted core
      - CI
-   * - Kickback, peak at INM over the peak at OUTB when SHR or SHS closes onto a discharged hold capacitor and ADC load, gain 4, OUTB at the reset level, the worse edge
+   * - Kickback at INM over the kick at OUTB, sampling edges, gain 4
      - at most 1 %
      - 0.328 %
      - fast_hot
      - extracted core
      - CI
-   * - OUTA back within 0.1 % of its level after the same sampling edges, the worse edge
+   * - OUTA back within 0.1 % after a sampling edge
      - at most 800 ns
      - 40.3 ns
      - slow_cold

@@ -59,7 +59,7 @@ The figures below were made by one CI run of `make test` on commit ddbea0a, in a
 | Sequencer routing, DRC and antenna violations | 0 | 0 | no corner | routed sequencer | CI |
 | Settling of the core alone, 1 V step, gain 4 | at most 1.5 us | 1.099 us | slow_cold | extracted core | CI |
 | Output sink over its Vdsat, OUTB at 0.65 V, gain 4 | at least 50 mV | 66.7 mV | slow_cold | extracted core | CI |
-| Output cascode over its Vdsat, OUTB at 0.65 V, gain 4 | at least 50 mV | 66.0 mV | fast_hot | extracted core | CI |
+| Output cascode over its Vdsat, OUTB at 0.65 V, gain 4 | at least 50 mV | 65.9 mV | fast_hot | extracted core | CI |
 | Kickback at INM over the kick at OUTB, sampling edges, gain 4 | at most 1 % | 0.328 % | fast_hot | extracted core | CI |
 | OUTA back within 0.1 % after a sampling edge | at most 800 ns | 40.3 ns | slow_cold | extracted core | CI |
 
