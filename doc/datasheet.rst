@@ -372,13 +372,13 @@ the table of runs at the end.
      - Run
    * - Wake-up to 0.1 % of final, gain 4, mid-scale input
      - at most 2 us
-     - 0.815 us
+     - 0.812 us
      - slow_cold
      - extracted core
      - CI
    * - Wake-up, ss at 3.0 V and 85 C
      - at most 2 us
-     - 0.902 us
+     - 0.900 us
      - slow_cold, 85 C
      - extracted core
      - CI
@@ -408,7 +408,7 @@ the table of runs at the end.
      - CI
    * - Gain mismatch at gain 4, sigma/mean of 30 seeded samples
      - at most 0.005
-     - 0.0040
+     - 0.0041
      - tt
      - extracted core
      - CI
@@ -420,7 +420,7 @@ the table of runs at the end.
      - CI
    * - Read noise at gain 4, input-referred, .noise estimate and the pixel's reset noise in power
      - at most 400 uV
-     - 247.1 uV (224.0 uV at 27 C)
+     - 247.0 uV (224.0 uV at 27 C)
      - tt, 85 C
      - extracted core
      - CI
@@ -432,7 +432,7 @@ the table of runs at the end.
      - CI
    * - Power-down current, both supplies, clock stopped
      - at most 1 uA
-     - 0.767 uA
+     - 0.695 uA
      - fast_hot
      - extracted core
      - CI
@@ -456,13 +456,13 @@ the table of runs at the end.
      - CI
    * - Phase margin at gain 1, ff at 3.0 V and 85 C
      - at least 50 deg
-     - 53.7 deg
+     - 53.6 deg
      - fast_hot, 3.0 V
      - extracted core
      - CI
    * - Bias start-up to 1 % (EN release and 100 us supply ramp)
      - at most 1 us
-     - 0.486 us
+     - 0.487 us
      - slow_cold
      - extracted core
      - CI
@@ -474,7 +474,7 @@ the table of runs at the end.
      - CI
    * - Output cascode over its Vdsat, OUTB at 0.65 V, gain 4
      - at least 50 mV
-     - 65.9 mV
+     - 66.0 mV
      - fast_hot
      - extracted core
      - CI
@@ -486,7 +486,7 @@ the table of runs at the end.
      - CI
    * - OUTA back within 0.1 % after a sampling edge
      - at most 800 ns
-     - 40.3 ns
+     - 40.5 ns
      - slow_cold
      - extracted core
      - CI
@@ -516,7 +516,7 @@ the table of runs at the end.
      - CI
    * - Model's wake-up against the wake bench that it runs
      - within 10 %
-     - 8.5 %
+     - 9.0 %
      - slow_cold
      - model and extracted core
      - CI
@@ -642,7 +642,7 @@ the table of runs at the end.
      - CI
    * - Read bench run time, one thread
      - at most 5 min
-     - 127 s
+     - 151 s
      - tt
      - extracted core
      - CI
@@ -824,9 +824,9 @@ model bench of run CI.
      - 18.1 uA / 1.43 pF
    * - Bias start, EN to half of VBN
      - start-up: the core waking through its shifter
-     - 47.9 ns
-     - 53.1 ns
-     - 45.0 ns
+     - 48.2 ns
+     - 53.4 ns
+     - 45.2 ns
 
 The model against the transistors:
 
@@ -840,12 +840,12 @@ The model against the transistors:
      - Row
    * - Mid-scale CDS output, model / transistor read
      - 500.000 / 499.221 mV
-     - 500.000 / 499.485 mV
+     - 500.000 / 499.484 mV
      - 500.000 / 499.622 mV
      - model_agreement
    * - Agreement, share of the 1 V full scale
      - 0.0779 %
-     - 0.0515 %
+     - 0.0516 %
      - 0.0378 %
      - at most 0.2 %
    * - Column swing, model / read
@@ -859,9 +859,9 @@ The model against the transistors:
      - 0.605 / 0.618 us
      - model_settling, 10 % at most
    * - Wake-up to 0.1 %, model / wake run
-     - 0.741 / 0.745 us
-     - 0.884 / 0.815 us
-     - 0.612 / 0.651 us
+     - 0.741 / 0.743 us
+     - 0.884 / 0.812 us
+     - 0.612 / 0.650 us
      - model_wake, 10 % at most
    * - Gain error predicted, gain 4 / gain 1
      - 0.152 / 0.089 %
@@ -869,9 +869,9 @@ The model against the transistors:
      - 0.212 / 0.112 %
      - model_gain_error_g4 and _g1, 1 % at most
    * - Phase margin, gain 1 / gain 4
-     - 56.4 / 81.9 deg
+     - 56.3 / 81.9 deg
      - 57.0 / 82.2 deg
-     - 55.1 / 81.4 deg
+     - 55.0 / 81.4 deg
      - 
    * - CDS noise at gain 4, input-referred
      - 203.7 uV
@@ -956,11 +956,11 @@ Supply currents
      - Awake, mean over a full-scale read
      - Power-down, clock stopped
    * - VDD
-     - 134.2 uA at tt (103.9 uA at slow_cold, 180.9 uA at fast_hot)
-     - 51.1 nA at tt, 76.3 nA at fast_hot
+     - 134.2 uA at tt (103.9 uA at slow_cold, 181.0 uA at fast_hot)
+     - 0.107 nA at tt, 4.58 nA at fast_hot
    * - VCLAMP (delivered)
-     - 12.0 uA at tt (9.5 uA, 14.4 uA)
-     - 9.7 pA at tt, 0.079 nA into VCLAMP at fast_hot
+     - 12.1 uA at tt (9.5 uA, 14.5 uA)
+     - 6.3 pA at tt, 0.083 nA into VCLAMP at fast_hot
    * - VDDL
      - about 10.3 uA at tt, of which 10.2 uA is the sequencer
      - 14.4 nA at tt, 690.8 nA at fast_hot
@@ -1066,16 +1066,16 @@ dominates the spread.
      - tt (run CI)
      - slow_cold (run mismatch-cold)
    * - Gain at gain 4, sigma/mean
-     - 0.0040
+     - 0.0041
      - 0.00458
    * - Dark CDS output (column offset), mean
-     - 0.031 mV
+     - 0.019 mV
      - 0.026 mV
    * - Dark CDS output, sigma
-     - 0.021 mV
+     - 0.016 mV
      - 0.024 mV
    * - Dark CDS output, range
-     - -0.021 to 0.074 mV
+     - -0.018 to 0.050 mV
      - -0.026 to 0.062 mV
 
 The column offset stays below 0.1 mV because the amplifier's own offset
@@ -1193,7 +1193,7 @@ slow and fast processes, which the row's temperatures set).
      - 81.1 / 88.1 uV
    * - Read noise, both in power (row read_noise_g4, at most 400 uV)
      - 224.0 uV (23.4 e-)
-     - 247.1 uV
+     - 247.0 uV
      - 212.9 / 234.7 uV
      - 235.1 / 259.4 uV
 
@@ -1340,8 +1340,8 @@ Runs
      - Command
      - Commit
    * - CI
-     - ``.ci/run`` (``make test``) in a fresh clone under a path with capitals with an empty HOME, 20 min 43 s alone on 8 cores
-     - ddbea0a
+     - ``.ci/run`` (``make test``) in a fresh clone under a path with capitals with an empty HOME, 21 min 59 s alone on 8 cores
+     - e36cea2
    * - ci-load
      - three ``.ci/run`` at once in fresh clones with empty HOMEs, one under a path with capitals, 50 to 51 min each, all SIGNOFF PASS; the model bench took 5.4 to 6.3 min a corner
      - 83ac601

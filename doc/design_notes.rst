@@ -1136,19 +1136,19 @@ from 72.3 to 60.2 dB at gain 1 and from 61.2 to 48.2 dB at gain 4 (loop
 bench on the schematic). MN7 and MN8 therefore keep MB7 and MB8 on a net of
 their own (VCF). On the extracted strip the margins are 86.6 / 66.7 /
 111.4 mV for the sink and 153.9 / 218.6 / 66.0 mV for the cascode at tt /
-slow_cold / fast_hot (headroom bench, extracted core, run CI), and the phase
-margin, gain error, settling, wake-up and noise at tt moved by less than
-0.7 degree, 0.004 %, 10 ns and 0.3 uV on the schematic (bench runs of the
-loop, gain, step, wake and noise benches before and after). With the core
-off, VCF settles at 0.21 V through MB7, and the core draws 12.7 nA against
-3.0 nA before (operating point with EN low at fast_hot, schematic).
+slow_cold / fast_hot (headroom bench, extracted core, CI run on commit
+e36cea2), and the phase margin, gain error, settling, wake-up and noise at
+tt moved by less than 0.7 degree, 0.004 %, 10 ns and 0.3 uV on the
+schematic (bench runs of the loop, gain, step, wake and noise benches before
+and after). The new nodes PR and VCF had no sleep pull at first, which the
+note on the power-down tail below describes.
 
 The wider cascode costs kickback. The sampling edge now moves OUTA by 13 mV
 for about 20 ns, against 1.4 mV before, and with 12 um cascodes on the new
 bias it moved 5.7 mV (kickback bench at tt on scratch schematics), so more
 than half of it comes through the larger gate-drain capacitance of MNCB onto
 VCN, which only the output cascodes share now. The kickback_ratio row holds
-it at 0.33 % or less of OUTB's kick (run CI).
+it at 0.33 % or less of OUTB's kick (CI run on commit e36cea2).
 
 Strings that could not share a centroid
 ---------------------------------------
@@ -1201,5 +1201,5 @@ into VCN, which QN2 holds at VSS. The bench averages VDD's current over the
 fourth microsecond after power-down, where that tail dominated. QP10 now
 pulls PR to VDD and QN11 pulls VCF to VSS whenever EN is low, and the
 powerdown bench holds both among the nodes of the row sleep_pulls. VDD's
-power-down current at tt is 0.107 nA again (powerdown bench at tt on the
-extracted core, commit after ddbea0a).
+power-down current is 0.107 nA at tt and 4.58 nA at fast_hot again
+(powerdown bench, extracted core, run CI on commit e36cea2).

@@ -21,30 +21,30 @@ CLK, PD, GAIN (VDDL) --[read_sequencer]-- 8 x [level_shifter] -- EN SEL RST TX C
 
 ## Results
 
-The figures below were made by one CI run of `make test` on commit ddbea0a, in a fresh clone under /tmp/Final2/RegentColumn (a path with capitals) with an empty HOME, which took 21 minutes alone on 8 cores. Each is the worst over tt, slow_cold and fast_hot unless the row names a corner. The View column says what was simulated. "Extracted core" means that the amplifier core (oma_core, with both strings and their switches) is the netlist that Magic extracts from its layout, while the other blocks are schematics with the kit's junction areas and estimated wire loads. "Pixel and column source" rows run those two blocks alone with the read sequence's edges, and take a gain-G output as G times the column swing. "Model" rows come from the Python model of the channel, whose parameters come from block runs at each corner. The Run column names a run in the datasheet's table of runs. The datasheet (regent-column readout channel, section Performance) gives every row, the supply currents, the crossings, the mismatch spread, the read noise with the pixel's reset noise, the light sweep and the plots.
+The figures below were made by one CI run of `make test` on commit e36cea2, in a fresh clone under /tmp/Final3/RegentColumn (a path with capitals) with an empty HOME, which took 22 minutes alone on 8 cores. Each is the worst over tt, slow_cold and fast_hot unless the row names a corner. The View column says what was simulated. "Extracted core" means that the amplifier core (oma_core, with both strings and their switches) is the netlist that Magic extracts from its layout, while the other blocks are schematics with the kit's junction areas and estimated wire loads. "Pixel and column source" rows run those two blocks alone with the read sequence's edges, and take a gain-G output as G times the column swing. "Model" rows come from the Python model of the channel, whose parameters come from block runs at each corner. The Run column names a run in the datasheet's table of runs. The datasheet (regent-column readout channel, section Performance) gives every row, the supply currents, the crossings, the mismatch spread, the read noise with the pixel's reset noise, the light sweep and the plots.
 
 `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` both end in SIGNOFF PASS, and every row is met, the stretch row for the CDS nonlinearity at gain 1 among them. `signoff/pending` lists two pixel findings (the stricter endpoint range of the pixel's swing and the junctions that conduct at 100 times full-scale light), and records that the specification's request for project scripts of two layout rules is left to the kit's DRC deck, which the sign-off runs.
 
 | Figure | Limit | Result | Where | View | Run |
 |---|---|---|---|---|---|
-| Wake-up to 0.1 % of final, gain 4, mid-scale input | at most 2 us | 0.815 us | slow_cold | extracted core | CI |
+| Wake-up to 0.1 % of final, gain 4, mid-scale input | at most 2 us | 0.812 us | slow_cold | extracted core | CI |
 | Settling of a 1 V output step to 0.1 %, gain 4 | at most 1.5 us | 0.849 us | slow_cold | extracted core | CI |
 | Gain error, gain 1 | at most 1 % | 0.151 % | fast_hot | extracted core | CI |
 | Gain error, gain 4 | at most 1 % | 0.279 % | fast_hot | extracted core | CI |
-| Gain mismatch at gain 4, sigma/mean of 30 seeded samples | at most 0.005 | 0.0040 | tt | extracted core | CI |
+| Gain mismatch at gain 4, sigma/mean of 30 seeded samples | at most 0.005 | 0.0041 | tt | extracted core | CI |
 | CDS noise at gain 4, input-referred, estimate from .noise | at most 400 uV | 232.9 uV (210.8 uV at 27 C) | tt, 85 C | extracted core | CI |
-| Read noise at gain 4, input-referred, .noise estimate and the pixel's reset noise in power | at most 400 uV | 247.1 uV (224.0 uV at 27 C) | tt, 85 C | extracted core | CI |
+| Read noise at gain 4, input-referred, .noise estimate and the pixel's reset noise in power | at most 400 uV | 247.0 uV (224.0 uV at 27 C) | tt, 85 C | extracted core | CI |
 | Mean VDD current over a full-scale read | at most 300 uA | 134.2 uA | tt | extracted core | CI |
-| Power-down current, both supplies, clock stopped | at most 1 uA | 0.767 uA | fast_hot | extracted core | CI |
+| Power-down current, both supplies, clock stopped | at most 1 uA | 0.695 uA | fast_hot | extracted core | CI |
 | Full read at full-scale light, gain 4, CDS error | at most 1 % | 0.220 % | tt | extracted core | CI |
 | Full read at every corner, CDS error | at most 1 % | 0.274 % | fast_hot | extracted core | CI |
 | Phase margin, gain 1 / gain 4 | at least 50 deg | 54.4 / 80.9 deg | fast_hot | extracted core | CI |
-| Bias start-up to 1 % (EN release and 100 us supply ramp) | at most 1 us | 0.486 us | slow_cold | extracted core | CI |
+| Bias start-up to 1 % (EN release and 100 us supply ramp) | at most 1 us | 0.487 us | slow_cold | extracted core | CI |
 | Model against transistors, settled mid-scale CDS output | at most 0.2 % of full scale | 0.078 % | tt | model and extracted core | CI |
 | Model's gain error, gain 4 | at most 1 % | 0.212 % | fast_hot | model, extracted core in its block runs | CI |
 | Model's gain error, gain 1 | at most 1 % | 0.123 % | slow_cold | model, extracted core in its block runs | CI |
 | Model's settling against the step bench that it runs | within 10 % | 2.2 % | slow_cold | model and extracted core | CI |
-| Model's wake-up against the wake bench that it runs | within 10 % | 8.5 % | slow_cold | model and extracted core | CI |
+| Model's wake-up against the wake bench that it runs | within 10 % | 9.0 % | slow_cold | model and extracted core | CI |
 | CDS nonlinearity at gain 1 (stretch) | at most 0.5 % of 0.5 V | 0.364 % | fast_hot | model | CI |
 | CDS nonlinearity at gain 4 | at most 0.5 % of 1 V | 0.140 % | fast_hot | model | CI |
 | Pixel's linear column swing, within 0.5 % of 0.5 V of one fitted line | at least 0.5 V | 0.511 V | tt | pixel and column source | CI |
@@ -59,9 +59,9 @@ The figures below were made by one CI run of `make test` on commit ddbea0a, in a
 | Sequencer routing, DRC and antenna violations | 0 | 0 | no corner | routed sequencer | CI |
 | Settling of the core alone, 1 V step, gain 4 | at most 1.5 us | 1.099 us | slow_cold | extracted core | CI |
 | Output sink over its Vdsat, OUTB at 0.65 V, gain 4 | at least 50 mV | 66.7 mV | slow_cold | extracted core | CI |
-| Output cascode over its Vdsat, OUTB at 0.65 V, gain 4 | at least 50 mV | 65.9 mV | fast_hot | extracted core | CI |
+| Output cascode over its Vdsat, OUTB at 0.65 V, gain 4 | at least 50 mV | 66.0 mV | fast_hot | extracted core | CI |
 | Kickback at INM over the kick at OUTB, sampling edges, gain 4 | at most 1 % | 0.328 % | fast_hot | extracted core | CI |
-| OUTA back within 0.1 % after a sampling edge | at most 800 ns | 40.3 ns | slow_cold | extracted core | CI |
+| OUTA back within 0.1 % after a sampling edge | at most 800 ns | 40.5 ns | slow_cold | extracted core | CI |
 
 ## Ports
 
@@ -90,7 +90,7 @@ The pixel's reset device M1 has its drain on VCLAMP (the pixel's port VRD) and i
 
 The photodiode is modelled as pinned because the photodiode of a 4T pixel is. A capacitor in its place cannot empty, so the transfer shares its charge with FD, and the reset noise that CDS cannot cancel then reaches 505 uV at the column at tt, more than the 400 uV of the whole read (model with the extracted core, CI run on commit d5b78a1). The well's charge, not its capacitance, is written as a function of PHOTO, because a capacitance that drops to zero at the pinning voltage lost up to half of a small signal's charge in the solver (design notes).
 
-FD alone, 13.5 fF, sets the conversion gain, 8.9 to 10.3 uV per electron at the column (pixel bench, pixel and column source schematics, CI run). CDS cancels FD's kT/C from RST. What it leaves is the kT/C of the 0.19 fF on TX's photodiode side, 2 kT C_PHOTO / (C_FD (C_FD + C_PHOTO)) at FD, which is 75.9 uV at the column at tt (noise bench, CI run). The project row read_noise_g4 adds it in power to the channel's `.noise` estimate in the noise bench, with both capacitances from an AC run in the same deck: 224.0 uV at 27 C and 247.1 uV at 85 C, or 23 electrons at 27 C (extracted core with the other blocks as schematics, CI run). The locked noise row stays the `.noise` estimate of the channel.
+FD alone, 13.5 fF, sets the conversion gain, 8.9 to 10.3 uV per electron at the column (pixel bench, pixel and column source schematics, CI run). CDS cancels FD's kT/C from RST. What it leaves is the kT/C of the 0.19 fF on TX's photodiode side, 2 kT C_PHOTO / (C_FD (C_FD + C_PHOTO)) at FD, which is 75.9 uV at the column at tt (noise bench, CI run). The project row read_noise_g4 adds it in power to the channel's `.noise` estimate in the noise bench, with both capacitances from an AC run in the same deck: 224.0 uV at 27 C and 247.0 uV at 85 C, or 23 electrons at 27 C (extracted core with the other blocks as schematics, CI run). The locked noise row stays the `.noise` estimate of the channel.
 
 Six rows judge the pixel against light rather than against its own column swing: pixel_swing, dark_level_g4, conversion_gain, first_read_long_sleep, first_read_long_sleep_g1 and supply_step. Their benches run the pixel and column source alone, driven by the read sequence's edges through the channel's level shifters and switch drivers, and take a gain-G output as G times the column swing, because a whole channel through 1 ms of sleep or at thirteen lights would not fit CI. pixel_swing takes the largest swing whose lights all lie within 2.5 mV of one least-squares line, fitted once from dark to the first light that reaches 0.5 V, at every corner, and the pixel bench prints the stricter range against the line through dark and the top light beside it (0.43 to 0.48 V, below 0.5 V, pixel bench, CI run). The stretch row cds_nonlinearity_g1 and the row cds_nonlinearity_g4 judge the model's CDS output against its least-squares line over electrons, at eleven evenly spaced lights from dark to each gain's full scale, scaled at each corner, with the channel's static transfer from a DC sweep of the clamp, core, strings and hold pair, as a share of that gain's full scale. The read, first_read, sequencing and overload rows keep judging the whole channel's CDS output against the gain times its column swing, which is what they are for. `make light-sweep` runs the whole channel against light outside CI.
 
@@ -125,6 +125,41 @@ Matching is drawn as follows, and the layout build prints every centroid:
 The output side (OUTB, RN1 to RN3 and the replica's mid nodes) and the loop side (OUTA, FB, LN1 to LN3 and INM) keep to their own tracks, with VSS or VCLAMP tracks between them in the tap switch channel, both string channels and the output channel, and OUTA and OUTB leave the output channel on 23.84 um of Metal3 each. Beyond that channel their routes serve different loads: OUTA runs down its rail to the loop string and the Miller capacitors, and OUTB to the replica string and up to its port, so the extracted OUTA carries 67.3 fF in all against 45.7 fF on OUTB, capacitances to the other nets of the core, Miller capacitors aside. The extracted coupling from OUTB and RN1 to FB, LN1 and INM is 0.48 fF in all, against 24.8 fF in the former drawing, and OUTA to OUTB is 0.34 fF, against 18.7 fF (run coupling). The VCLAMP return from each string's VCLAMP head to the bar's end is at most 1.92 ohm with the kit's typical sheet and via resistances and 3.12 ohm with its high ones, computed by `layout/oma_output.tcl` from the drawn geometry (20 Via1 cuts, 6.41 um of 2 um Metal2, 24 Via2 cuts and up to 27.7 um of the bar), while extraction stays capacitance only.
 
 INM and FB are separate ports, joined at the channel top, so that the loop bench can break the loop between them. In run CI the core signs off with no DRC error in the kit's deck, an LVS match of 105 devices and its settling row met on the extracted netlist at the three corners, and a planted fault (a tap switch wired to the wrong string node) is caught by LVS.
+
+## Quick start
+
+You need the tools of the machine image (ngspice, xschem, Magic, KLayout with its Python module, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy) and the sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
+
+Run one read at tt, with its result printed:
+
+    make read
+
+Run the tests, the whole sign-off on every configuration in `signoff/`, and print the pending list:
+
+    make test
+
+Both commands make the folder that xschem needs in your home and install `pytest` and `numpy` with pip when they are missing. `.ci/run` installs the Debian packages that the build uses, then calls `make test`.
+
+The sequencer's testbench and reset test (`make logic-bench`), its flow (`make flow-bench`) and the model (`python3 model/command.py`, which needs the variables that `signoff` sets) run inside the sign-off.
+
+Longer runs stay outside CI, and each writes what it printed, failures too, with the commit it ran on, to a text file in `doc/`:
+
+| Command | Record | What it runs |
+|---|---|---|
+| `make light-sweep` | `doc/light_sweep.txt` | the whole channel at eleven lights from dark to each gain's full scale at tt, slow_cold and fast_hot, and its nonlinearity |
+| `make mismatch-cold` | `doc/mismatch_slow_cold.txt` | the mismatch bench at slow_cold |
+| `make crossings` | `doc/crossings.txt` | each block's shortest bench at the crossings of the supply, temperature and process ranges |
+| `make noise-split` | `doc/noise_split.txt` | the contributors to the CDS noise, on the schematic |
+| `make vclamp-dip` | `doc/vclamp_dip.txt` | the pixel's second read after a 4 mV dip of VCLAMP over the first read's photodiode reset, at tt, slow_cold and fast_hot |
+| `make sequencer-current` | `doc/sequencer_current.txt` | the VDDL current of the clocked sequencer as kit transistors |
+| `make plots` | `doc/plots.txt` | the read, wake-up and step plots at tt and the layout plot |
+| `make vclamp-array` | `doc/vclamp_array.txt` | full-scale reads through a VCLAMP impedance shared by 1000 columns, at tt, slow_cold and fast_hot |
+| `make coupling` | `doc/coupling.txt` | the layout build's figures of the drawn core and its extracted coupling between the output side and the loop side |
+| `make ptc linearity` | `doc/model_tt.txt` | the model at tt, then the photon-transfer curve and the linearity plots |
+| `make model-fd-fault` | `doc/model_fd_fault.txt` | the model at tt in a scratch clone with the floating-diffusion fault |
+| `make model-mutations` | `doc/model_mutations.txt` | the model's tests against 22 deliberate changes of the model's code, one at a time |
+
+The plots need `matplotlib`, which these targets install with pip when it is missing. Run one target at a time in one checkout, because each rebuilds the drawn core in `build/layout`, and two at once overwrite each other's files. To run several at once, build the layout first and pass `-o layout` to each.
 
 ## Layout of the repository
 
