@@ -1203,3 +1203,15 @@ pulls PR to VDD and QN11 pulls VCF to VSS whenever EN is low, and the
 powerdown bench holds both among the nodes of the row sleep_pulls. VDD's
 power-down current is 0.107 nA at tt and 4.58 nA at fast_hot again
 (powerdown bench, extracted core, run CI on commit e36cea2).
+
+Sweeps that rebuilt the layout under each other
+-----------------------------------------------
+
+Three recorded runs started at once in one clone (``make coupling``, ``make
+crossings`` and ``make light-sweep``) each rebuilt the drawn core, because
+every target depends on the phony target ``layout``, which empties
+``build/layout`` and draws it again. The coupling run extracted a GDS that
+another run was rewriting, and LVS refused it (65 nets in the layout against
+45 in the schematic). The layout is now built once, and parallel runs are
+started with ``make -o layout``, as the README's quick start says. The CI
+runs its targets one after the other and is not affected.
