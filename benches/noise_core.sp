@@ -120,10 +120,13 @@ let group = zero
 foreach device xmpoa.nsg13_hv_pmos xmpca.nsg13_hv_pmos xmnca.nsg13_hv_nmos xmnoa.nsg13_hv_nmos xmpob.nsg13_hv_pmos xmpcb.nsg13_hv_pmos xmncb.nsg13_hv_nmos xmnob.nsg13_hv_nmos
   let group = group + onoise_n.xana.xcore.$device^2
 end
+foreach device xmb13.nsg13_hv_nmos xmb14.nsg13_hv_pmos xmb15.nsg13_hv_pmos xmb16.nsg13_hv_nmos xmb17.nsg13_hv_nmos
+  let group = group + onoise_n.xana.xcore.$device^2
+end
 let contribution = integ(group * weight)
 let output_stage_uv = sqrt(contribution[last]) * 1e6 / gain
 let group = zero
-foreach device xrl1.nr1 xrl2.nr1 xrl3.nr1 xrl4.nr1 xrr1.nr1 xrr2.nr1 xrr3.nr1 xrr4.nr1
+foreach device xrl1a.nr1 xrl1b.nr1 xrl2a.nr1 xrl2b.nr1 xrl3a.nr1 xrl3b.nr1 xrl4a.nr1 xrl4b.nr1 xrr1a.nr1 xrr1b.nr1 xrr2a.nr1 xrr2b.nr1 xrr3a.nr1 xrr3b.nr1 xrr4a.nr1 xrr4b.nr1
   let group = group + onoise_n.xana.xcore.$device^2
 end
 let contribution = integ(group * weight)
