@@ -79,6 +79,16 @@ foreach gain 4 1
       echo "gain $gain, Z = $z ohm:"
       print vclamp_drop_mv error_pct
 
+      * Keep the errors at 10 and 100 mohm for the record
+      if $z = 10e-3
+        let error_10m_pct_g$gain = error_pct
+        print error_10m_pct_g$gain
+      end
+      if $z = 100e-3
+        let error_100m_pct_g$gain = error_pct
+        print error_100m_pct_g$gain
+      end
+
       * Interpolate the Z that gives 0.1 % of full scale
       if $z_limit < 0
         if error_pct >= 0.1
