@@ -1108,39 +1108,39 @@ measures from COL to HOLD_S, 3.989 here. They add in power to the total.
      - 35.9
    * - Column bias devices in the core
      - 87.2
-     - 96.8
+     - 96.9
    * - Amplifier reference
-     - 98.9
-     - 111.7
+     - 99.4
+     - 112.2
    * - Input pairs
      - 39.2
-     - 43.3
+     - 43.4
    * - Input tails and their resistors
-     - 67.1
+     - 67.2
      - 72.8
    * - Folded-stage sources
-     - 109.8
-     - 120.6
-   * - Output stage, A and B
-     - 68.8
-     - 74.8
+     - 109.9
+     - 120.7
+   * - Output stage, A and B, with the output cascode's bias
+     - 68.4
+     - 74.4
    * - Loop and replica strings
      - 36.5
      - 39.5
    * - Hold, clamp and tap switches
-     - 16.3
+     - 16.4
      - 19.2
    * - Bench resistors
      - 1.1
      - 1.2
    * - Others
-     - 5.8
      - 6.4
+     - 7.0
    * - Total
-     - 212.2
-     - 234.6
+     - 212.5
+     - 234.8
 
-The total on the schematic is 212.2 uV at 27 C, against 210.8 uV from the
+The total on the schematic is 212.5 uV at 27 C, against 210.8 uV from the
 noise bench on the extracted core (run CI). The column's current noise, from
 the column source and the core's bias devices, reaches the column through
 the follower, whose gate follows its source while FD floats.
