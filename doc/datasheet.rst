@@ -97,20 +97,20 @@ same light.
      - CDS error at 100 mohm, gain 4
      - Z for 0.1 % of full scale, 1000 columns
    * - tt
-     - VCA_TT_I
-     - VCA_TT_10
-     - VCA_TT_100
-     - VCA_TT_Z
+     - 39.9 uA
+     - 0.119 %
+     - 1.178 %
+     - 8.38 mohm
    * - slow_cold
-     - VCA_SC_I
-     - VCA_SC_10
-     - VCA_SC_100
-     - VCA_SC_Z
+     - 36.6 uA
+     - 0.109 %
+     - 1.081 %
+     - 9.15 mohm
    * - fast_hot
-     - VCA_FH_I
-     - VCA_FH_10
-     - VCA_FH_100
-     - VCA_FH_Z
+     - 43.8 uA
+     - 0.131 %
+     - 1.291 %
+     - 7.63 mohm
 
 To keep a bright row's banding under 0.1 % of full scale at gain 4, an array
 of N columns needs N times Z below about 7.6 ohm (7.6 mohm for 1000 columns,
@@ -1184,8 +1184,8 @@ slow and fast processes, which the row's temperatures set).
    * - Channel noise, .noise estimate, at the column
      - 210.8 uV (22.0 e-)
      - 232.9 uV
-     - 200.6 / 221.6 uV
-     - 220.7 / 244.0 uV
+     - 200.5 / 221.5 uV
+     - 220.6 / 243.8 uV
    * - Reset noise that CDS leaves, at the column
      - 75.9 uV (7.9 e-)
      - 82.4 uV
@@ -1194,8 +1194,8 @@ slow and fast processes, which the row's temperatures set).
    * - Read noise, both in power (row read_noise_g4, at most 400 uV)
      - 224.0 uV (23.4 e-)
      - 247.0 uV
-     - 212.9 / 234.7 uV
-     - 235.1 / 259.4 uV
+     - 212.8 / 234.6 uV
+     - 235.0 / 259.3 uV
 
 At gain 4 the read noise is 0.09 % of the 250 mV full-scale column swing at
 tt, and gain 1's full scale holds about 52,000 electrons at 9.6 uV/e-, a
@@ -1353,7 +1353,7 @@ Runs
      - 7851c33
    * - noise-corners
      - ``signoff sim signoff/channel.toml noise --corner slow_cold,fast_hot``, which the read noise row's temperatures run at 27 and 85 C
-     - 9c6f187
+     - e36cea2
    * - vclamp-dip
      - ``make vclamp-dip``
      - 3f1e20a
@@ -1362,19 +1362,19 @@ Runs
      - 66a9d93
    * - noise-split
      - ``make noise-split``
-     - 9c6f187
+     - 865ea0f
    * - sequencer-current
      - ``make sequencer-current``
      - f49e260
    * - vclamp-array
      - ``make vclamp-array`` (``doc/vclamp_array.txt``)
-     - VCA_COMMIT
+     - 8acfafd
    * - coupling
      - ``make coupling`` (``doc/coupling.txt``): the layout build's figures and the extracted coupling of the drawn core
-     - COUPLING_COMMIT
+     - e36cea2
    * - plots
      - ``make plots``
-     - ce41a3e
+     - e36cea2
    * - model-plots
      - ``make ptc linearity``
      - 9c6f187
