@@ -6,14 +6,16 @@ on IHP SG13G2. It reads one pixel column. A 4T pixel drives a 2 pF column
 line, a 4 pF cap_cmim clamp stores the reset level, and an operational
 mirrored amplifier (OMA) amplifies the change by 1 or 4. The OMA has two
 identical current outputs. Output A closes the loop through an rppd string of
-four 12.5 kohm units that returns to VCLAMP, and output B drives a matched
-replica string whose top node (OUTB) is sampled, so the kickback of the
-sample-and-hold lands outside the loop. Two hold capacitors of 1 pF keep the
-reset and signal levels (HOLD_R, HOLD_S) for the column ADC. A read sequencer
-in sg13g2 standard cells wakes the analog part for each read, takes one
-correlated double sampling (CDS) pair at gain 1 or 4 and puts the channel
-back to sleep. The CDS output is HOLD_R - HOLD_S. Full scale is 0.5 V at
-gain 1 and 1 V at gain 4, which is 250 mV of column swing at gain 4.
+four 12.5 kohm units (each two halves in series) that returns to VCLAMP, and
+output B drives a matched replica string whose top node (OUTB) is sampled, so
+the kickback of the sample-and-hold lands outside the loop, and what reaches
+the amplifier's input stays under 0.33 % of the kick on OUTB (row
+kickback_ratio). Two hold capacitors of 1 pF keep the reset and signal levels
+(HOLD_R, HOLD_S) for the column ADC. A read sequencer in sg13g2 standard
+cells wakes the analog part for each read, takes one correlated double
+sampling (CDS) pair at gain 1 or 4 and puts the channel back to sleep. The
+CDS output is HOLD_R - HOLD_S. Full scale is 0.5 V at gain 1 and 1 V at gain
+4, which is 250 mV of column swing at gain 4.
 
 The pixel resets hard to VCLAMP, and its pinned photodiode empties completely
 into the floating diffusion (FD) at the transfer, so the CDS output is linear
@@ -658,6 +660,19 @@ fast_hot (read bench, extracted core, run CI). The CDS noise figure is an
 estimate from ``.noise`` with the 4 sin^2(pi f T) weighting of the CDS,
 because ngspice has no periodic noise analysis. The read noise row adds the
 reset noise that the pixel leaves to it in power (section Noise).
+
+The headroom rows judge the output stage at the lowest output, OUTB at 0.65 V
+(1.15 V below VCLAMP), where the sink carries the most current. The output
+cascodes take their gate VCN from a one-eighth copy of the output sink, whose
+gate is on the class-AB node N, so the copy carries the sink's own current.
+A PMOS mirror feeds that current into a copy of the cascode over a long
+device in triode, which sets the sink's drain about 70 to 110 mV over its
+saturation voltage at every corner. The folded stage's cascodes keep a fixed
+bias of their own (VCF), because a VCN that follows the signal would push
+the folded stage's sinks into triode at the reset level. The kickback rows
+close SHR, then SHS, onto a discharged hold capacitor and ADC load with OUTB
+at the reset level, the largest kick that a read gives, and compare the peak
+at INM with the peak at OUTB.
 
 Light sweep
 -----------
