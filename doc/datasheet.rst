@@ -999,11 +999,14 @@ crossings of the specification's ranges (ss at 3.0 V and 85 C, ff at 3.6 V
 and -20 C, ff at 3.0 V and 85 C, tt with wcs and with bcs passives, and the
 level shifter's VDD 3.6 V and VDDL 1.08 V at -20 C in ss, sf and fs). Every
 row held at every crossing. The table gives each figure's worst crossing
-(run crossings, extracted core). The benches of the pixel, the reads and
-power-down ran again after the photodiode became pinned (commit 3f1e20a, the
-record under doc/). The amplifier's benches and the level shifter's delay at
-ss, 3.0 V and 85 C come from the record of commit 66a9d93, which git keeps,
-because neither block has changed since.
+(run crossings, extracted core). After the core was redrawn as a strip,
+the benches that simulate it (wake, step, gain, loop, startup, overload,
+powerdown, read, first_read and sequencing) and the level shifter's crossing
+at VDD 3.6 V and VDDL 1.08 V ran again (the record under doc/). The pixel and
+long_sleep benches, which run the pixel and column source alone, come from
+the record of commit 3f1e20a, and the level shifter's delay at ss, 3.0 V and
+85 C from that of commit 66a9d93, which git keeps, because neither block has
+changed since.
 
 .. list-table::
    :header-rows: 1
@@ -1012,19 +1015,19 @@ because neither block has changed since.
      - Worst at the crossings
      - Where
    * - Wake-up, gain 4
-     - 0.963 us
+     - 0.900 us
      - ss, 3.0 V, 85 C
    * - Settling of a 1 V step, gain 4
-     - 0.886 us
+     - 0.893 us
      - ss, 3.0 V, 85 C
    * - Gain error, gain 1 / gain 4
-     - 0.238 / 0.347 %
+     - 0.173 / 0.282 %
      - ff, 3.0 V, 85 C
    * - Phase margin, gain 1 / gain 4
-     - 54.6 / 80.7 deg
-     - ff, 3.0 V, -20 C
+     - 53.6 / 80.7 deg
+     - ff, 3.0 V, 85 C
    * - Bias start-up
-     - 0.560 us
+     - 0.540 us
      - ss, 3.0 V, 85 C
    * - Level shifter delay
      - 5.25 ns
@@ -1045,27 +1048,27 @@ because neither block has changed since.
      - 0.0002 / 0.0005 %
      - ff, 3.0 V, 85 C
    * - Overload CDS output, gain 4 / gain 1
-     - 1536 / 654 mV
+     - 1549 / 654 mV
      - ss, 3.0 V, 85 C
    * - Power-down current, clock stopped
      - 0.694 uA
      - ff, 3.0 V, 85 C
    * - Full read, CDS error
-     - 0.352 %
+     - 0.287 %
      - ff, 3.0 V, 85 C
    * - First read at 10 % light, gain 1, CDS error
-     - 0.342 %
+     - 0.290 %
      - ss, 3.0 V, 85 C
    * - Read after VCLAMP came up first, CDS error
-     - 0.352 %
+     - 0.287 %
      - ff, 3.0 V, 85 C
 
 Three of these worst cases are rows on locked corners: wake-up and settling
 at slow_cold with 85 C, and the gain-1 phase margin at fast_hot with 3.0 V.
 The pixel's linear swing against one fitted line is 0.520 V at ss, 3.0 V and
 85 C, above the narrowest locked corner, tt (0.511 V). The level shifter's
-crossing at VDD 3.6 V and VDDL 1.08 V ran again with these benches and gave
-the same delays.
+crossing at VDD 3.6 V and VDDL 1.08 V ran again with the amplifier's benches
+and gave the same delays.
 
 Mismatch and column offset
 --------------------------
@@ -1082,21 +1085,21 @@ dominates the spread.
      - slow_cold (run mismatch-cold)
    * - Gain at gain 4, sigma/mean
      - 0.0041
-     - 0.00458
+     - 0.00471
    * - Dark CDS output (column offset), mean
      - 0.019 mV
-     - 0.026 mV
+     - 0.019 mV
    * - Dark CDS output, sigma
      - 0.016 mV
-     - 0.024 mV
+     - 0.023 mV
    * - Dark CDS output, range
      - -0.018 to 0.050 mV
-     - -0.026 to 0.062 mV
+     - -0.025 to 0.064 mV
 
 The column offset stays below 0.1 mV because the amplifier's own offset
 reaches both hold capacitors alike and cancels in the difference. The
-mismatch bench steps the column from a source and holds no pixel, so the
-slow_cold record, made before the pixel's reset was changed, still applies.
+gain's spread at slow_cold, 0.00471, leaves 6 % of margin to the 0.005 that
+the row holds at tt.
 
 Noise
 -----
@@ -1361,8 +1364,8 @@ Runs
      - three ``.ci/run`` at once in fresh clones with empty HOMEs, one under a path with capitals, 50 to 51 min each, all SIGNOFF PASS; the model bench took 5.4 to 6.3 min a corner
      - 83ac601
    * - crossings
-     - ``make crossings JOBS=4`` with CROSSING_BENCHES set to the pixel, long_sleep, overload, powerdown, read, first_read and sequencing benches, after the photodiode became pinned, and the whole ``make crossings`` for the amplifier's and the level shifter's benches
-     - 3f1e20a, 66a9d93
+     - ``make crossings JOBS=3`` with CROSSING_BENCHES set to the wake, step, gain, loop, startup, overload, powerdown, read, first_read and sequencing benches after the core was redrawn; the pixel and long_sleep benches from the same target after the photodiode became pinned, and the level shifter's from the whole ``make crossings``
+     - e36cea2, 3f1e20a, 66a9d93
    * - light-sweep
      - ``make light-sweep JOBS=2``
      - 7851c33
@@ -1374,7 +1377,7 @@ Runs
      - 3f1e20a
    * - mismatch-cold
      - ``make mismatch-cold``
-     - 66a9d93
+     - e36cea2
    * - noise-split
      - ``make noise-split``
      - 865ea0f
