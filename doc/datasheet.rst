@@ -700,58 +700,58 @@ them is the pixel's.
    * - tt
      - 4
      - 0.525 nA
-     - 0.005 / 0.008 %
-     - 0.132 / 0.211 %
+     - 0.006 / 0.009 %
+     - 0.135 / 0.213 %
      - 5.23 mV
-     - 1002.8 mV
+     - 1002.5 mV
    * - tt
      - 1
-     - 1.055 nA
-     - 0.002 / 0.003 %
-     - 0.391 / 0.599 %
+     - 1.053 nA
+     - 0.002 / 0.002 %
+     - 0.388 / 0.594 %
      - 1.30 mV
-     - 496.8 mV
+     - 496.3 mV
    * - slow_cold
      - 4
      - 0.564 nA
-     - 0.003 / 0.005 %
-     - 0.125 / 0.221 %
+     - 0.004 / 0.006 %
+     - 0.123 / 0.220 %
      - 4.72 mV
-     - 1003.7 mV
+     - 1003.5 mV
    * - slow_cold
      - 1
-     - 1.133 nA
+     - 1.132 nA
      - 0.010 / 0.014 %
-     - 0.281 / 0.473 %
+     - 0.282 / 0.477 %
      - 1.16 mV
-     - 498.2 mV
+     - 497.7 mV
    * - fast_hot
      - 4
      - 0.488 nA
-     - 0.003 / 0.004 %
-     - 0.154 / 0.243 %
+     - 0.004 / 0.005 %
+     - 0.157 / 0.246 %
      - 6.63 mV
-     - 1000.4 mV
+     - 1001.0 mV
    * - fast_hot
      - 1
      - 0.980 nA
      - 0.001 / 0.002 %
-     - 0.372 / 0.593 %
+     - 0.372 / 0.594 %
      - 1.66 mV
-     - 495.5 mV
+     - 495.9 mV
 
-The channel from the column to the hold pair is straight within 0.01 % of
+The channel from the column to the hold pair is straight within 0.015 % of
 full scale, and the whole channel's bow is the pixel's, as in the model. The
 whole channel's nonlinearity at gain 1 lies between 0.28 and 0.39 % from the
-least-squares line, against the model's 0.30 to 0.36 % and the stretch row's
-0.5 %. Against the line through dark and full scale it reaches 0.60 % at tt.
-The whole channel's dark level at gain 4 (4.7 to 6.6 mV) lies above the pixel
-bench's four times the dark column swing (0.65 to 1.71 mV, dark_level_g4
-row), and the model, which replays the read's own controls, gives 4.3 to
-6.6 mV like the whole channel. All stay below 20 mV. The difference was not
-traced. It lies between the pixel's first read in the read bench and its
-second read in the pixel bench, or in the pixel bench's PWL control drive,
-which the read and the model take from the sequencer.
+least-squares line, against the model's 0.32 to 0.36 % and the stretch row's
+0.5 %. Against the line through dark and full scale it reaches 0.59 % at tt
+and fast_hot. The whole channel's dark level at gain 4 (4.7 to 6.6 mV) lies
+above the pixel bench's four times the dark column swing (0.65 to 1.71 mV,
+dark_level_g4 row), and the model, which replays the read's own controls,
+gives 4.3 to 6.5 mV like the whole channel. All stay below 20 mV. The
+difference was not traced. It lies between the pixel's first read in the read
+bench and its second read in the pixel bench, or in the pixel bench's PWL
+control drive, which the read and the model take from the sequencer.
 
 Channel model
 -------------
@@ -1367,8 +1367,8 @@ Runs
      - ``make crossings JOBS=3`` with CROSSING_BENCHES set to the wake, step, gain, loop, startup, overload, powerdown, read, first_read and sequencing benches after the core was redrawn; the pixel and long_sleep benches from the same target after the photodiode became pinned, and the level shifter's from the whole ``make crossings``
      - e36cea2, 3f1e20a, 66a9d93
    * - light-sweep
-     - ``make light-sweep JOBS=2``
-     - 7851c33
+     - ``make light-sweep JOBS=3``
+     - e36cea2
    * - noise-corners
      - ``signoff sim signoff/channel.toml noise --corner slow_cold,fast_hot``, which the read noise row's temperatures run at 27 and 85 C
      - e36cea2
