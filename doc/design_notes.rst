@@ -1172,11 +1172,11 @@ signoff/core.toml`` at commit 39f588d) gives 24.76 fF from OUTB and RN1 to
 FB, LN1 and INM, of which 19.83 fF is LN1 to RN1, and 18.72 fF from OUTA to
 OUTB. The strip keeps the two sides on their own tracks with VSS or VCLAMP
 tracks between them, and the same reading gives 0.48 fF and 0.34 fF (run
-coupling). The drawn core's kickback_ratio (0.33 % at tt, extracted) is
-still above the schematic's (0.20 %), so part of what reaches INM comes
-through the extraction's other couplings and capacitances rather than these
-pairs. The ratio stays well under its 1 % limit, and it was not traced
-further.
+coupling). The drawn core's kickback_ratio (0.32 % at tt, extracted, CI run
+on commit e36cea2) is still above the schematic's (0.20 %), so part of what
+reaches INM comes through the extraction's other couplings and capacitances
+rather than these pairs. The ratio stays well under its 1 % limit, and it was
+not traced further.
 
 A port procedure that hid Magic's own
 -------------------------------------
