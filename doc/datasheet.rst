@@ -1339,7 +1339,8 @@ coupling from OUTB and RN1 to FB, LN1 and INM is 0.48 fF, and OUTA to OUTB
 is 0.34 fF (run coupling). VCLAMP is a 3 um Metal3 bar across the strip, and
 the return from each string's VCLAMP head to the bar's end is at most
 1.92 ohm with the kit's typical sheet and via resistances and 3.12 ohm with
-its high ones, computed from the drawn geometry by the layout build. In run
+its high ones, computed from the drawn geometry by the layout build (run
+coupling). In run
 CI the core has no DRC error in the kit's deck and matches its schematic in
 LVS (105 devices, ``signoff/core.toml``). The plot shows the strip turned on
 its side, its bottom edge at the left, and is drawn by

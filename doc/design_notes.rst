@@ -1215,3 +1215,49 @@ another run was rewriting, and LVS refused it (65 nets in the layout against
 45 in the schematic). The layout is now built once, and parallel runs are
 started with ``make -o layout``, as the README's quick start says. The CI
 runs its targets one after the other and is not affected.
+
+VCLAMP port off its bar
+-----------------------
+
+When a shield track was added to the tap switch channel, oma_output grew by
+2.4 um and its VCLAMP bar moved up, while the top script still placed the
+VCLAMP port at the bar's former height. LVS then failed with "port VCLAMP
+lacks 2 rppd end" (``signoff run signoff/core.toml --only drc,lvs``). The
+output script now writes the bar's height to ``oma_output.ports``, and the top
+script places the port from it.
+
+Noise split lost the strings
+----------------------------
+
+After the string units were split into halves, the noise split bench still
+named the resistors XRL1 to XRR4, and ngspice refused the sums ("RHS group +
+onoise_n.xana.xcore.xrl1.nr1^2 invalid", ``make noise-split``). The bench now
+names the sixteen halves, and counts the new bias devices of the output
+cascodes with the output stage.
+
+New rows seen to fail
+---------------------
+
+Each new or moved row was run once on a planted change in a scratch deck or
+configuration, at tt, with the extracted core unless said otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Planted change
+     - Result
+   * - kickback_ratio
+     - 10 fF from OUTB to INM
+     - 7.69 %, against 0.32 % without it
+   * - kickback_return
+     - 5 pF more Miller capacitance from OUTA to N and to P
+     - OUTA still 2.94 mV (0.16 %) off its level 750 ns after SHR closes,
+       with every operating-point check before the edge met, so no figure
+   * - sink_headroom, cascode_headroom
+     - the former VCN diode (schematic, fast_hot, OUTB at 0.65 V)
+     - cascode margin -62.6 mV
+   * - sleep_pulls
+     - QP10 and QN11 left out (schematic)
+     - 2 nodes off their rail (PR at 2.89 V, VCF at 0.38 V), against 0 with
+       them on the same schematic

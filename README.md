@@ -112,7 +112,7 @@ The amplifier, its loop string and the replica string form one cell, oma_core, d
 
 oma_input holds the bias, the complementary input pairs, the folded stage and the class-AB control, with the two Miller capacitors drawn over the bias rows. Only the VDD rail runs on Metal4 under them, and no Metal5 wire runs under a MIM, whose bottom plate is Metal5. oma_output holds, from the bottom, the tap switches, the VCLAMP bar, the string array and the output rows. Twelve Metal4 rails cross from one sub-cell to the other at fixed places (VSS, FB, OUTA, G4, G4B, EN, ENB, VCN, VCP, N, P and VDD), and the ports sit at the strip's bottom edge, except OUTB at the top edge (towards the hold pair) and VCLAMP, a 3 um Metal3 bar across the whole width, so that neighbouring columns abut on it.
 
-Matching is drawn as follows, and the layout build prints every centroid:
+Matching is drawn as follows, and the layout build prints every centroid from the drawn geometry (run coupling):
 
 | Group | Arrangement | Centroids |
 |---|---|---|
@@ -122,7 +122,7 @@ Matching is drawn as follows, and the layout build prints every centroid:
 | Input pairs | split halves BAAB about one axis, tails mirrored | common axis |
 | Tap switches | loop switches ML1 to ML4 and replica switches MR1 to MR4 alike in shape and orientation, mirrored about the strip's centre | |
 
-The output side (OUTB, RN1 to RN3 and the replica's mid nodes) and the loop side (OUTA, FB, LN1 to LN3 and INM) keep to their own tracks, with VSS or VCLAMP tracks between them in the tap switch channel, both string channels and the output channel, and OUTA and OUTB leave the output channel on 23.84 um of Metal3 each. Beyond that channel their routes serve different loads: OUTA runs down its rail to the loop string and the Miller capacitors, and OUTB to the replica string and up to its port, so the extracted OUTA carries 67.3 fF in all against 45.7 fF on OUTB, capacitances to the other nets of the core, Miller capacitors aside. The extracted coupling from OUTB and RN1 to FB, LN1 and INM is 0.48 fF in all, against 24.8 fF in the former drawing, and OUTA to OUTB is 0.34 fF, against 18.7 fF (run coupling). The VCLAMP return from each string's VCLAMP head to the bar's end is at most 1.92 ohm with the kit's typical sheet and via resistances and 3.12 ohm with its high ones, computed by `layout/oma_output.tcl` from the drawn geometry (20 Via1 cuts, 6.41 um of 2 um Metal2, 24 Via2 cuts and up to 27.7 um of the bar), while extraction stays capacitance only.
+The output side (OUTB, RN1 to RN3 and the replica's mid nodes) and the loop side (OUTA, FB, LN1 to LN3 and INM) keep to their own tracks, with VSS or VCLAMP tracks between them in the tap switch channel, both string channels and the output channel, and OUTA and OUTB leave the output channel on 23.84 um of Metal3 each. Beyond that channel their routes serve different loads: OUTA runs down its rail to the loop string and the Miller capacitors, and OUTB to the replica string and up to its port, so the extracted OUTA carries 67.3 fF in all against 45.7 fF on OUTB, capacitances to the other nets of the core, Miller capacitors aside (extracted layout, run coupling). The extracted coupling from OUTB and RN1 to FB, LN1 and INM is 0.48 fF in all, against 24.8 fF in the former drawing, and OUTA to OUTB is 0.34 fF, against 18.7 fF (run coupling). The VCLAMP return from each string's VCLAMP head to the bar's end is at most 1.92 ohm with the kit's typical sheet and via resistances and 3.12 ohm with its high ones, computed by `layout/oma_output.tcl` from the drawn geometry (20 Via1 cuts, 6.41 um of 2 um Metal2, 24 Via2 cuts and up to 27.7 um of the bar, run coupling), while extraction stays capacitance only.
 
 INM and FB are separate ports, joined at the channel top, so that the loop bench can break the loop between them. In run CI the core signs off with no DRC error in the kit's deck, an LVS match of 105 devices and its settling row met on the extracted netlist at the three corners, and a planted fault (a tap switch wired to the wrong string node) is caught by LVS.
 
