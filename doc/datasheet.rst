@@ -164,7 +164,8 @@ Ports
    * - PD
      - input
      - VDDL
-     - power-down, high is off, asynchronous
+     - power-down, high is off, asynchronous, and held high while VDD and
+       VDDL rise
    * - GAIN
      - input
      - VDDL
@@ -221,14 +222,16 @@ rising edge on which the control changes.
    * - 112
      - EN and SEL fall and CLAMP rises, the channel sleeps
 
-PD puts the sequencer into power-down at once, without a clock edge. RST and
-TX are then high, so the photodiode is held in reset, and SHR and SHS are
-high as well, so the hold pair tracks OUTB, which the replica string holds at
-VCLAMP while the amplifier is off. The release of PD passes a two-stage
-synchroniser, and the sequencer then starts at cycle 100 and opens SHR and SHS
-on its first edge (cycle 101). The first read therefore has a full
-integration, and VALID stays low until a complete read. Only the synchroniser
-sees the clock in power-down, because a latch-based clock gate
+PD puts the sequencer into power-down at once, without a clock edge. The
+sequencer has no other reset, so PD must be high while the supplies rise. With
+PD low at power-up, the first read can be incomplete and VALID can still rise
+after it. In power-down, RST and TX are high, so the photodiode is held in
+reset, and SHR and SHS are high as well, so the hold pair tracks OUTB, which
+the replica string holds at VCLAMP while the amplifier is off. The release of
+PD passes a two-stage synchroniser, and the sequencer then starts at cycle 100
+and opens SHR and SHS on its first edge (cycle 101). The first read therefore
+has a full integration, and VALID stays low until a complete read. Only the
+synchroniser sees the clock in power-down, because a latch-based clock gate
 (sg13g2_lgcp_1) opens on the release.
 
 G4 keeps the gain taken at the last wake between reads and is 0 in

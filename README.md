@@ -70,7 +70,7 @@ The figures below were made by one CI run of `make test` on commit e36cea2, in a
 | VDD, VSS | supply | 3.0 to 3.6 V | analog supply and ground |
 | VDDL | supply | 1.08 to 1.32 V | logic supply |
 | CLK | input | VDDL | 20 MHz clock, may stop while PD is high |
-| PD | input | VDDL | power-down, high is off, asynchronous |
+| PD | input | VDDL | power-down, high is off, asynchronous, and held high while VDD and VDDL rise |
 | GAIN | input | VDDL | 0 for gain 1, 1 for gain 4, taken at each wake |
 | VCLAMP | input | 1.8 V | clamp reference, string return and the pixel's reset drain, never above VDD + 0.3 V, from a source of 5 ohm or less for one channel; N columns that share it need N times its impedance at most 7.6 ohm (7.6 mohm for 1000 columns) to keep a bright row's banding under 0.1 % of full scale (datasheet, section VCLAMP shared by an array) |
 | PHOTO | analog | | photodiode node |
@@ -82,7 +82,7 @@ VCLAMP must never rise above VDD + 0.3 V, which is an absolute maximum rating. W
 
 ## Read sequence
 
-A read lasts 112 cycles of 50 ns, and reads repeat every 200 cycles while PD is low. EN and SEL rise at cycle 0, RST falls at 30, CLAMP falls at 40, SHR is high from 41 to 57, TX from 58 to 68 and SHS from 59 to 98. VALID and RST rise at 99, TX resets the photodiode from 100 to 110, and the channel sleeps again at 112. PD resets the sequencer at once into power-down, with RST and TX high, so the photodiode and FD are held at VCLAMP. SHR and SHS are high in power-down as well, so the hold pair tracks OUTB, which the replica string holds at VCLAMP while the amplifier is off. Its release passes a two-stage synchroniser, and the sequencer then starts at cycle 100 and opens SHR and SHS on its first edge, so the first read has a full integration, its reset sample starts from VCLAMP like any later one, and VALID stays low until a complete read. Only the synchroniser sees the clock in power-down, because a latch-based clock gate (sg13g2_lgcp_1) opens on the release.
+A read lasts 112 cycles of 50 ns, and reads repeat every 200 cycles while PD is low. EN and SEL rise at cycle 0, RST falls at 30, CLAMP falls at 40, SHR is high from 41 to 57, TX from 58 to 68 and SHS from 59 to 98. VALID and RST rise at 99, TX resets the photodiode from 100 to 110, and the channel sleeps again at 112. PD resets the sequencer at once into power-down, with RST and TX high, so the photodiode and FD are held at VCLAMP. The sequencer has no other reset, so PD must be high while the supplies rise. With PD low at power-up, the first read can be incomplete and VALID can still rise after it. SHR and SHS are high in power-down as well, so the hold pair tracks OUTB, which the replica string holds at VCLAMP while the amplifier is off. Its release passes a two-stage synchroniser, and the sequencer then starts at cycle 100 and opens SHR and SHS on its first edge, so the first read has a full integration, its reset sample starts from VCLAMP like any later one, and VALID stays low until a complete read. Only the synchroniser sees the clock in power-down, because a latch-based clock gate (sg13g2_lgcp_1) opens on the release.
 
 ## Pixel
 
